@@ -1,0 +1,52 @@
+* Filkor bench drive and load
+* Expects .param vdd (from the run's header), code, enable_time, trim_first, trim_second,
+* trim_third, second_time and third_time.
+
+* supply with its source resistance
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source VDD 0.2
+
+* 20 MHz bench clock, first rising edge at 10 ns
+Vclock clock_source 0 PULSE(0 {vdd} 10n 1n 1n 24n 50n)
+Rclock clock_source CLK 100
+
+* enable, low for a while so that every block starts from a known state
+Venable enable_source 0 PWL(0 0 {enable_time} 0 {enable_time + 1n} {vdd})
+Renable enable_source EN 1k
+
+* 1.2 V bench reference with its decoupling
+Vreference reference_source 0 1.2
+Rreference reference_source REF 1k
+Creference REF 0 5p
+
+* trim and C_LK codes on pins
+* The trim code can step twice during a run (trim_first, then trim_second at second_time,
+* then trim_third at third_time) so that one run searches three codes.
+.func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
+Vtrim0 trim0_source 0 PWL(0 {vdd * bit(trim_first, 1)} {second_time} {vdd * bit(trim_first, 1)}
++ {second_time + 1n} {vdd * bit(trim_second, 1)} {third_time} {vdd * bit(trim_second, 1)}
++ {third_time + 1n} {vdd * bit(trim_third, 1)})
+Vtrim1 trim1_source 0 PWL(0 {vdd * bit(trim_first, 2)} {second_time} {vdd * bit(trim_first, 2)}
++ {second_time + 1n} {vdd * bit(trim_second, 2)} {third_time} {vdd * bit(trim_second, 2)}
++ {third_time + 1n} {vdd * bit(trim_third, 2)})
+Vtrim2 trim2_source 0 PWL(0 {vdd * bit(trim_first, 4)} {second_time} {vdd * bit(trim_first, 4)}
++ {second_time + 1n} {vdd * bit(trim_second, 4)} {third_time} {vdd * bit(trim_second, 4)}
++ {third_time + 1n} {vdd * bit(trim_third, 4)})
+Vtrim3 trim3_source 0 PWL(0 {vdd * bit(trim_first, 8)} {second_time} {vdd * bit(trim_first, 8)}
++ {second_time + 1n} {vdd * bit(trim_second, 8)} {third_time} {vdd * bit(trim_second, 8)}
++ {third_time + 1n} {vdd * bit(trim_third, 8)})
+Vcode0 code0_source 0 {vdd * bit(code, 1)}
+Vcode1 code1_source 0 {vdd * bit(code, 2)}
+Rtrim0 trim0_source TRIM0 1k
+Rtrim1 trim1_source TRIM1 1k
+Rtrim2 trim2_source TRIM2 1k
+Rtrim3 trim3_source TRIM3 1k
+Rcode0 code0_source CODE0 1k
+Rcode1 code1_source CODE1 1k
+
+* 100 uA load that stops at 0 V, and 100 pF
+Bload OUT 0 I = 100u * tanh(max(v(OUT), 0) / 50m)
+Cload OUT 0 100p
+
+* calibration counter input
+Cpump_on PUMP_ON 0 20f

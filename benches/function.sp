@@ -1,0 +1,19 @@
+Filkor whole circuit at the nominal trim and C_LK codes
+.include analog/filkor_top.spice
+.include benches/fixture.spice
+.param code=2 enable_time=0.5u
+.param trim_first=8 trim_second=8 trim_third=8 second_time=20u third_time=21u
+
+Xfilkor VDD 0 CLK EN REF TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 OUT PUMP_ON filkor_top
+
+.save v(OUT) v(EN)
+.tran 1n 12u
+
+.control
+run
+meas tran vout_mean AVG v(OUT) from=6u to=12u
+if vout_mean > 0
+  echo "vout_mean_v = $&vout_mean"
+end
+.endc
+.end

@@ -1,4 +1,4 @@
-* Filkor clock generator: gate latch, two-phase non-overlap clock, capacitor drivers
+* Filkor clock generator
 .subckt filkor_clkgen VDD VSS CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON
 
 * input buffers
@@ -46,17 +46,20 @@ XMN16 pump_on_b gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 XMP17 PUMP_ON pump_on_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN17 PUMP_ON pump_on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* non-overlap, each phase starts a fixed RC delay after the other phase was told to stop
+* non-overlap
+* Each phase starts a fixed RC delay after the other phase was told to stop. Phase A also
+* waits for b_done after an enabled cycle, so a gate that drops at that CLK falling edge
+* settles before phase A could start.
 XMP18 a_stop_ramp a_start_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast precharge blocks the other phase at once
 XR1 a_stop_ramp a_stop_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ RC runs long where the gates run short, which holds the gap over corners
 XMN18 a_stop_discharge a_start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC1 a_stop_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ bottom plate on VSS, so its parasitic is shorted
+XC1 a_stop_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ bottom plate on VSS, so its parasitic is shorted
 XMP19 a_done a_stop_ramp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN19 a_done a_stop_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP20 b_stop_ramp b_start_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR2 b_stop_ramp b_stop_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=25
 XMN20 b_stop_discharge b_start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC2 b_stop_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XC2 b_stop_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 XMP21 b_done b_stop_ramp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN21 b_done b_stop_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP22 a_start_b clock_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -77,13 +80,13 @@ XMP29 b_drive b_start_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 ad=5.22 
 XMN29 b_drive b_start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * P2 driver
-XMP30 p2_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP30 p2_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ taper of about 3.7 per stage
 XMN30 p2_stage1 a_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP31 p2_stage2 p2_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
 XMN31 p2_stage2 p2_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMP32 p2_stage3 p2_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
 XMN32 p2_stage3 p2_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP33 P2 p2_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58 $ about 2 ns edges into 21 pF at tt
+XMP33 P2 p2_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58 $ about 2 ns edges into 21 pF, pMOS 3.8x to even the edges
 XMN33 P2 p2_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
 
 * P4 driver
@@ -113,7 +116,7 @@ XMP43 p1_stage2 p1_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.
 XMN43 p1_stage2 p1_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XMP44 p1_stage3 p1_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
 XMN44 p1_stage3 p1_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP45 P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58 $ about 2 ns edges into 21 pF at tt
+XMP45 P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58
 XMN45 P1 p1_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
 
 * P3 driver
@@ -137,13 +140,13 @@ XMP53 P5 p5_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=
 XMN53 P5 p5_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
 
 * PHA buffer
-XMP54 pha_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four stages to track the P driver delay
+XMP54 pha_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN54 pha_stage1 a_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP55 pha_stage2 pha_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMN55 pha_stage2 pha_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP56 pha_stage3 pha_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN56 pha_stage3 pha_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP57 PHA pha_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58
+XMP57 PHA pha_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 1.3 ns edges into 0.55 pF, four stages like the P drivers
 XMN57 PHA pha_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PHB buffer
@@ -157,34 +160,34 @@ XMP61 PHB phb_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5 ad=7.54 as=
 XMN61 PHB phb_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DPHB, falls a fixed delay after PHA rises and rises with its fall
-XMP62 dphb_ramp PHA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast precharge when PHA falls
-XR3 dphb_ramp dphb_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=15 $ RC is most of the delay and runs long where the gates run short
-XMN62 dphb_discharge PHA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP62 dphb_ramp pha_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pha_stage2 leads PHA by two stages, which cancels the gates below
+XR3 dphb_ramp dphb_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ RC is most of the delay and runs long where the gates run short
+XMN62 dphb_discharge pha_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC3 dphb_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bottom plate on VSS, so its parasitic is shorted
-XMP63 dphb_set_p1 pha_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pha_stage3 is PHA inverted a stage early, so DPHB rises as PHA falls
-XMP64 dphb_set dphb_ramp dphb_set_p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN63 dphb_set pha_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN64 dphb_set dphb_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP65 DPHB dphb_set VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 1 pF of C_LK banks
+XMP63 dphb_set_p1 pha_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ pha_stage3 is PHA inverted a stage early, so DPHB rises as PHA falls
+XMP64 dphb_set dphb_ramp dphb_set_p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMN63 dphb_set pha_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN64 dphb_set dphb_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP65 DPHB dphb_set VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 1 pF of C_LK banks
 XMN65 DPHB dphb_set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * DPHA, falls a fixed delay after PHB rises and rises with its fall
-XMP66 dpha_ramp PHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR4 dpha_ramp dpha_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=15
-XMN66 dpha_discharge PHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP66 dpha_ramp phb_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4 dpha_ramp dpha_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=32
+XMN66 dpha_discharge phb_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC4 dpha_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMP67 dpha_set_p1 phb_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP68 dpha_set dpha_ramp dpha_set_p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN67 dpha_set phb_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN68 dpha_set dpha_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP69 DPHA dpha_set VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMP67 dpha_set_p1 phb_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMP68 dpha_set dpha_ramp dpha_set_p1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMN67 dpha_set phb_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN68 dpha_set dpha_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP69 DPHA dpha_set VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
 XMN69 DPHA dpha_set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * STROBE, rises a fixed delay after CLK rises and falls with CLK
 XMP70 strobe_charge clock_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR5 strobe_charge strobe_ramp VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR5 strobe_charge strobe_ramp VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ with the MIM, about 8 ns of the 10 ns delay
 XMN70 strobe_ramp clock_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC5 strobe_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+XC5 strobe_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 XMP71 strobe_late_b strobe_ramp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN71 strobe_late_b strobe_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP72 strobe_late strobe_late_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -2,7 +2,7 @@
 .subckt filkor_comparator VDD VSS INP INN STROBE ABOVE
 
 * tail and input pair
-* The pair is 10 um2 each for offset, and L=1 keeps most of the gm at 1.2 V common mode.
+* 10 um2 per input device sets the offset, about 4.5 mV sigma.
 XMTAIL TAIL STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMINP DP INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMINN DN INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -24,8 +24,8 @@ XMRP OP STROBE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 XMRN ON STROBE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRDP DP STROBE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRDN DN STROBE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* TAIL is precharged as well. Left floating, it creeps up between strobes and the pair's gate
-* charge differs from cycle to cycle, which leaves a drifting residue on FB.
+* TAIL is precharged as well. Left floating, it creeps up through the pair at a rate set by leakage,
+* so the gate charge drawn from FB at each strobe would move with temperature.
 XMRT TAIL STROBE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output inverters
@@ -46,8 +46,8 @@ XMBP1 BS SET VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XMBP2 BELOW ABOVE BS VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REF decoupling
-* The pair kicks both inputs as TAIL falls. FB carries about 5.8 pF, so INN gets 4 pF here
-* (plus about 1 pF outside) to make the kick common mode instead of a 10 mV offset.
+* The pair kicks both inputs as TAIL falls. FB carries about 5.8 pF, so INN gets 4 pF here to keep
+* the kick on REF close to that on FB. Without it, 1 pF on REF gives a 10 mV offset.
 XCREF INN VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 * wire loads

@@ -2,7 +2,7 @@
 
 * Diode-connected transfer pMOS with its well on the higher node.
 .subckt filkor_dickson_stage LO HI
-* same width as the L-type transfer switch
+* 100 um, so the drop across each diode stays close to its threshold
 XM1 HI HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 XMW1 well HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW2 well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -40,7 +40,8 @@ XR6A n6 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR6B m6 P6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 
 * output capacitor, 40 pF
-XCOA OUT mo sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+* The upper bottom plate sits on OUT, so the midpoint carries no parasitic and stays halfway.
+XCOA mo OUT sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 XCOB mo VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 XROA OUT mo VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XROB mo VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5000
@@ -55,7 +56,7 @@ Cb5a m5 VSS 2p
 Cb5b P5 VSS 2p
 Cb6a m6 VSS 2p
 Cb6b P6 VSS 2p
-Cboa mo VSS 4p
+Cboa OUT VSS 4p
 
 * wires
 Cwn1 n1 VSS 20f

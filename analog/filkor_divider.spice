@@ -1,8 +1,8 @@
 * Filkor feedback divider, res_high_po string with 4-bit trim
 .subckt filkor_divider OUT FB TRIM0 TRIM1 TRIM2 TRIM3 VSS
 
-* one unit is w=0.35 l=56 (about 56.8 kOhm); every segment is built from this unit
-* so the ratio holds over process and temperature, heads included
+* Every segment is built from one unit (w=0.35 l=56, about 56.8 kOhm), so the ratio holds over
+* process and temperature, contact heads included.
 
 * OUT to MID, 15 units
 XRU1 OUT UP1 VSS sky130_fd_pr__res_high_po w=0.35 l=56
@@ -124,7 +124,7 @@ XMT3 T3 TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd
 
 * compensation, OUT to MID to FB
 * Two MIMs in series hold the 5.8 V, each sized so their split matches the string at MID.
-XCU OUT MID sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCU MID OUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCM MID FB sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * compensation, FB to VSS
@@ -154,11 +154,11 @@ XMC2 CT2 TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 XMC3 CT3 TRIM3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MIM bottom plates, 5% of each capacitor
-* The kit model has no bottom-plate capacitance, so we add it by hand. XCU has its
-* bottom plate on OUT and XCB on VSS, so only XCM and the trim units load FB.
+* The kit model has no bottom-plate capacitance, so we add it by hand. The second pin of a MIM is
+* its bottom plate. XCU has it on OUT and XCB on VSS, so only XCM and the trim units load FB.
 CBPU OUT VSS 97f
 CBPM FB VSS 103f
-CBPT FB VSS 23f
+CBPT FB VSS 21f
 
 * wire loads
 CWFB FB VSS 20f

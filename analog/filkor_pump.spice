@@ -1,15 +1,21 @@
 * filkor_pump: six-stage leakage-pulled-gate L-type charge pump
 
 * One transfer switch with its own gate leak bank.
-* LO and HI are the nodes it joins, SHUT the gate of M3 (LO, or PHA at the input).
-* X, Y and DY are the phases of LO, HI and the delayed phase paired with Y.
+* LO and HI are the nodes it joins, X, Y and DY the phases of LO, HI and the delayed phase paired with Y.
 * XG0, XG1, DY0, DY1 are the same phases gated by CODE0 and CODE1.
-.subckt filkor_pump_stage LO HI SHUT X Y DY XG0 XG1 DY0 DY1 VSS
+* The gate capacitor is placed outside on GT.
+.subckt filkor_pump_stage LO HI GT X Y DY XG0 XG1 DY0 DY1 VSS
 
-* transfer switch, gate node about 0.2 pF
-XM1 HI gt LO well sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-* equalises gt to HI within a nanosecond at turn-off
-XM3 gt SHUT HI well sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Transfer switch. At 100 um its reverse current at each turn-off held the
+* chain together and cost more than it gained, so it is 35 um.
+XM1 HI GT LO well sky130_fd_pr__pfet_g5v0d10v5 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+* resets GT to HI as soon as LO falls a threshold below it
+XM3 GT LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* Two diodes hold GT within about 2.7 V of LO, so a gate pulled to VSS at start-up
+* cannot keep M1 on for good.
+XK1 clamp clamp LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK2 GT GT clamp well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * well to the higher node
 XMW1 well HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -18,27 +24,46 @@ XMW2 well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * Forward diode so the chain follows OUT down while the clock is stopped.
 XMD HI HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* fixed 40 fF leak segment
-XML gt X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Fixed 40 fF leak segment. Each switch is wide enough to follow the DY edge.
+XML GT X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR d Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC d DY sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * CODE0 segment, 40 fF
-XML0 gt XG0 d0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML0 GT XG0 d0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR0 d0 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC0 d0 DY0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 
 * CODE1 segment, 80 fF
-XML1 gt XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML1 GT XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR1 d1 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1 d1 DY1 sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
 
 * local wires
-Cgt gt VSS 5f
+Cgt GT VSS 5f
 Cd d VSS 2f
 Cd0 d0 VSS 2f
 Cd1 d1 VSS 2f
 .ends filkor_pump_stage
+
+* Input switch from VDD. Its source never falls, so M3 is gated by PHA, and a fixed leak
+* takes the gate to about VSS while PHA is high. A code would change nothing here,
+* since the gate cannot usefully go below VSS.
+.subckt filkor_pump_input VDD N1 PHA PHB DPHB VSS
+* two 100 um halves, because the gate drive is at most VDD
+XM1A N1 gt VDD well sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XM1B N1 gt VDD well sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XM3 gt PHA N1 well sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMW1 well N1 VDD well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMW2 well VDD N1 well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD N1 N1 VDD well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 200 fF takes the 0.4 pF gate from the low level of node 1 to about VSS
+XML gt PHA d VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR d PHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC d DPHB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+Cgt gt VSS 5f
+Cd d VSS 5f
+.ends filkor_pump_input
 
 .subckt filkor_pump_inv A Y VDD VSS
 XMP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -72,18 +97,34 @@ XNDA1 dphan CODE1 dpha1 VDD VSS filkor_pump_nand
 XNDB0 dphbn CODE0 dphb0 VDD VSS filkor_pump_nand
 XNDB1 dphbn CODE1 dphb1 VDD VSS filkor_pump_nand
 
-* Input switch. M3 is gated by PHA because its source VDD never falls.
-XSIN VDD n1 PHA PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
+* input switch
+XSIN VDD n1 PHA PHB DPHB VSS filkor_pump_input
 
 * transfer chain
-XS1 n1 n2 n1 PHB PHA DPHA phb0 phb1 dpha0 dpha1 VSS filkor_pump_stage
-XS2 n2 n3 n2 PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
-XS3 n3 n4 n3 PHB PHA DPHA phb0 phb1 dpha0 dpha1 VSS filkor_pump_stage
-XS4 n4 n5 n4 PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
-XS5 n5 n6 n5 PHB PHA DPHA phb0 phb1 dpha0 dpha1 VSS filkor_pump_stage
+XS1 n1 n2 gate1 PHB PHA DPHA phb0 phb1 dpha0 dpha1 VSS filkor_pump_stage
+XS2 n2 n3 gate2 PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
+XS3 n3 n4 gate3 PHB PHA DPHA phb0 phb1 dpha0 dpha1 VSS filkor_pump_stage
+XS4 n4 n5 gate4 PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
+XS5 n5 n6 gate5 PHB PHA DPHA phb0 phb1 dpha0 dpha1 VSS filkor_pump_stage
 
 * output switch, as strong as the others
-XSOUT n6 OUT n6 PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
+XSOUT n6 OUT gate_out PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
+
+* Gate capacitors, 0.14 pF each, which bring every gate node to about 0.2 pF.
+* Inner gates couple to their HI node.
+XCG1 gate1 n2 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+XCG2 gate2 n3 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+XCG3 gate3 n4 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+XCG4 gate4 n5 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+XCG5 gate5 n6 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+
+* OUT never moves, so the output gate couples to DPHB instead. DPHB rises as PHA falls,
+* lifts the gate and lets node 6 part from OUT before M3 has to act. The gate sits near
+* OUT, up to 9 V from DPHB, so it is two MIMs in series with the midpoint held halfway.
+XCGOA gate_out gate_mid sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+XCGOB gate_mid DPHB sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+XRGOA gate_out gate_mid VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XRGOB gate_mid DPHB VSS sky130_fd_pr__res_high_po w=0.35 l=2000
 
 * coupling capacitors, 20 pF
 XC1 n1 P1 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -98,7 +139,8 @@ XC5B m5 P5 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 XC6A n6 m6 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 XC6B m6 P6 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 
-* Midpoints held halfway, about 4.6 MOhm each. The six pairs draw about 1.7 uA in all.
+* Midpoints held halfway, about 4.6 MOhm each. In regulation the three pairs draw
+* about 1.7 uA from the chain and the output pair 0.8 uA from OUT.
 XR4A n4 m4 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR4B m4 P4 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR5A n5 m5 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
@@ -107,7 +149,8 @@ XR6A n6 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR6B m6 P6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 
 * output capacitor, 40 pF as two 80 pF in series
-XCOA OUT mo sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+* The upper bottom plate sits on OUT, so the midpoint carries no parasitic and stays halfway.
+XCOA mo OUT sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 XCOB mo VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 XROA OUT mo VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XROB mo VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5000
@@ -122,9 +165,15 @@ Cb5a m5 VSS 2p
 Cb5b P5 VSS 2p
 Cb6a m6 VSS 2p
 Cb6b P6 VSS 2p
-Cboa mo VSS 4p
+Cboa OUT VSS 4p
+Cbg1 n2 VSS 7f
+Cbg2 n3 VSS 7f
+Cbg3 n4 VSS 7f
+Cbg4 n5 VSS 7f
+Cbg5 n6 VSS 7f
+Cbgo gate_mid VSS 15f
 Cbd DPHA VSS 6f
-Cbb DPHB VSS 8f
+Cbb DPHB VSS 31f
 Cbda0 dpha0 VSS 6f
 Cbda1 dpha1 VSS 12f
 Cbdb0 dphb0 VSS 8f

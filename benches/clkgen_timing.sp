@@ -3,18 +3,21 @@
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* inputs
+* clock and enable
 Vclock clock_source 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 Rclock clock_source clk 100
 Venable enable_source 0 pulse(0 {vdd} 200n 1n 1n 10u 20u)
 Renable enable_source en 100
-* ABOVE moves 15 ns after CLK rises, as the comparator latch would
+
+* ABOVE moves 15 ns after CLK rises, as the comparator latch would. Pump cycles start
+* at the CLK falling edges (35 ns + k * 50 ns); from k = 4 the pattern enables one cycle
+* in four twice, then four in a row, then one more (7 enabled cycles).
 Vabove above_source 0 pwl(0 0 275n {0} 276n {vdd} 425n {vdd} 426n {0} 475n {0} 476n {vdd} 625n {vdd} 626n {0} 825n {0} 826n {vdd} 975n {vdd} 976n {0} 1025n {0} 1026n {vdd})
 Rabove above_source above 1k
 
 Xdut vdd vss clk en above pha phb dpha dphb p1 p2 p3 p4 p5 p6 strobe pump_on filkor_clkgen
 
-* coupling capacitors, 5% bottom-plate estimate on each
+* coupling capacitors with 1 pF of bottom plate and wiring, sensed for their charge
 Vload1 p1 load1 0
 XCP1 load1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 CBP1 load1 vss 1p
@@ -34,7 +37,7 @@ Vload6 p6 load6 0
 XCP6 load6 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 CBP6 load6 vss 1p
 
-* pump gate loads, with 50 fF of wire along the pump
+* pump and comparator inputs, 50 fF of wire on the lines along the pump
 CPHA pha vss 0.55p
 CPHB phb vss 0.55p
 CDPHA dpha vss 1.05p
@@ -42,301 +45,333 @@ CDPHB dphb vss 1.05p
 CSTROBE strobe vss 120f
 CPUMPON pump_on vss 30f
 
-.ic v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0 v(p6)=0 v(pha)=0 v(phb)=0
-.save v(clk) v(pha) v(phb) v(dpha) v(dphb) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(strobe) v(pump_on) v(vdd) i(vsupply) i(vload1) i(vload2) i(vload3) i(vload4) i(vload5) i(vload6)
+.save v(clk) v(pha) v(phb) v(dpha) v(dphb) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(strobe) v(pump_on)
+.save v(vdd) i(vsupply) i(vload1) i(vload2) i(vload3) i(vload4) i(vload5) i(vload6)
 
 .control
 tran 20p 1090n
 let vd = v(vdd)[0]
 let half = vd / 2
+let low = 0.1 * vd
+let high = 0.9 * vd
 
-* phase groups
+* highest and lowest output of each phase
 let a1 = (v(pha) + v(p2) + abs(v(pha) - v(p2))) / 2
 let a2 = (v(p4) + v(p6) + abs(v(p4) - v(p6))) / 2
-let amax = (a1 + a2 + abs(a1 - a2)) / 2
+let a_top = (a1 + a2 + abs(a1 - a2)) / 2
 let b1 = (v(phb) + v(p1) + abs(v(phb) - v(p1))) / 2
 let b2 = (v(p3) + v(p5) + abs(v(p3) - v(p5))) / 2
-let bmax = (b1 + b2 + abs(b1 - b2)) / 2
+let b_top = (b1 + b2 + abs(b1 - b2)) / 2
 let a3 = (v(pha) + v(p2) - abs(v(pha) - v(p2))) / 2
 let a4 = (v(p4) + v(p6) - abs(v(p4) - v(p6))) / 2
-let amin = (a3 + a4 - abs(a3 - a4)) / 2
+let a_bottom = (a3 + a4 - abs(a3 - a4)) / 2
 let b3 = (v(phb) + v(p1) - abs(v(phb) - v(p1))) / 2
 let b4 = (v(p3) + v(p5) - abs(v(p3) - v(p5))) / 2
-let bmin = (b3 + b4 - abs(b3 - b4)) / 2
-let idle = half - (amax + bmax + abs(amax - bmax)) / 2
-let both = (amax + bmax - abs(amax - bmax)) / 2
+let b_bottom = (b3 + b4 - abs(b3 - b4)) / 2
+let idle = half - (a_top + b_top + abs(a_top - b_top)) / 2
+let both = (a_top + b_top - abs(a_top - b_top)) / 2
 
-* non-overlap gaps at half supply, stopped intervals left out
-let gap_min = 1
-let gap_max = 0
-let k = 1
+* non-overlap, every output below half supply; long stopped intervals are skipped
+let gaps = vector(13)
+let gaps_short = vector(13)
+let k = 0
 repeat 13
-  let t_idle = -1
-  let t_busy = -1
-  meas tran t_idle when idle=0 rise=$&k
-  let next = k + 1
+  let rise = k + 1
+  let next = k + 2
+  meas tran t_idle when idle=0 rise=$&rise
   meas tran t_busy when idle=0 fall=$&next
-  let gap = t_busy - t_idle
-  if t_idle gt 0 and gap gt 0 and gap lt 10n
-    if gap lt gap_min
-      let gap_min = gap
-    end
-    if gap gt gap_max
-      let gap_max = gap
-    end
+  let gaps[k] = t_busy - t_idle
+  let gaps_short[k] = 0
+  if gaps[k] lt 10n
+    let gaps_short[k] = gaps[k]
   end
   let k = k + 1
 end
 meas tran cross_level max both
 
-* enabled cycles and runt pulses
-let n = length(amax)
-let a_half = amax gt half
-let b_half = bmax gt half
-let a_low = amax gt 0.2 * vd
-let a_high = amax gt 0.8 * vd
-let b_low = bmax gt 0.2 * vd
-let b_high = bmax gt 0.8 * vd
-let pump_on_high = v(pump_on) gt half
-let a_cycles = mean((a_half[1,n-1] - a_half[0,n-2]) gt 0) * (n - 1)
-let b_cycles = mean((b_half[1,n-1] - b_half[0,n-2]) gt 0) * (n - 1)
-let runts = abs(mean((a_low[1,n-1] - a_low[0,n-2]) gt 0) - mean((a_high[1,n-1] - a_high[0,n-2]) gt 0)) * (n - 1)
-let runts = runts + abs(mean((b_low[1,n-1] - b_low[0,n-2]) gt 0) - mean((b_high[1,n-1] - b_high[0,n-2]) gt 0)) * (n - 1)
-meas tran pump_on_time integ pump_on_high from=0 to=1090n
-let pump_on_cycles = pump_on_time / 50n
-let expected_cycles = 7
-let cycle_errors = abs(a_cycles - expected_cycles) + abs(b_cycles - expected_cycles)
-
 * delayed phases
-let dphb_fall_min = 1
-let dphb_fall_max = 0
-let dpha_fall_min = 1
-let dpha_fall_max = 0
-let dphb_after_p_min = 1
-let dpha_after_p_min = 1
-let dph_rise_max = -1
-let dph_rise_min = 1
-let k = 1
+let dph_fall = vector(14)
+let dph_after_p = vector(14)
+let dph_rise = vector(14)
+let k = 0
 repeat 7
-  let d1 = -1
-  let d2 = -1
-  let d3 = -1
-  let d4 = -1
-  let d5 = -1
-  let d6 = -1
-  meas tran d1 trig v(pha) val=$&half rise=$&k targ v(dphb) val=$&half fall=$&k
-  meas tran d2 trig v(phb) val=$&half rise=$&k targ v(dpha) val=$&half fall=$&k
-  meas tran d3 trig amin val=$&half rise=$&k targ v(dphb) val=$&half fall=$&k
-  meas tran d4 trig bmin val=$&half rise=$&k targ v(dpha) val=$&half fall=$&k
-  meas tran d5 trig v(pha) val=$&half fall=$&k targ v(dphb) val=$&half rise=$&k
-  meas tran d6 trig v(phb) val=$&half fall=$&k targ v(dpha) val=$&half rise=$&k
-  let dphb_fall_min = (dphb_fall_min + d1 - abs(dphb_fall_min - d1)) / 2
-  let dphb_fall_max = (dphb_fall_max + d1 + abs(dphb_fall_max - d1)) / 2
-  let dpha_fall_min = (dpha_fall_min + d2 - abs(dpha_fall_min - d2)) / 2
-  let dpha_fall_max = (dpha_fall_max + d2 + abs(dpha_fall_max - d2)) / 2
-  let dphb_after_p_min = (dphb_after_p_min + d3 - abs(dphb_after_p_min - d3)) / 2
-  let dpha_after_p_min = (dpha_after_p_min + d4 - abs(dpha_after_p_min - d4)) / 2
-  let dph_rise_max = (dph_rise_max + d5 + abs(dph_rise_max - d5)) / 2
-  let dph_rise_max = (dph_rise_max + d6 + abs(dph_rise_max - d6)) / 2
-  let dph_rise_min = (dph_rise_min + d5 - abs(dph_rise_min - d5)) / 2
-  let dph_rise_min = (dph_rise_min + d6 - abs(dph_rise_min - d6)) / 2
+  let edge = k + 1
+  meas tran d1 trig v(pha) val=$&half rise=$&edge targ v(dphb) val=$&half fall=$&edge
+  meas tran d2 trig v(phb) val=$&half rise=$&edge targ v(dpha) val=$&half fall=$&edge
+  meas tran d3 trig a_bottom val=$&half rise=$&edge targ v(dphb) val=$&half fall=$&edge
+  meas tran d4 trig b_bottom val=$&half rise=$&edge targ v(dpha) val=$&half fall=$&edge
+  meas tran d5 trig v(pha) val=$&half fall=$&edge targ v(dphb) val=$&half rise=$&edge
+  meas tran d6 trig v(phb) val=$&half fall=$&edge targ v(dpha) val=$&half rise=$&edge
+  let dph_fall[2 * k] = d1
+  let dph_fall[2 * k + 1] = d2
+  let dph_after_p[2 * k] = d3
+  let dph_after_p[2 * k + 1] = d4
+  let dph_rise[2 * k] = d5
+  let dph_rise[2 * k + 1] = d6
   let k = k + 1
 end
 
-* delayed phases while the clock is stopped
-let dph_stopped_min = vd
-meas tran stop_a0 min v(dpha) from=5n to=235n
-meas tran stop_b0 min v(dphb) from=5n to=235n
-let dph_stopped_min = (dph_stopped_min + stop_a0 - abs(dph_stopped_min - stop_a0)) / 2
-let dph_stopped_min = (dph_stopped_min + stop_b0 - abs(dph_stopped_min - stop_b0)) / 2
-meas tran stop_a1 min v(dpha) from=300n to=435n
-meas tran stop_b1 min v(dphb) from=300n to=435n
-let dph_stopped_min = (dph_stopped_min + stop_a1 - abs(dph_stopped_min - stop_a1)) / 2
-let dph_stopped_min = (dph_stopped_min + stop_b1 - abs(dph_stopped_min - stop_b1)) / 2
-meas tran stop_a2 min v(dpha) from=500n to=635n
-meas tran stop_b2 min v(dphb) from=500n to=635n
-let dph_stopped_min = (dph_stopped_min + stop_a2 - abs(dph_stopped_min - stop_a2)) / 2
-let dph_stopped_min = (dph_stopped_min + stop_b2 - abs(dph_stopped_min - stop_b2)) / 2
-meas tran stop_a3 min v(dpha) from=850n to=985n
-meas tran stop_b3 min v(dphb) from=850n to=985n
-let dph_stopped_min = (dph_stopped_min + stop_a3 - abs(dph_stopped_min - stop_a3)) / 2
-let dph_stopped_min = (dph_stopped_min + stop_b3 - abs(dph_stopped_min - stop_b3)) / 2
-meas tran stop_a4 min v(dpha) from=1050n to=1085n
-meas tran stop_b4 min v(dphb) from=1050n to=1085n
-let dph_stopped_min = (dph_stopped_min + stop_a4 - abs(dph_stopped_min - stop_a4)) / 2
-let dph_stopped_min = (dph_stopped_min + stop_b4 - abs(dph_stopped_min - stop_b4)) / 2
+* delayed phases while the clock is stopped, from 15 ns after the last phase
+let stopped = vector(10)
+meas tran stop_a min v(dpha) from=50n to=235n
+meas tran stop_b min v(dphb) from=50n to=235n
+let stopped[0] = stop_a
+let stopped[1] = stop_b
+meas tran stop_a min v(dpha) from=300n to=435n
+meas tran stop_b min v(dphb) from=300n to=435n
+let stopped[2] = stop_a
+let stopped[3] = stop_b
+meas tran stop_a min v(dpha) from=500n to=635n
+meas tran stop_b min v(dphb) from=500n to=635n
+let stopped[4] = stop_a
+let stopped[5] = stop_b
+meas tran stop_a min v(dpha) from=850n to=985n
+meas tran stop_b min v(dphb) from=850n to=985n
+let stopped[6] = stop_a
+let stopped[7] = stop_b
+meas tran stop_a min v(dpha) from=1050n to=1085n
+meas tran stop_b min v(dphb) from=1050n to=1085n
+let stopped[8] = stop_a
+let stopped[9] = stop_b
 
-* STROBE against CLK and the phase-A outputs
-let strobe_delay_min = 1
-let strobe_delay_max = 0
-let strobe_lead_min = 1
-let strobe_width_min = 1
-let k = 1
+* STROBE against CLK and against the phase-A outputs
+let strobe_delay = vector(21)
+let strobe_lead = vector(21)
+let strobe_width = vector(21)
+let k = 0
 repeat 21
-  let s1 = -1
-  let s2 = -1
-  let s3 = -1
-  meas tran s1 trig v(clk) val=$&half rise=$&k targ v(strobe) val=$&half rise=$&k
-  meas tran s2 trig v(strobe) val=$&half rise=$&k targ v(clk) val=$&half fall=$&k
-  meas tran s3 trig v(strobe) val=$&half rise=$&k targ v(strobe) val=$&half fall=$&k
-  let strobe_delay_min = (strobe_delay_min + s1 - abs(strobe_delay_min - s1)) / 2
-  let strobe_delay_max = (strobe_delay_max + s1 + abs(strobe_delay_max - s1)) / 2
-  let strobe_lead_min = (strobe_lead_min + s2 - abs(strobe_lead_min - s2)) / 2
-  let strobe_width_min = (strobe_width_min + s3 - abs(strobe_width_min - s3)) / 2
+  let edge = k + 1
+  meas tran s1 trig v(clk) val=$&half rise=$&edge targ v(strobe) val=$&half rise=$&edge
+  meas tran s2 trig v(strobe) val=$&half rise=$&edge targ v(clk) val=$&half fall=$&edge
+  meas tran s3 trig v(strobe) val=$&half rise=$&edge targ v(strobe) val=$&half fall=$&edge
+  let strobe_delay[k] = s1
+  let strobe_lead[k] = s2
+  let strobe_width[k] = s3
   let k = k + 1
 end
-let strobe_after_a_min = 1
-let k = 1
+let strobe_after_a = vector(7)
+let k = 0
 repeat 7
-  let s4 = -1
-  meas tran t_a_low when amax=$&vd*0.1 fall=$&k
-  meas tran s4 when v(strobe)=$&half rise=1 td=$&t_a_low
-  let s4 = s4 - t_a_low
-  let strobe_after_a_min = (strobe_after_a_min + s4 - abs(strobe_after_a_min - s4)) / 2
+  let edge = k + 1
+  meas tran t_a_low when a_top=$&low fall=$&edge
+  meas tran t_strobe when v(strobe)=$&half rise=1 td=$&t_a_low
+  let strobe_after_a[k] = t_strobe - t_a_low
   let k = k + 1
 end
 
 * driver edges, 10 to 90 percent
-let lo = 0.1 * vd
-let hi = 0.9 * vd
-meas tran p1_rise trig v(p1) val=$&lo rise=2 targ v(p1) val=$&hi rise=2
-meas tran p1_fall trig v(p1) val=$&hi fall=2 targ v(p1) val=$&lo fall=2
-meas tran p2_rise trig v(p2) val=$&lo rise=2 targ v(p2) val=$&hi rise=2
-meas tran p2_fall trig v(p2) val=$&hi fall=2 targ v(p2) val=$&lo fall=2
-meas tran p3_rise trig v(p3) val=$&lo rise=2 targ v(p3) val=$&hi rise=2
-meas tran p3_fall trig v(p3) val=$&hi fall=2 targ v(p3) val=$&lo fall=2
-meas tran p4_rise trig v(p4) val=$&lo rise=2 targ v(p4) val=$&hi rise=2
-meas tran p4_fall trig v(p4) val=$&hi fall=2 targ v(p4) val=$&lo fall=2
-meas tran p5_rise trig v(p5) val=$&lo rise=2 targ v(p5) val=$&hi rise=2
-meas tran p5_fall trig v(p5) val=$&hi fall=2 targ v(p5) val=$&lo fall=2
-meas tran p6_rise trig v(p6) val=$&lo rise=2 targ v(p6) val=$&hi rise=2
-meas tran p6_fall trig v(p6) val=$&hi fall=2 targ v(p6) val=$&lo fall=2
-meas tran pha_rise trig v(pha) val=$&lo rise=2 targ v(pha) val=$&hi rise=2
-meas tran pha_fall trig v(pha) val=$&hi fall=2 targ v(pha) val=$&lo fall=2
-meas tran dphb_fall trig v(dphb) val=$&hi fall=2 targ v(dphb) val=$&lo fall=2
-meas tran strobe_rise trig v(strobe) val=$&lo rise=2 targ v(strobe) val=$&hi rise=2
+let edges = vector(12)
+meas tran p1_rise trig v(p1) val=$&low rise=2 targ v(p1) val=$&high rise=2
+meas tran p1_fall trig v(p1) val=$&high fall=2 targ v(p1) val=$&low fall=2
+let edges[0] = p1_rise
+let edges[1] = p1_fall
+meas tran p2_rise trig v(p2) val=$&low rise=2 targ v(p2) val=$&high rise=2
+meas tran p2_fall trig v(p2) val=$&high fall=2 targ v(p2) val=$&low fall=2
+let edges[2] = p2_rise
+let edges[3] = p2_fall
+meas tran p3_rise trig v(p3) val=$&low rise=2 targ v(p3) val=$&high rise=2
+meas tran p3_fall trig v(p3) val=$&high fall=2 targ v(p3) val=$&low fall=2
+let edges[4] = p3_rise
+let edges[5] = p3_fall
+meas tran p4_rise trig v(p4) val=$&low rise=2 targ v(p4) val=$&high rise=2
+meas tran p4_fall trig v(p4) val=$&high fall=2 targ v(p4) val=$&low fall=2
+let edges[6] = p4_rise
+let edges[7] = p4_fall
+meas tran p5_rise trig v(p5) val=$&low rise=2 targ v(p5) val=$&high rise=2
+meas tran p5_fall trig v(p5) val=$&high fall=2 targ v(p5) val=$&low fall=2
+let edges[8] = p5_rise
+let edges[9] = p5_fall
+meas tran p6_rise trig v(p6) val=$&low rise=2 targ v(p6) val=$&high rise=2
+meas tran p6_fall trig v(p6) val=$&high fall=2 targ v(p6) val=$&low fall=2
+let edges[10] = p6_rise
+let edges[11] = p6_fall
+meas tran pha_rise trig v(pha) val=$&low rise=2 targ v(pha) val=$&high rise=2
+meas tran pha_fall trig v(pha) val=$&high fall=2 targ v(pha) val=$&low fall=2
+meas tran dphb_fall trig v(dphb) val=$&high fall=2 targ v(dphb) val=$&low fall=2
 
-* supply, one continuous enabled cycle and one stopped cycle
+* enabled cycles and runt pulses
+let n = length(a_top)
+let a_half = a_top gt half
+let b_half = b_top gt half
+let a_low = a_top gt 0.2 * vd
+let a_high = a_top gt 0.8 * vd
+let b_low = b_top gt 0.2 * vd
+let b_high = b_top gt 0.8 * vd
+let a_cycles = mean((a_half[1,n-1] - a_half[0,n-2]) gt 0) * (n - 1)
+let b_cycles = mean((b_half[1,n-1] - b_half[0,n-2]) gt 0) * (n - 1)
+let runts = abs(mean((a_low[1,n-1] - a_low[0,n-2]) gt 0) - mean((a_high[1,n-1] - a_high[0,n-2]) gt 0)) * (n - 1)
+let runts = runts + abs(mean((b_low[1,n-1] - b_low[0,n-2]) gt 0) - mean((b_high[1,n-1] - b_high[0,n-2]) gt 0)) * (n - 1)
+let pump_on_high = v(pump_on) gt half
+meas tran pump_on_time integ pump_on_high from=0 to=1090n
+let pump_on_cycles = pump_on_time / 50n
+let expected = 7
+let cycle_errors = abs(a_cycles - expected) + abs(b_cycles - expected) + abs(pump_on_cycles - expected)
+
+* supply, over the pattern and for one enabled and one stopped cycle
 meas tran idd_mean avg i(vsupply) from=235n to=1085n
 meas tran q_enabled integ i(vsupply) from=685n to=735n
 meas tran q_stopped integ i(vsupply) from=335n to=385n
 let q_loads = 0
-let charge1 = (i(vload1) + abs(i(vload1))) / 2
-meas tran q_load1 integ charge1 from=685n to=735n
-let q_loads = q_loads + q_load1
-let charge2 = (i(vload2) + abs(i(vload2))) / 2
-meas tran q_load2 integ charge2 from=685n to=735n
-let q_loads = q_loads + q_load2
-let charge3 = (i(vload3) + abs(i(vload3))) / 2
-meas tran q_load3 integ charge3 from=685n to=735n
-let q_loads = q_loads + q_load3
-let charge4 = (i(vload4) + abs(i(vload4))) / 2
-meas tran q_load4 integ charge4 from=685n to=735n
-let q_loads = q_loads + q_load4
-let charge5 = (i(vload5) + abs(i(vload5))) / 2
-meas tran q_load5 integ charge5 from=685n to=735n
-let q_loads = q_loads + q_load5
-let charge6 = (i(vload6) + abs(i(vload6))) / 2
-meas tran q_load6 integ charge6 from=685n to=735n
-let q_loads = q_loads + q_load6
+let charging = (i(vload1) + abs(i(vload1))) / 2
+meas tran q_load integ charging from=685n to=735n
+let q_loads = q_loads + q_load
+let charging = (i(vload2) + abs(i(vload2))) / 2
+meas tran q_load integ charging from=685n to=735n
+let q_loads = q_loads + q_load
+let charging = (i(vload3) + abs(i(vload3))) / 2
+meas tran q_load integ charging from=685n to=735n
+let q_loads = q_loads + q_load
+let charging = (i(vload4) + abs(i(vload4))) / 2
+meas tran q_load integ charging from=685n to=735n
+let q_loads = q_loads + q_load
+let charging = (i(vload5) + abs(i(vload5))) / 2
+meas tran q_load integ charging from=685n to=735n
+let q_loads = q_loads + q_load
+let charging = (i(vload6) + abs(i(vload6))) / 2
+meas tran q_load integ charging from=685n to=735n
+let q_loads = q_loads + q_load
 let idd_third = -(q_enabled + 2 * q_stopped) / (3 * 50n)
 let idd_own_third = -(q_enabled + q_loads + 2 * q_stopped) / (3 * 50n)
 
+* limits
+let failures = 0
+if vecmin(gaps) lt 1.5n
+  let failures = failures + 1
+end
+if vecmax(gaps_short) gt 3n
+  let failures = failures + 1
+end
+if cross_level gt 0.3 * vd
+  let failures = failures + 1
+end
+if vecmin(dph_fall) lt 2n
+  let failures = failures + 1
+end
+if vecmax(dph_fall) gt 3n
+  let failures = failures + 1
+end
+if vecmin(dph_after_p) lt 0.5n
+  let failures = failures + 1
+end
+if vecmin(dph_rise) lt 0
+  let failures = failures + 1
+end
+if vecmax(dph_rise) gt 1n
+  let failures = failures + 1
+end
+if vecmin(stopped) lt 0.95 * vd
+  let failures = failures + 1
+end
+if vecmin(strobe_delay) lt 8n
+  let failures = failures + 1
+end
+if vecmax(strobe_delay) gt 13n
+  let failures = failures + 1
+end
+if vecmin(strobe_lead) lt 10n
+  let failures = failures + 1
+end
+if vecmin(strobe_after_a) lt 2n
+  let failures = failures + 1
+end
+if vecmin(edges) lt 1n
+  let failures = failures + 1
+end
+if vecmax(edges) gt 3.5n
+  let failures = failures + 1
+end
+if cycle_errors gt 0.1
+  let failures = failures + 1
+end
+if runts gt 0
+  let failures = failures + 1
+end
+
 * figures
-let fig = gap_min * 1e9
-echo "gap_min_ns = $&fig"
-let fig = gap_max * 1e9
-echo "gap_max_ns = $&fig"
-let fig = cross_level
-echo "cross_level_v = $&fig"
-let fig = dphb_fall_min * 1e9
-echo "dphb_fall_delay_min_ns = $&fig"
-let fig = dphb_fall_max * 1e9
-echo "dphb_fall_delay_max_ns = $&fig"
-let fig = dpha_fall_min * 1e9
-echo "dpha_fall_delay_min_ns = $&fig"
-let fig = dpha_fall_max * 1e9
-echo "dpha_fall_delay_max_ns = $&fig"
-let fig = dphb_after_p_min * 1e9
-echo "dphb_after_p_min_ns = $&fig"
-let fig = dpha_after_p_min * 1e9
-echo "dpha_after_p_min_ns = $&fig"
-let fig = dph_rise_min * 1e9
-echo "dph_rise_delay_min_ns = $&fig"
-let fig = dph_rise_max * 1e9
-echo "dph_rise_delay_max_ns = $&fig"
-let fig = dph_stopped_min
-echo "dph_stopped_min_v = $&fig"
-let fig = strobe_delay_min * 1e9
-echo "strobe_delay_min_ns = $&fig"
-let fig = strobe_delay_max * 1e9
-echo "strobe_delay_max_ns = $&fig"
-let fig = strobe_lead_min * 1e9
-echo "strobe_to_clk_fall_min_ns = $&fig"
-let fig = strobe_width_min * 1e9
-echo "strobe_width_min_ns = $&fig"
-let fig = strobe_after_a_min * 1e9
-echo "strobe_after_phase_a_min_ns = $&fig"
-let fig = p1_rise * 1e9
-echo "p1_rise_ns = $&fig"
-let fig = p1_fall * 1e9
-echo "p1_fall_ns = $&fig"
-let fig = p2_rise * 1e9
-echo "p2_rise_ns = $&fig"
-let fig = p2_fall * 1e9
-echo "p2_fall_ns = $&fig"
-let fig = p3_rise * 1e9
-echo "p3_rise_ns = $&fig"
-let fig = p3_fall * 1e9
-echo "p3_fall_ns = $&fig"
-let fig = p4_rise * 1e9
-echo "p4_rise_ns = $&fig"
-let fig = p4_fall * 1e9
-echo "p4_fall_ns = $&fig"
-let fig = p5_rise * 1e9
-echo "p5_rise_ns = $&fig"
-let fig = p5_fall * 1e9
-echo "p5_fall_ns = $&fig"
-let fig = p6_rise * 1e9
-echo "p6_rise_ns = $&fig"
-let fig = p6_fall * 1e9
-echo "p6_fall_ns = $&fig"
-let fig = pha_rise * 1e9
-echo "pha_rise_ns = $&fig"
-let fig = pha_fall * 1e9
-echo "pha_fall_ns = $&fig"
-let fig = dphb_fall * 1e9
-echo "dphb_fall_ns = $&fig"
-let fig = strobe_rise * 1e9
-echo "strobe_rise_ns = $&fig"
-let fig = expected_cycles
-echo "expected_cycles = $&fig"
-let fig = a_cycles
-echo "phase_a_cycles = $&fig"
-let fig = b_cycles
-echo "phase_b_cycles = $&fig"
-let fig = pump_on_cycles
-echo "pump_on_cycles = $&fig"
-let fig = cycle_errors
-echo "cycle_errors = $&fig"
-let fig = runts
-echo "runt_pulses = $&fig"
-let fig = -idd_mean * 1e6
-echo "idd_mean_ua = $&fig"
-let fig = idd_third * 1e6
-echo "idd_one_third_ua = $&fig"
-let fig = idd_third * vd * 1e3
-echo "power_one_third_mw = $&fig"
-let fig = idd_own_third * 1e6
-echo "idd_own_one_third_ua = $&fig"
-let fig = idd_own_third * vd * 1e3
-echo "power_own_one_third_mw = $&fig"
-let fig = q_loads * 1e12
-echo "charge_coupling_loads_pc = $&fig"
-let fig = -q_enabled * 1e12
-echo "charge_enabled_cycle_pc = $&fig"
-let fig = -q_stopped * 1e12
-echo "charge_stopped_cycle_pc = $&fig"
+let figure = vecmin(gaps) * 1e9
+echo "gap_min_ns = $&figure"
+let figure = vecmax(gaps_short) * 1e9
+echo "gap_max_ns = $&figure"
+let figure = cross_level
+echo "cross_level_v = $&figure"
+let figure = vecmin(dph_fall) * 1e9
+echo "dph_fall_delay_min_ns = $&figure"
+let figure = vecmax(dph_fall) * 1e9
+echo "dph_fall_delay_max_ns = $&figure"
+let figure = vecmin(dph_after_p) * 1e9
+echo "dph_fall_after_p_min_ns = $&figure"
+let figure = vecmin(dph_rise) * 1e9
+echo "dph_rise_delay_min_ns = $&figure"
+let figure = vecmax(dph_rise) * 1e9
+echo "dph_rise_delay_max_ns = $&figure"
+let figure = vecmin(stopped)
+echo "dph_stopped_min_v = $&figure"
+let figure = vecmin(strobe_delay) * 1e9
+echo "strobe_delay_min_ns = $&figure"
+let figure = vecmax(strobe_delay) * 1e9
+echo "strobe_delay_max_ns = $&figure"
+let figure = vecmin(strobe_lead) * 1e9
+echo "strobe_to_clk_fall_min_ns = $&figure"
+let figure = vecmin(strobe_width) * 1e9
+echo "strobe_width_min_ns = $&figure"
+let figure = vecmin(strobe_after_a) * 1e9
+echo "strobe_after_phase_a_min_ns = $&figure"
+let figure = p1_rise * 1e9
+echo "p1_rise_ns = $&figure"
+let figure = p1_fall * 1e9
+echo "p1_fall_ns = $&figure"
+let figure = p2_rise * 1e9
+echo "p2_rise_ns = $&figure"
+let figure = p2_fall * 1e9
+echo "p2_fall_ns = $&figure"
+let figure = p3_rise * 1e9
+echo "p3_rise_ns = $&figure"
+let figure = p3_fall * 1e9
+echo "p3_fall_ns = $&figure"
+let figure = p4_rise * 1e9
+echo "p4_rise_ns = $&figure"
+let figure = p4_fall * 1e9
+echo "p4_fall_ns = $&figure"
+let figure = p5_rise * 1e9
+echo "p5_rise_ns = $&figure"
+let figure = p5_fall * 1e9
+echo "p5_fall_ns = $&figure"
+let figure = p6_rise * 1e9
+echo "p6_rise_ns = $&figure"
+let figure = p6_fall * 1e9
+echo "p6_fall_ns = $&figure"
+let figure = pha_rise * 1e9
+echo "pha_rise_ns = $&figure"
+let figure = pha_fall * 1e9
+echo "pha_fall_ns = $&figure"
+let figure = dphb_fall * 1e9
+echo "dphb_fall_ns = $&figure"
+let figure = expected
+echo "expected_cycles = $&figure"
+let figure = a_cycles
+echo "phase_a_cycles = $&figure"
+let figure = b_cycles
+echo "phase_b_cycles = $&figure"
+let figure = pump_on_cycles
+echo "pump_on_cycles = $&figure"
+let figure = runts
+echo "runt_pulses = $&figure"
+let figure = -idd_mean * 1e6
+echo "idd_mean_ua = $&figure"
+let figure = idd_third * 1e6
+echo "idd_one_third_ua = $&figure"
+let figure = idd_own_third * 1e6
+echo "idd_own_one_third_ua = $&figure"
+let figure = idd_own_third * vd * 1e3
+echo "power_own_one_third_mw = $&figure"
+let figure = -q_enabled * 1e12
+echo "charge_enabled_cycle_pc = $&figure"
+let figure = q_loads * 1e12
+echo "charge_coupling_caps_pc = $&figure"
+let figure = -q_stopped * 1e12
+echo "charge_stopped_cycle_pc = $&figure"
+let figure = failures
+echo "failures = $&figure"
 .endc
 
 .end

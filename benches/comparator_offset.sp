@@ -8,7 +8,7 @@ RSTB STBS STROBE 200
 * REF through the bench source, FB through the divider's Thevenin equivalent
 VREF REFS 0 1.2
 RREF REFS INN 1k
-CREF INN 0 1p
+CREF INN 0 5p
 VIN INS 0 1.2
 RIN INS INP 285k
 XCIN INP 0 sky130_fd_pr__cap_mim_m3_1 w=53.7 l=53.7

@@ -10,11 +10,11 @@ RSTB STBS STROBE 200
 * Each input change follows a strobe by 1 ns, so it has settled to within 10 uV by the next.
 * INP gets a copy of the 4 pF MIM inside INN, so both inputs see the same source at every corner.
 VREF REFS 0 1.2
-RREF REFS INN 1k
-CREF INN 0 1p
+RREF REFS INN 200
+CREF INN 0 5p
 VIN INS 0 PWL(0 1.19 26n 1.19 26.5n 1.2001 76n 1.2001 76.5n 1.21 126n 1.21 126.5n 1.1999)
-RIN INS INP 1k
-CIN INP 0 1p
+RIN INS INP 200
+CIN INP 0 5p
 XCIN INP 0 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 
 XDUT VDD 0 INP INN STROBE ABOVE filkor_comparator

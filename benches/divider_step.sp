@@ -1,13 +1,12 @@
 * Filkor divider, tap error after a step on OUT
 
 * supply, strobe and reference
-VDD VDDS 0 {vdd}
-VSUP VDDS VDD 0
+VDD VDD 0 {vdd}
 VSTB STBS 0 PULSE(0 {vdd} 10n 0.5n 0.5n 14.5n 50n)
 RSTB STBS STROBE 200
 VREF REFS 0 1.2
 RREF REFS REF 1k
-CREF REF 0 1p
+CREF REF 0 5p
 
 * OUT steps by 0.2 V, 10 ns before the third strobe
 VOUT OUTS 0 PWL(0 7.0 99n 7.0 100n 7.2)

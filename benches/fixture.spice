@@ -1,6 +1,11 @@
 * Filkor bench drive and load
-* Expects .param vdd (from the run's header), code, enable_time, trim_first, trim_second,
-* trim_third, second_time and third_time.
+* Expects .param vdd (from the run's header), code, enable_time, disable_time, reenable_time,
+* trim_first, trim_second, trim_third, second_time and third_time.
+
+* Gear integration: with trapezoidal steps and the default truncation tolerance, a strobe in a
+* quiet cycle can be taken in one or two steps, and the StrongARM then resolves the wrong way by
+* up to 20 mV of input.
+.options method=gear klu
 
 * supply with its source resistance
 Vsupply vdd_source 0 {vdd}
@@ -10,8 +15,10 @@ Rsupply vdd_source VDD 0.2
 Vclock clock_source 0 PULSE(0 {vdd} 10n 1n 1n 24n 50n)
 Rclock clock_source CLK 100
 
-* enable, low for a while so that every block starts from a known state
-Venable enable_source 0 PWL(0 0 {enable_time} 0 {enable_time + 1n} {vdd})
+* enable, low for a while so that every block starts from a known state,
+* then optionally low again from disable_time to reenable_time
+Venable enable_source 0 PWL(0 0 {enable_time} 0 {enable_time + 1n} {vdd} {disable_time} {vdd}
++ {disable_time + 1n} 0 {reenable_time} 0 {reenable_time + 1n} {vdd})
 Renable enable_source EN 1k
 
 * 1.2 V bench reference with its decoupling

@@ -69,7 +69,7 @@ def write_deck(env, name, header, circuit, params, stop_s, saves):
              f".include {env['netlist']}",
              f".include {ROOT / 'analog' / 'filkor_top.spice'}",
              f".include {ROOT / 'benches' / 'fixture.spice'}",
-             ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+             ".param " + " ".join(f"{key}={value}" for key, value in ({"disable_time": 1, "reenable_time": 2} | params).items()),
              circuit.rstrip("\n")]
     for index in range(0, len(saves), 8):
         lines.append(".save " + " ".join(saves[index:index + 8]))
@@ -80,8 +80,8 @@ def write_deck(env, name, header, circuit, params, stop_s, saves):
     return deck
 
 
-def simulate(env, deck):
-    """Run ngspice on one deck in the run folder and return the transient plot."""
+def run_ngspice(env, deck):
+    """Run ngspice on one deck in the run folder; returns its log, or raises if the run failed."""
     folder = env["folder"]
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = deck.with_suffix(".log")
@@ -90,6 +90,12 @@ def simulate(env, deck):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) or "simulation interrupted" in text.lower():
         raise BenchError(f"ngspice failed on {deck.name}; see {log}")
+    return text
+
+
+def simulate(env, deck):
+    """Run ngspice on one deck in the run folder and return the transient plot."""
+    run_ngspice(env, deck)
     raw = deck.with_suffix(".raw")
     plot = rawfile.last_plot(raw)
     raw.unlink()

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Filkor regulation bench: production trim at 27 C and 1.8 V, then the corner with that code."""
 
+import re
+import resource
 import sys
 
 import pumpbench as bench
@@ -11,58 +13,87 @@ TRIM_NOMINAL = 8
 TRIM_CODES = range(16)
 CODE_NOMINAL = 2
 CODES = range(4)
-TRIM_STEP_PCT = 0.5          # design step of the trim, for the first guess only
-SETTLE_S = 6e-6              # start-up allowance before the first trim window
-DWELL_S = 2.5e-6             # each trim code in the search run
-MEAN_WINDOW_S = 1.5e-6       # mean taken at the end of each dwell
-CORNER_RUN_S = 16e-6
-CORNER_WINDOW_S = 5e-6
+TRIM_RUN_S = 7e-6
+TRIM_WINDOW_S = 1.5e-6
+CORNER_RUN_S = 13e-6
+CORNER_WINDOW_S = 4e-6
 
 CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 
 
-def trim_run(env, header, name, codes):
-    """One run at the production point stepping through up to three trim codes; returns {code: mean}."""
-    codes = list(codes) + [codes[-1]] * (3 - len(codes))
-    second = SETTLE_S + DWELL_S
-    third = second + DWELL_S
-    stop = third + DWELL_S
-    params = {"code": CODE_NOMINAL, "enable_time": bench.ENABLE_S,
-              "trim_first": codes[0], "trim_second": codes[1], "trim_third": codes[2],
-              "second_time": second, "third_time": third}
-    deck = bench.write_deck(env, name, header, CIRCUIT, params, stop, ["v(OUT)"])
+def trim_run(env, header, name, trim, stop_s=TRIM_RUN_S):
+    """Mean output at the production point with one trim code, over the end of the run."""
+    params = {"code": CODE_NOMINAL, "enable_time": bench.ENABLE_S, "trim_first": trim, "trim_second": trim,
+              "trim_third": trim, "second_time": 1, "third_time": 2}
+    deck = bench.write_deck(env, name, header, CIRCUIT, params, stop_s, ["v(OUT)"])
     plot = bench.simulate(env, deck)
-    time, out = plot["time"], bench.voltage(plot, "OUT")
-    means = {}
-    for code, end in zip(codes, (second, third, stop)):
-        means.setdefault(code, waves.window_mean(time, out, end - MEAN_WINDOW_S, end))
-    for code, mean in means.items():
-        bench.log(env, f"trim search {name}: TRIM {code:2d} mean {mean:.4f} V")
-    return means
+    mean = waves.window_mean(plot["time"], bench.voltage(plot, "OUT"), stop_s - TRIM_WINDOW_S, stop_s)
+    bench.log(env, f"trim search {name}: TRIM {trim:2d} mean {mean:.4f} V")
+    return mean
 
 
-def production_trim(env):
-    """Search TRIM at 27 C and 1.8 V; returns the code and the untrimmed mean."""
+def divider_taps(env):
+    """FB over OUT for every TRIM code, from the divider alone at 27 C and 1.8 V without mismatch."""
+    text = bench.production_header(env).read_text()
+    text = re.sub(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)1", r"\g<1>0", text, flags=re.M | re.I)
+    header = env["folder"] / "nominal_header.spice"
+    header.write_text(text)
+    lines = [f"Filkor divider taps", f".include {header}", f".include {env['netlist']}",
+             ".func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}",
+             ".param trim=8", "Vout OUT 0 7"]
+    lines += [f"Vtrim{k} TRIM{k} 0 {{vdd * bit(trim, {2 ** k})}}" for k in range(4)]
+    lines += ["Xdivider OUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 filkor_divider", ".control"]
+    for code in TRIM_CODES:
+        lines += [f"alterparam trim={code}", "reset", "op", "let tap = v(fb) / v(out)", f'echo "tap {code} $&tap"']
+    lines += [".endc", ".end"]
+    deck = env["folder"] / "divider_taps.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = bench.run_ngspice(env, deck)
+    taps = {int(code): float(value) for code, value in re.findall(r"^tap (\d+) (\S+)$", log, re.M)}
+    if sorted(taps) != list(TRIM_CODES):
+        raise BenchError("the divider tap sweep did not report every TRIM code")
+    return taps
+
+
+def production_trim(env, devices):
+    """Production trim at 27 C and 1.8 V with the corner's process and the sample's mismatch.
+
+    OUT scales as 1/tap, so one run at the nominal code predicts every code. The predicted best code
+    is then run, and a neighbour is run too whenever its prediction from that run is closer to 7.00 V.
+    At a corner that is the production point, the run of the chosen code is the corner run of CODE 2.
+    """
+    taps = divider_taps(env)
     header = bench.production_header(env)
-    means = trim_run(env, header, "trim_nominal", [TRIM_NOMINAL])
-    untrimmed = means[TRIM_NOMINAL]
-    step = bench.TARGET_V * TRIM_STEP_PCT / 100
-    guess = min(max(TRIM_NOMINAL + round((bench.TARGET_V - untrimmed) / step), 1), 14)
-    means.update(trim_run(env, header, "trim_guess", [guess - 1, guess, guess + 1]))
+    production = env["temp"] == bench.PRODUCTION_TEMP and env["vdd"] == bench.PRODUCTION_VDD
+    untrimmed = trim_run(env, header, "trim_nominal", TRIM_NOMINAL)
+    measured = {TRIM_NOMINAL: untrimmed}
+    corner = {}
 
-    # walk until the best code has both neighbours measured (or sits at the end of the range)
+    def predict(code, base):
+        return measured[base] * taps[base] / taps[code]
+
+    best = min(TRIM_CODES, key=lambda code: abs(predict(code, TRIM_NOMINAL) - bench.TARGET_V))
     for attempt in range(4):
-        best = min(means, key=lambda code: abs(means[code] - bench.TARGET_V))
-        missing = [code for code in (best - 1, best + 1) if code in TRIM_CODES and code not in means]
-        if not missing:
+        if best not in measured:
+            if production:
+                corner[best] = corner_run(env, devices, best, CODE_NOMINAL)
+                measured[best] = corner[best]["vout_mean_v"]
+                bench.log(env, f"trim search: TRIM {best:2d} mean {measured[best]:.4f} V (corner run)")
+            else:
+                measured[best] = trim_run(env, header, f"trim_{best}", best)
+        better = min((code for code in (best - 1, best + 1) if code in TRIM_CODES),
+                     key=lambda code: abs(predict(code, best) - bench.TARGET_V))
+        if abs(predict(better, best) - bench.TARGET_V) >= abs(measured[best] - bench.TARGET_V):
             break
-        means.update(trim_run(env, header, f"trim_walk{attempt}", missing))
+        best = better
     else:
         raise BenchError("the trim search did not close on a code")
 
-    neighbours = ", ".join(f"TRIM {code} {means[code]:.4f} V" for code in (best - 1, best + 1) if code in means)
-    bench.log(env, f"production trim: TRIM {best} gives {means[best]:.4f} V; neighbours {neighbours}")
-    return best, untrimmed
+    neighbours = ", ".join(f"TRIM {code} {measured[code] if code in measured else predict(code, best):.4f} V"
+                           f"{'' if code in measured else ' predicted'}"
+                           for code in (best - 1, best + 1) if code in TRIM_CODES)
+    bench.log(env, f"production trim: TRIM {best} gives {measured[best]:.4f} V; neighbours {neighbours}")
+    return best, untrimmed, corner.get(best)
 
 
 def corner_run(env, devices, trim, code):
@@ -83,9 +114,9 @@ def corner_run(env, devices, trim, code):
 def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
-    trim, untrimmed = production_trim(env)
+    trim, untrimmed, reused = production_trim(env, devices)
     codes = [CODE_NOMINAL] if env["mismatch"] else list(CODES)
-    runs = [corner_run(env, devices, trim, code) for code in codes]
+    runs = [reused if code == CODE_NOMINAL and reused else corner_run(env, devices, trim, code) for code in codes]
 
     worst = {
         "vout_mean_v": max((run["vout_mean_v"] for run in runs), key=lambda v: abs(v - bench.TARGET_V)),
@@ -94,6 +125,8 @@ def main():
         "rating_margin_v": min(run["rating_margin_v"] for run in runs),
     }
     startups = [run["startup_us"] for run in runs]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.log(env, f"CPU time of this point: {cpu.ru_utime + cpu.ru_stime:.1f} s in ngspice")
     print(f"trim_code = {trim}")
     print(f"untrimmed_error_pct = {100 * (untrimmed - bench.TARGET_V) / bench.TARGET_V:.4f}")
     for key, value in worst.items():

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Filkor enable cycle: EN high, low for 20 us, then high again, with every device against its rating."""
+
+import sys
+
+import pumpbench as bench
+from pumpbench import BenchError
+from measure import waves
+
+DISABLE_S = 7e-6
+REENABLE_S = 27e-6
+RUN_S = 33e-6
+TRIM_NOMINAL = 8
+CODE_NOMINAL = 2
+
+CIRCUIT = bench.top_instance(bench.TOP_PORTS)
+
+
+def main():
+    env = bench.environment()
+    devices = bench.rated_devices(env, CIRCUIT)
+    params = {"code": CODE_NOMINAL, "enable_time": bench.ENABLE_S, "disable_time": DISABLE_S,
+              "reenable_time": REENABLE_S, "trim_first": TRIM_NOMINAL, "trim_second": TRIM_NOMINAL,
+              "trim_third": TRIM_NOMINAL, "second_time": 1, "third_time": 2}
+    saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
+    deck = bench.write_deck(env, "enable_cycle", env["header"], CIRCUIT, params, RUN_S, saves)
+    plot = bench.simulate(env, deck)
+    time, out = plot["time"], bench.voltage(plot, "OUT")
+
+    margin, worst, rows = bench.ratings.margin(devices, plot)
+    off_level = waves.window_mean(time, out, REENABLE_S - 0.5e-6, REENABLE_S)
+    restart = waves.settling_time(time, out, REENABLE_S, bench.TARGET_V, bench.BAND_V, bench.WINDOW_S)
+    bench.log(env, f"least margin {margin:.3f} V at {worst['device']} {worst['pair']} "
+                   f"({worst['peak_v']:.3f} V against {worst['rating_v']} V at {worst['time_s'] * 1e6:.3f} us)")
+    for row in sorted(rows, key=lambda row: row["margin_v"])[:10]:
+        bench.log(env, f"  {row['device']} {row['pair']}: {row['peak_v']:.3f} V of {row['rating_v']} V")
+    print(f"rating_margin_v = {margin:.6g}")
+    print(f"out_before_reenable_v = {off_level:.6g}")
+    if restart is not None:
+        print(f"restart_us = {1e6 * restart:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, waves.MeasureError, bench.ratings.NetlistError, bench.rawfile.RawFileError, KeyError) as error:
+        print(f"enable cycle bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Filkor gated pump: one cycle on and three off against continuous pumping, OUT held at 7.0 V."""
+
+import re
+import sys
+
+import numpy as np
+
+import pumpbench as bench
+from pumpbench import BenchError
+from measure import waves
+
+CODES = range(4)
+PATTERN_START_S = 3.05e-6      # continuous pumping before, one cycle in four after
+PERIOD_S = 50e-9
+RUN_S = 5.85e-6
+CONTINUOUS_WINDOW = (2.05e-6, 3.05e-6)
+ISOLATED_WINDOW = (3.25e-6, 5.65e-6)
+
+CIRCUIT = """\
+Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON filkor_clkgen
+Xpump VDD 0 PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 CODE0 CODE1 OUT_PUMP filkor_pump
+Cstrobe STROBE 0 100f
+* output held at 7.0 V, the probe measures the charge of each pulse
+Vprobe OUT_PUMP OUT_HOLD 0
+Rhold OUT_HOLD hold_source 1
+Vhold hold_source 0 7.0
+* ABOVE low until the pattern starts, then low for one falling CLK edge in four
+Vabove above_source 0 PULSE(0 {vdd} 3.05u 1n 1n 148n 200n)
+Rabove above_source ABOVE 1k
+"""
+
+
+def main():
+    env = bench.environment()
+    devices = bench.rated_devices(env, CIRCUIT)
+    leak_nodes = [node for node in bench.ratings.nodes(devices) if re.fullmatch(r"xpump\.[^.]+\.d\d?", node)]
+    if not leak_nodes:
+        raise BenchError("no leak-switch node D found in the pump")
+    saves = ["i(vprobe)"] + [f"v({node})" for node in leak_nodes]
+    least, ratios = [], []
+    for code in CODES:
+        params = {"code": code, "enable_time": bench.ENABLE_S, "trim_first": 8, "trim_second": 8, "trim_third": 8,
+                  "second_time": 1, "third_time": 2}
+        deck = bench.write_deck(env, f"gated_code{code}", env["header"], CIRCUIT, params, RUN_S, saves)
+        plot = bench.simulate(env, deck)
+        time, charge = plot["time"], bench.current(plot, "vprobe")
+        start, stop = CONTINUOUS_WINDOW
+        continuous = waves.window_mean(time, charge, start, stop) * PERIOD_S
+        start, stop = ISOLATED_WINDOW
+        isolated = waves.window_mean(time, charge, start, stop) * 4 * PERIOD_S
+        after = time >= PATTERN_START_S
+        lowest = min(float(np.min(bench.voltage(plot, node)[after])) for node in leak_nodes)
+        ratio = isolated / continuous
+        bench.log(env, f"CODE {code}: continuous {continuous * 1e12:.2f} pC a cycle, isolated pulse "
+                       f"{isolated * 1e12:.2f} pC, ratio {ratio:.3f}, least V(D) {lowest:.3f} V over {len(leak_nodes)} nodes")
+        least.append(lowest)
+        ratios.append(ratio)
+    print(f"d_min_v = {min(least):.6g}")
+    print(f"pulse_ratio_min = {min(ratios):.6g}")
+    print(f"pulse_ratio_max = {max(ratios):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, waves.MeasureError, bench.ratings.NetlistError, bench.rawfile.RawFileError, KeyError) as error:
+        print(f"gated bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

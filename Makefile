@@ -2,8 +2,9 @@
 PYTHON ?= python3
 CONFIG := signoff/filkor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+REVIEW_BENCHES := stage_onestage pump_unregulated gated enable_cycle divider_step comparator_resolve clkgen_timing
 
-.PHONY: run test signoff findings
+.PHONY: run test signoff review plots
 
 # whole circuit at the typical corner
 run:
@@ -15,3 +16,10 @@ test:
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# runs for the plan review's findings, at the typical corner
+review:
+	@for bench in $(REVIEW_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Filkor enable cycle: EN high, low for 20 us, then high again, with every device against its rating."""
 
-import sys
 
 import pumpbench as bench
-from pumpbench import BenchError
 from measure import waves
 
 DISABLE_S = 7e-6
@@ -42,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, waves.MeasureError, bench.ratings.NetlistError, bench.rawfile.RawFileError, KeyError) as error:
-        print(f"enable cycle bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "enable cycle")

@@ -2,7 +2,6 @@
 """Filkor gated pump: one cycle on and three off against continuous pumping, OUT held at 7.0 V."""
 
 import re
-import sys
 
 import numpy as np
 
@@ -22,8 +21,8 @@ Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON fi
 Xpump VDD 0 PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 CODE0 CODE1 OUT_PUMP filkor_pump
 Cstrobe STROBE 0 100f
 * output held at 7.0 V, the probe measures the charge of each pulse
-Vprobe OUT_PUMP OUT_HOLD 0
-Rhold OUT_HOLD hold_source 1
+Vprobe OUT_PUMP OUT 0
+Rhold OUT hold_source 1
 Vhold hold_source 0 7.0
 * ABOVE low until the pattern starts, then low for one falling CLK edge in four
 Vabove above_source 0 PULSE(0 {vdd} 3.05u 1n 1n 148n 200n)
@@ -63,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, waves.MeasureError, bench.ratings.NetlistError, bench.rawfile.RawFileError, KeyError) as error:
-        print(f"gated bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "gated")

@@ -137,3 +137,12 @@ def regulation_figures(plot, devices, settle_window_s):
 def log(env, text):
     with open(env["folder"] / "bench.log", "a") as handle:
         handle.write(text.rstrip("\n") + "\n")
+
+
+def run(main, name):
+    """Exit with main's status; a failed run or measurement prints why and exits 1."""
+    try:
+        sys.exit(main())
+    except (BenchError, waves.MeasureError, ratings.NetlistError, rawfile.RawFileError, KeyError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -38,7 +38,7 @@ def divider_taps(env):
     text = re.sub(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)1", r"\g<1>0", text, flags=re.M | re.I)
     header = env["folder"] / "nominal_header.spice"
     header.write_text(text)
-    lines = [f"Filkor divider taps", f".include {header}", f".include {env['netlist']}",
+    lines = ["Filkor divider taps", f".include {header}", f".include {env['netlist']}",
              ".func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}",
              ".param trim=8", "Vout OUT 0 7"]
     lines += [f"Vtrim{k} TRIM{k} 0 {{vdd * bit(trim, {2 ** k})}}" for k in range(4)]
@@ -141,8 +141,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, waves.MeasureError, bench.ratings.NetlistError, bench.rawfile.RawFileError, KeyError) as error:
-        print(f"regulation bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "regulation")

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Filkor unregulated bench: clock generator, pump and divider with the clock gate held open."""
 
-import sys
 
 import pumpbench as bench
-from pumpbench import BenchError
 from measure import waves
 
 CODES = range(4)
@@ -47,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, waves.MeasureError, bench.ratings.NetlistError, bench.rawfile.RawFileError, KeyError) as error:
-        print(f"unregulated bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "unregulated")

@@ -18,3 +18,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Tap error of -0.17 mV.** The string's own body capacitance upset the compensation. The FB-to-VSS MIMs were reduced by 26 fF.
 - **Systematic offset of 10 mV.** REF carried 1 pF against 5.8 pF on FB, so the common-mode kickback became differential. A 4 pF MIM on INN balances the two inputs.
 - **Tap error of 1.4 mV at the end trim codes.** A fixed compensation capacitor no longer matched the resistive ratio once the trim changed the lower leg by 4%. The FB-to-VSS capacitor is now trimmed by the same TRIM bits in binary-weighted 28 fF units.
+
+## Pump
+
+- **Chain stuck at 2.2 to 2.5 V with 100/0.5 um transfer switches.** Reverse current as X fell held nodes k and k+1 together, so M3 never reset the gate. The switch went to 35/0.5 um with a 0.14 pF gate MIM to node k+1.
+- **Output-switch gate collapsed at start-up.** OUT is static, so nothing pulled node 6 away from it, and the gate fell to D and latched the switch on (Vsg 6.6 V, slow corner stuck at 6.8 V). Two diode-connected pMOS from node k to the gate clamp Vsg near 2.7 V, and the output gate capacitor goes to DPHB so that it lifts the gate as node 6 should part from OUT.
+- **9 V across the DPHB gate capacitor.** It became two MIMs in series with their midpoint held by res_high_po.
+- **Node 1 refilled only to 1.64 V.** A 35 um input switch was too weak. The input switch has its own subcircuit with two 100/0.5 um devices and a fixed leak.
+- **Input-switch GT and D at -0.4 to -0.57 V at the fast corner.** A 300 fF leak was too large for the 0.4 pF gate. It is 200 fF, and D still dips to -0.35 V at fast.
+- **A resistor from node k+1 to the gate made the output worse (5.6 to 7.0 V).** It was meant to relax the gate before X fell. It was dropped.
+- **OUT capacitor midpoint below halfway.** The 4 pF bottom plate of the upper MIM loaded the midpoint. The upper MIM was flipped so its bottom plate sits on OUT.
+
+## Benches
+
+- **Regulated mean moved by 0.3 V with the time step.** Trapezoidal integration took the strobe of a quiet cycle in one or two steps and the StrongARM resolved the wrong way by up to 20 mV of input, so the comparator showed 20 mV of false hysteresis only while the pump was idle. The benches use Gear integration, after which the wrong decisions are all under 1 mV, the comparator's own offset.
+- **Trim search read 7.12 V for a code that gives 7.01 V.** Stepping TRIM within one run upset FB for about 2 us because the compensation capacitors hold the old ratio until the 2 MOhm string recharges them. Each trim code is now a run of its own from EN, and the search predicts the other codes from the divider's tap ratios.
+- **Pump bench sink drew 150 to 180 uA above 8 V.** Drain-to-substrate current of the cascode. The whole-circuit benches use a behavioural 100 uA sink that stops at 0 V.

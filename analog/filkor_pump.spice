@@ -3,12 +3,11 @@
 * One transfer switch with its own gate leak bank.
 * LO and HI are the nodes it joins, X, Y and DY the phases of LO, HI and the delayed phase paired with Y.
 * XG0, XG1, DY0, DY1 are the same phases gated by CODE0 and CODE1.
-* The gate capacitor is placed outside on GT.
 .subckt filkor_pump_stage LO HI GT X Y DY XG0 XG1 DY0 DY1 VSS
 
-* Transfer switch. At 100 um its reverse current at each turn-off held the
-* chain together and cost more than it gained, so it is 35 um.
-XM1 HI GT LO well sky130_fd_pr__pfet_g5v0d10v5 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+* Transfer switch. A wider M1 loses more charge backwards at each turn-off than it gains,
+* and it loads GT. 25 um gave the most output at slow -40 C (35 and 60 um gave less).
+XM1 HI GT LO well sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 * resets GT to HI as soon as LO falls a threshold below it
 XM3 GT LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
@@ -24,20 +23,37 @@ XMW2 well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * Forward diode so the chain follows OUT down while the clock is stopped.
 XMD HI HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Fixed 40 fF leak segment. Each switch is wide enough to follow the DY edge.
-XML GT X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMR d Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC d DY sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+* Gate capacitor, 0.14 pF to DY. DY falls after X has risen and kicks GT down on top of the
+* leak, and it rises as X falls, so GT is lifted before M3 can act and M1 stops conducting
+* backwards sooner. Coupled to HI instead, it gave about 0.2 V less output at slow.
+* GT sits up to 9 V above DY, so it is two MIMs in series with the midpoint held halfway.
+XCGA GT gmid sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+XCGB gmid DY sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+XRGA GT gmid VSS sky130_fd_pr__res_high_po w=0.35 l=5000
+XRGB gmid DY VSS sky130_fd_pr__res_high_po w=0.35 l=5000
+* bottom plates, 5% of 0.28 pF (the kit's MIM has none)
+Cbgm gmid VSS 14f
+Cbgd DY VSS 14f
 
-* CODE0 segment, 40 fF
+* C_LK bank of 180, 190, 200 and 210 fF for CODE 0 to 3, sized by equation 1 of the paper
+* for the gate node as measured, about 0.38 pF with the gate capacitor and the channel of M1.
+* The leak alone then drops GT by 1.25 to 1.45 V at tt, and the DY kick adds about 0.65 V.
+* Near 150 fF the pump started too slowly at slow -40 C, and past 210 fF the reverse current
+* of the deeper gate costs output at slow, so the codes are kept close together.
+* Each leak switch is sized to follow the DY edge.
+XML GT X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR d Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC d DY sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
+
+* CODE0 segment, 10 fF
 XML0 GT XG0 d0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR0 d0 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC0 d0 DY0 sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+XC0 d0 DY0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
-* CODE1 segment, 80 fF
-XML1 GT XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CODE1 segment, 20 fF
+XML1 GT XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1 d1 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1 d1 DY1 sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+XC1 d1 DY1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 
 * local wires
 Cgt GT VSS 5f
@@ -110,22 +126,6 @@ XS5 n5 n6 gate5 PHB PHA DPHA phb0 phb1 dpha0 dpha1 VSS filkor_pump_stage
 * output switch, as strong as the others
 XSOUT n6 OUT gate_out PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
 
-* Gate capacitors, 0.14 pF each, which bring every gate node to about 0.2 pF.
-* Inner gates couple to their HI node.
-XCG1 gate1 n2 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
-XCG2 gate2 n3 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
-XCG3 gate3 n4 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
-XCG4 gate4 n5 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
-XCG5 gate5 n6 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
-
-* OUT never moves, so the output gate couples to DPHB instead. DPHB rises as PHA falls,
-* lifts the gate and lets node 6 part from OUT before M3 has to act. The gate sits near
-* OUT, up to 9 V from DPHB, so it is two MIMs in series with the midpoint held halfway.
-XCGOA gate_out gate_mid sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-XCGOB gate_mid DPHB sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-XRGOA gate_out gate_mid VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XRGOB gate_mid DPHB VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-
 * coupling capacitors, 20 pF
 XC1 n1 P1 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC2 n2 P2 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -166,18 +166,12 @@ Cb5b P5 VSS 2p
 Cb6a m6 VSS 2p
 Cb6b P6 VSS 2p
 Cboa OUT VSS 4p
-Cbg1 n2 VSS 7f
-Cbg2 n3 VSS 7f
-Cbg3 n4 VSS 7f
-Cbg4 n5 VSS 7f
-Cbg5 n6 VSS 7f
-Cbgo gate_mid VSS 15f
-Cbd DPHA VSS 6f
-Cbb DPHB VSS 31f
-Cbda0 dpha0 VSS 6f
-Cbda1 dpha1 VSS 12f
-Cbdb0 dphb0 VSS 8f
-Cbdb1 dphb1 VSS 16f
+Cbd DPHA VSS 27f
+Cbb DPHB VSS 37f
+Cbda0 dpha0 VSS 2f
+Cbda1 dpha1 VSS 3f
+Cbdb0 dphb0 VSS 2f
+Cbdb1 dphb1 VSS 3f
 
 * wires along the pump
 Cwpha PHA VSS 100f

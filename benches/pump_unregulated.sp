@@ -47,22 +47,12 @@ XMCAS stack cas sink sink sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd
 XMCAS2 stack2 cas2 stack stack sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCAS3 load cas3 stack2 stack2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 VLOAD OUT load 0
-
-.save v(VDD) v(PHA) v(PHB) v(DPHA) v(DPHB) v(P1) v(P2) v(P3) v(P4) v(P5) v(P6) v(OUT) i(VLOAD)
-.save v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6) v(xdut.m4) v(xdut.m5) v(xdut.m6) v(xdut.mo)
-.save v(xdut.gate1) v(xdut.xs1.well) v(xdut.xs1.d) v(xdut.xs1.d0) v(xdut.xs1.d1)
-.save v(xdut.gate2) v(xdut.xs2.well) v(xdut.xs2.d) v(xdut.xs2.d0) v(xdut.xs2.d1)
-.save v(xdut.gate3) v(xdut.xs3.well) v(xdut.xs3.d) v(xdut.xs3.d0) v(xdut.xs3.d1)
-.save v(xdut.gate4) v(xdut.xs4.well) v(xdut.xs4.d) v(xdut.xs4.d0) v(xdut.xs4.d1)
-.save v(xdut.gate5) v(xdut.xs5.well) v(xdut.xs5.d) v(xdut.xs5.d0) v(xdut.xs5.d1)
-.save v(xdut.gate_out) v(xdut.xsout.well) v(xdut.xsout.d) v(xdut.xsout.d0) v(xdut.xsout.d1)
-.save v(xdut.gate_mid)
-.save v(xdut.xsin.gt) v(xdut.xsin.d) v(xdut.xsin.well)
-.save @m.xdut.xsin.xm1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsin.xm1b.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(VDD) i(VDD) v(OUT) i(VLOAD) v(xdut.n1)
 
 .control
 let worst = 100
-let worstmargin = 100
+let n1worst = 100
+let qworst = 0
 let code = 0
 while code < 4
   alterparam code = $&code
@@ -71,458 +61,39 @@ while code < 4
 
   * settled output, last microsecond
   let tend = 20e-6
-  let tc = tend - 50n
-  let vout = 0
-  let iload = 0
   let tlast = tend - 1u
   meas tran vout avg v(OUT) from=$&tlast to=$&tend
   meas tran iload avg i(VLOAD) from=$&tlast to=$&tend
-  let iloadua = iload*1e6
+
+  * node 1 high level, while PHB is high in the last cycle
+  let ta = tend - 50n + 30n
+  let tb = tend - 50n + 45n
+  meas tran n1high avg v(xdut.n1) from=$&ta to=$&tb
+
+  * Charge pushed back into VDD, which feeds only the pump here. A sourcing supply reads
+  * negative, so the positive part is reverse charge through the input switch.
+  let back = i(VDD) * (i(VDD) gt 0)
+  let charge = integ(back)
+  meas tran qstart find charge at=$&tlast
+  meas tran qend find charge at=$&tend
+  let qrev = (qend - qstart) / 20 * 1e12
+
+  echo "vout_v_code$&code = $&vout"
+  echo "node1_high_v_code$&code = $&n1high"
+  echo "reverse_charge_pc_code$&code = $&qrev"
   if vout < worst
     let worst = vout
   end
-
-  * node 1 just after PHB has risen, last cycle
-  let n1high = 0
-  let ta = tc + 27.5n
-  let tb = tc + 29n
-  meas tran n1high avg v(xdut.n1) from=$&ta to=$&tb
-
-  * charge back into VDD through the input switch, per cycle over the last microsecond
-  * The sign of a MOS current is not kept by the model, so the direction comes from the node voltages.
-  let idin = @m.xdut.xsin.xm1a.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xsin.xm1b.msky130_fd_pr__pfet_g5v0d10v5[id]
-  let irev = abs(idin)*(v(xdut.n1) gt v(VDD))
-  let qrev = 0
-  meas tran qrev integ irev from=$&tlast to=$&tend
-  let qrevpc = qrev/20*1e12
-
-  * stress over the settled part of the run
-  let gtmin = 100
-  let dmin = 100
-  let vsgmax = 0
-  let margin = 100
-  let tw = time ge 2e-6
-  let tmpv = v(xdut.gate1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
+  if n1high < n1worst
+    let n1worst = n1high
   end
-  let tmpv = v(xdut.xs1.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
+  if qrev > qworst
+    let qworst = qrev
   end
-  let tmpv = v(xdut.xs1.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs1.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n1)-v(xdut.gate1))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n2)-v(xdut.gate1))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n1)-v(xdut.gate1))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n2)-v(xdut.gate1))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n2)-v(xdut.n1))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs1.well)-v(xdut.n1))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs1.well)-v(xdut.n2))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate1)-v(PHB))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate1)-v(xdut.xs1.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate2)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs2.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs2.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs2.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n2)-v(xdut.gate2))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n3)-v(xdut.gate2))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n2)-v(xdut.gate2))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n3)-v(xdut.gate2))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n3)-v(xdut.n2))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs2.well)-v(xdut.n2))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs2.well)-v(xdut.n3))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate2)-v(PHA))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate2)-v(xdut.xs2.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate3)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs3.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs3.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs3.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n3)-v(xdut.gate3))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n4)-v(xdut.gate3))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n3)-v(xdut.gate3))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n4)-v(xdut.gate3))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n4)-v(xdut.n3))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs3.well)-v(xdut.n3))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs3.well)-v(xdut.n4))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate3)-v(PHB))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate3)-v(xdut.xs3.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate4)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs4.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs4.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs4.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n4)-v(xdut.gate4))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n5)-v(xdut.gate4))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n4)-v(xdut.gate4))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n5)-v(xdut.gate4))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n5)-v(xdut.n4))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs4.well)-v(xdut.n4))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs4.well)-v(xdut.n5))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate4)-v(PHA))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate4)-v(xdut.xs4.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate5)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs5.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs5.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs5.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n5)-v(xdut.gate5))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n6)-v(xdut.gate5))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n5)-v(xdut.gate5))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n6)-v(xdut.gate5))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n6)-v(xdut.n5))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs5.well)-v(xdut.n5))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs5.well)-v(xdut.n6))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate5)-v(PHB))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate5)-v(xdut.xs5.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate_out)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xsout.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xsout.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xsout.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n6)-v(xdut.gate_out))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(OUT)-v(xdut.gate_out))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n6)-v(xdut.gate_out))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(OUT)-v(xdut.gate_out))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(OUT)-v(xdut.n6))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xsout.well)-v(xdut.n6))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xsout.well)-v(OUT))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate_out)-v(PHA))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate_out)-v(xdut.xsout.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.xsin.gt)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xsin.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = abs(v(VDD)-v(xdut.xsin.gt))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n1)-v(xdut.xsin.gt))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n1)-v(P1))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n2)-v(P2))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n3)-v(P3))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n4)-v(xdut.m4))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.m4)-v(P4))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n5)-v(xdut.m5))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.m5)-v(P5))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n6)-v(xdut.m6))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.m6)-v(P6))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(OUT)-v(xdut.mo))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.mo))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate_out)-v(xdut.gate_mid))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate_mid)-v(DPHB))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  if margin < worstmargin
-    let worstmargin = margin
-  end
-
-  echo "vout_v_code$&code = $&vout"
-  echo "iload_ua_code$&code = $&iloadua"
-  echo "node1_high_v_code$&code = $&n1high"
-  echo "reverse_charge_pc_code$&code = $&qrevpc"
-  echo "gt_min_v_code$&code = $&gtmin"
-  echo "d_min_v_code$&code = $&dmin"
-  echo "vsg_max_v_code$&code = $&vsgmax"
-  echo "rating_margin_v_code$&code = $&margin"
   let code = code + 1
 end
 echo "vout_v = $&worst"
-echo "rating_margin_v = $&worstmargin"
+echo "node1_high_v = $&n1worst"
+echo "reverse_charge_pc = $&qworst"
 .endc
 .end

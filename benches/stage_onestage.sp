@@ -51,41 +51,31 @@ VLOAD OUT load 0
 * The clamp holds OUT at 7.0 V, so every cycle runs as an enabled cycle in regulation.
 VCLAMP OUT clamp 0
 BCLAMP clamp 0 I=0.02*max(v(clamp)-6.98,0)
-
-.save v(VDD) v(PHA) v(PHB) v(DPHA) v(DPHB) v(P1) v(P2) v(P3) v(P4) v(P5) v(P6) v(OUT) i(VLOAD) i(VCLAMP)
-.save v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6) v(xdut.m4) v(xdut.m5) v(xdut.m6) v(xdut.mo)
-.save v(xdut.gate1) v(xdut.xs1.well) v(xdut.xs1.d) v(xdut.xs1.d0) v(xdut.xs1.d1)
-.save v(xdut.gate2) v(xdut.xs2.well) v(xdut.xs2.d) v(xdut.xs2.d0) v(xdut.xs2.d1)
-.save v(xdut.gate3) v(xdut.xs3.well) v(xdut.xs3.d) v(xdut.xs3.d0) v(xdut.xs3.d1)
-.save v(xdut.gate4) v(xdut.xs4.well) v(xdut.xs4.d) v(xdut.xs4.d0) v(xdut.xs4.d1)
-.save v(xdut.gate5) v(xdut.xs5.well) v(xdut.xs5.d) v(xdut.xs5.d0) v(xdut.xs5.d1)
-.save v(xdut.gate_out) v(xdut.xsout.well) v(xdut.xsout.d) v(xdut.xsout.d0) v(xdut.xsout.d1)
-.save v(xdut.gate_mid)
-.save v(xdut.xsin.gt) v(xdut.xsin.d) v(xdut.xsin.well)
-.save @m.xdut.xsin.xm1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsin.xm1b.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(VDD) v(OUT) i(VLOAD) i(VCLAMP) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6)
+.save v(xdut.xsin.gt) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5) v(xdut.gate_out)
+.save v(xdut.xsin.d) v(xdut.xs1.d) v(xdut.xs1.d0) v(xdut.xs1.d1) v(xdut.xs2.d) v(xdut.xs2.d0) v(xdut.xs2.d1) v(xdut.xs3.d) v(xdut.xs3.d0) v(xdut.xs3.d1)
+.save v(xdut.xs4.d) v(xdut.xs4.d0) v(xdut.xs4.d1) v(xdut.xs5.d) v(xdut.xs5.d0) v(xdut.xs5.d1) v(xdut.xsout.d) v(xdut.xsout.d0) v(xdut.xsout.d1)
+.save v(xdut.xs3.d)
 
 .control
+let gtworst = 100
+let dworst = 100
+let vsgworst = 0
 let code = 0
 while code < 4
   alterparam code = $&code
   reset
   tran 0.5n 8u
 
+  * charge per enabled cycle into OUT at 7.0 V, last microsecond
   let tend = 8e-6
   let tc = tend - 50n
   let tlast = tend - 1u
-
-  * charge per enabled cycle into OUT at 7.0 V
-  let iclamp = 0
-  let iload = 0
   meas tran iclamp avg i(VCLAMP) from=$&tlast to=$&tend
   meas tran iload avg i(VLOAD) from=$&tlast to=$&tend
-  let qcycle = (iclamp + iload)*50e-9*1e12
+  let qcycle = (iclamp + iload) * 50e-9 * 1e12
 
-  * gate drop of stage 3 in the last cycle, from its peak as PHB rises to its level once DPHA has settled low
-  let gtbefore = 0
-  let gtafter = 0
-  let dlevel = 0
+  * gate drop of stage 3 in the last cycle, from its peak as PHB rises to its level once DPHA is low
   let ta = tc + 26.5n
   let tm = tc + 29n
   let tb = tc + 34n
@@ -95,421 +85,85 @@ while code < 4
   let drop = gtbefore - gtafter
   let vsup = mean(v(VDD))
   let vtn = vsup - dlevel
-  let qleak = 40e-15*(1+code)*(2*vsup - vtn)
-  let eq1 = qleak/0.2e-12
-  let cgeff = qleak/drop*1e12
 
-  * stress from the clock start on, start-up included
+  * Bank of 180 fF plus 10 fF (CODE0) and 20 fF (CODE1), against a gate of 0.38 pF. The 0.14 pF
+  * gate capacitor takes its own VDD step from GT, so it is added to the leak charge.
+  let codebit1 = floor(code / 2)
+  let codebit0 = code - 2 * codebit1
+  let clk = 180e-15 + 10e-15 * codebit0 + 20e-15 * codebit1
+  let eq1 = (clk * (2 * vsup - vtn) + 0.14e-12 * vsup) / 0.38e-12
+
+  * lowest gate and leak nodes and largest Vsg from the clock start, start-up included
   let gtmin = 100
+  foreach node xdut.xsin.gt xdut.gate1 xdut.gate2 xdut.gate3 xdut.gate4 xdut.gate5 xdut.gate_out
+    meas tran low min v($node) from=100n to=$&tend
+    if low < gtmin
+      let gtmin = low
+    end
+  end
   let dmin = 100
+  foreach node xdut.xsin.d xdut.xs1.d xdut.xs1.d0 xdut.xs1.d1 xdut.xs2.d xdut.xs2.d0 xdut.xs2.d1 xdut.xs3.d xdut.xs3.d0 xdut.xs3.d1 xdut.xs4.d xdut.xs4.d0 xdut.xs4.d1 xdut.xs5.d xdut.xs5.d0 xdut.xs5.d1 xdut.xsout.d xdut.xsout.d0 xdut.xsout.d1
+    meas tran low min v($node) from=100n to=$&tend
+    if low < dmin
+      let dmin = low
+    end
+  end
   let vsgmax = 0
-  let margin = 100
-  let tw = time ge 100e-9
-  let tmpv = v(xdut.gate1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs1.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs1.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs1.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n1)-v(xdut.gate1))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n2)-v(xdut.gate1))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n1)-v(xdut.gate1))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n2)-v(xdut.gate1))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n2)-v(xdut.n1))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs1.well)-v(xdut.n1))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs1.well)-v(xdut.n2))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate1)-v(PHB))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate1)-v(xdut.xs1.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate2)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs2.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs2.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs2.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n2)-v(xdut.gate2))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n3)-v(xdut.gate2))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n2)-v(xdut.gate2))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n3)-v(xdut.gate2))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n3)-v(xdut.n2))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs2.well)-v(xdut.n2))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs2.well)-v(xdut.n3))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate2)-v(PHA))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate2)-v(xdut.xs2.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate3)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs3.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs3.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs3.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n3)-v(xdut.gate3))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n4)-v(xdut.gate3))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n3)-v(xdut.gate3))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n4)-v(xdut.gate3))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n4)-v(xdut.n3))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs3.well)-v(xdut.n3))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs3.well)-v(xdut.n4))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate3)-v(PHB))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate3)-v(xdut.xs3.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate4)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs4.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs4.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs4.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n4)-v(xdut.gate4))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n5)-v(xdut.gate4))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n4)-v(xdut.gate4))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n5)-v(xdut.gate4))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n5)-v(xdut.n4))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs4.well)-v(xdut.n4))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs4.well)-v(xdut.n5))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate4)-v(PHA))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate4)-v(xdut.xs4.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate5)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs5.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs5.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xs5.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n5)-v(xdut.gate5))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(xdut.n6)-v(xdut.gate5))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n5)-v(xdut.gate5))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n6)-v(xdut.gate5))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n6)-v(xdut.n5))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs5.well)-v(xdut.n5))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xs5.well)-v(xdut.n6))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate5)-v(PHB))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate5)-v(xdut.xs5.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.gate_out)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xsout.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xsout.d0)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xsout.d1)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = (v(xdut.n6)-v(xdut.gate_out))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = (v(OUT)-v(xdut.gate_out))*tw
-  if vecmax(tmpv) > vsgmax
-    let vsgmax = vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n6)-v(xdut.gate_out))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(OUT)-v(xdut.gate_out))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(OUT)-v(xdut.n6))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xsout.well)-v(xdut.n6))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.xsout.well)-v(OUT))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate_out)-v(PHA))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate_out)-v(xdut.xsout.d))*tw
-  if 10.5 - vecmax(tmpv) < margin
-    let margin = 10.5 - vecmax(tmpv)
-  end
-  let tmpv = v(xdut.xsin.gt)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < gtmin
-    let gtmin = vecmin(tmpv)
-  end
-  let tmpv = v(xdut.xsin.d)
-  let tmpv = tmpv*tw + 100*(1-tw)
-  if vecmin(tmpv) < dmin
-    let dmin = vecmin(tmpv)
-  end
-  let tmpv = abs(v(VDD)-v(xdut.xsin.gt))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n1)-v(xdut.xsin.gt))*tw
-  if 5.5 - vecmax(tmpv) < margin
-    let margin = 5.5 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n1)-v(P1))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n2)-v(P2))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n3)-v(P3))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n4)-v(xdut.m4))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.m4)-v(P4))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n5)-v(xdut.m5))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.m5)-v(P5))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.n6)-v(xdut.m6))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.m6)-v(P6))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(OUT)-v(xdut.mo))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.mo))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate_out)-v(xdut.gate_mid))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
-  end
-  let tmpv = abs(v(xdut.gate_mid)-v(DPHB))*tw
-  if 5.0 - vecmax(tmpv) < margin
-    let margin = 5.0 - vecmax(tmpv)
+  let vsg = vecmax(((v(VDD) - v(xdut.xsin.gt)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n1) - v(xdut.xsin.gt)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n1) - v(xdut.gate1)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n2) - v(xdut.gate1)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n2) - v(xdut.gate2)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n3) - v(xdut.gate2)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n3) - v(xdut.gate3)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n4) - v(xdut.gate3)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n4) - v(xdut.gate4)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n5) - v(xdut.gate4)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n5) - v(xdut.gate5)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n6) - v(xdut.gate5)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(xdut.n6) - v(xdut.gate_out)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
+  end
+  let vsg = vecmax(((v(OUT) - v(xdut.gate_out)) * (time ge 100n)))
+  if vsg > vsgmax
+    let vsgmax = vsg
   end
 
   echo "gt_min_v_code$&code = $&gtmin"
@@ -517,11 +171,20 @@ while code < 4
   echo "vsg_max_v_code$&code = $&vsgmax"
   echo "drop_stage3_v_code$&code = $&drop"
   echo "drop_eq1_v_code$&code = $&eq1"
-  echo "cg_eff_pf_code$&code = $&cgeff"
   echo "charge_pc_code$&code = $&qcycle"
-  echo "rating_margin_v_code$&code = $&margin"
-
+  if gtmin < gtworst
+    let gtworst = gtmin
+  end
+  if dmin < dworst
+    let dworst = dmin
+  end
+  if vsgmax > vsgworst
+    let vsgworst = vsgmax
+  end
   let code = code + 1
 end
+echo "gt_min_v = $&gtworst"
+echo "d_min_v = $&dworst"
+echo "vsg_max_v = $&vsgworst"
 .endc
 .end

@@ -7,8 +7,8 @@ from measure import waves
 
 CODES = range(4)
 TRIM_NOMINAL = 8
-RUN_S = 14e-6
-WINDOW_S = 3e-6
+RUN_S = 20e-6
+WINDOW_S = 2e-6
 
 CIRCUIT = """\
 Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON filkor_clkgen

@@ -26,6 +26,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **9 V across the DPHB gate capacitor.** It became two MIMs in series with their midpoint held by res_high_po.
 - **Node 1 refilled only to 1.64 V.** A 35 um input switch was too weak. The input switch has its own subcircuit with two 100/0.5 um devices and a fixed leak.
 - **Input-switch GT and D at -0.4 to -0.57 V at the fast corner.** A 300 fF leak was too large for the 0.4 pF gate. It is 200 fF, and D still dips to -0.35 V at fast.
+- **Slow corner short of 7.6 V at CODE 0 to 2 (2.2 to 7.5 V).** The bank of 40 to 160 fF assumed a 0.2 pF gate node, but the gate node is near 0.38 pF, so CODE 0 gave only 0.3 V of gate drop and the switches lost their charge backwards at every turn-off. The gate capacitor now couples to DY instead of node k+1, so it kicks the gate down with the leak and lifts it as X falls, M1 went to 25/0.5 um, and the bank is 180 fF fixed plus 10 and 20 fF. The slow corner gives 7.72 to 7.80 V at every code.
+- **No gate capacitor at all.** M1 conducted backwards by about 3 pC per stage per cycle and the slow output fell to 6.3 to 6.7 V. With a 40 fF bank the chain never started, and with 120 fF the gate sank to VSS and M3 never turned on, locking the chain at 3.0 V.
+- **Wider transfer switches (35 and 60 um) gave less output at slow and -40 C.** They lose more charge backwards at turn-off and add gate capacitance. M1 is 25 um.
+- **A bank of 140 to 170 fF started too slowly at slow and -40 C (5.4 to 7.67 V at 20 us), and 240 fF lost output through reverse current (5.3 V).** The bank sits between 180 and 210 fF.
 - **A resistor from node k+1 to the gate made the output worse (5.6 to 7.0 V).** It was meant to relax the gate before X fell. It was dropped.
 - **OUT capacitor midpoint below halfway.** The 4 pF bottom plate of the upper MIM loaded the midpoint. The upper MIM was flipped so its bottom plate sits on OUT.
 

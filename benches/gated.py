@@ -37,12 +37,15 @@ def main():
     if not leak_nodes:
         raise BenchError("no leak-switch node D found in the pump")
     saves = ["i(vprobe)"] + [f"v({node})" for node in leak_nodes]
-    least, ratios = [], []
+    decks = []
     for code in CODES:
         params = {"code": code, "enable_time": bench.ENABLE_S, "trim_first": 8, "trim_second": 8, "trim_third": 8,
                   "second_time": 1, "third_time": 2}
-        deck = bench.write_deck(env, f"gated_code{code}", env["header"], CIRCUIT, params, RUN_S, saves)
-        plot = bench.simulate(env, deck)
+        decks.append(bench.write_deck(env, f"gated_code{code}", env["header"], CIRCUIT, params, RUN_S, saves))
+
+    # the four codes run side by side, one ngspice thread each
+    least, ratios = [], []
+    for code, plot in zip(CODES, bench.simulate_all(env, decks)):
         time, charge = plot["time"], bench.current(plot, "vprobe")
         start, stop = CONTINUOUS_WINDOW
         continuous = waves.window_mean(time, charge, start, stop) * PERIOD_S

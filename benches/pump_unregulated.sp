@@ -72,11 +72,9 @@ while code < 4
 
   * Charge pushed back into VDD, which feeds only the pump here. A sourcing supply reads
   * negative, so the positive part is reverse charge through the input switch.
-  let back = i(VDD) * (i(VDD) gt 0)
+  let back = i(VDD) * (i(VDD) gt 0) * (time ge tlast)
   let charge = integ(back)
-  meas tran qstart find charge at=$&tlast
-  meas tran qend find charge at=$&tend
-  let qrev = (qend - qstart) / 20 * 1e12
+  let qrev = vecmax(charge) / 20 * 1e12
 
   echo "vout_v_code$&code = $&vout"
   echo "node1_high_v_code$&code = $&n1high"

@@ -1,5 +1,6 @@
 """Shared pieces of the Filkor command benches: decks, ngspice runs and figures of one run."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -75,14 +76,16 @@ def write_deck(env, name, header, circuit, params, stop_s, saves):
         lines.append(".save " + " ".join(saves[index:index + 8]))
     lines += [f".tran 1n {stop_s:g}",
               ".control", "set filetype=binary", "run", f"write {name}.raw", ".endc", ".end"]
-    deck = env["folder"] / f"{name}.sp"
+    folder = env["folder"] / name
+    folder.mkdir(exist_ok=True)
+    deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
 def run_ngspice(env, deck):
-    """Run ngspice on one deck in the run folder; returns its log, or raises if the run failed."""
-    folder = env["folder"]
+    """Run ngspice on one deck in its own folder; returns its log, or raises if the run failed."""
+    folder = deck.parent
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
@@ -100,6 +103,14 @@ def simulate(env, deck):
     plot = rawfile.last_plot(raw)
     raw.unlink()
     return plot
+
+
+def simulate_all(env, decks):
+    """The transient plots of several decks, each run on one thread of its own at the same time."""
+    if not decks:
+        return []
+    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+        return list(pool.map(lambda deck: simulate(env, deck), decks))
 
 
 def current(plot, source):

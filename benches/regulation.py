@@ -59,8 +59,8 @@ def production_trim(env, devices):
     """Production trim at 27 C and 1.8 V with the corner's process and the sample's mismatch.
 
     OUT scales as 1/tap, so one run at the nominal code predicts every code. The predicted best code
-    is then run, and a neighbour is run too whenever its prediction from that run is closer to 7.00 V.
-    At a corner that is the production point, the run of the chosen code is the corner run of CODE 2.
+    is run, and then a neighbour of the best code so far whenever its prediction is closer to 7.00 V.
+    At a corner that is the production point, each run is a corner run of CODE 2 and is kept.
     """
     taps = divider_taps(env)
     header = bench.production_header(env)
@@ -69,23 +69,30 @@ def production_trim(env, devices):
     measured = {TRIM_NOMINAL: untrimmed}
     corner = {}
 
+    def error(value):
+        return abs(value - bench.TARGET_V)
+
     def predict(code, base):
         return measured[base] * taps[base] / taps[code]
 
-    best = min(TRIM_CODES, key=lambda code: abs(predict(code, TRIM_NOMINAL) - bench.TARGET_V))
-    for attempt in range(4):
-        if best not in measured:
-            if production:
-                corner[best] = corner_run(env, devices, best, CODE_NOMINAL)
-                measured[best] = corner[best]["vout_mean_v"]
-                bench.log(env, f"trim search: TRIM {best:2d} mean {measured[best]:.4f} V (corner run)")
-            else:
-                measured[best] = trim_run(env, header, f"trim_{best}", best)
-        better = min((code for code in (best - 1, best + 1) if code in TRIM_CODES),
-                     key=lambda code: abs(predict(code, best) - bench.TARGET_V))
-        if abs(predict(better, best) - bench.TARGET_V) >= abs(measured[best] - bench.TARGET_V):
+    def measure(code):
+        if production:
+            corner[code] = corner_run(env, devices, code, CODE_NOMINAL)
+            measured[code] = corner[code]["vout_mean_v"]
+            bench.log(env, f"trim search: TRIM {code:2d} mean {measured[code]:.4f} V (corner run)")
+        else:
+            measured[code] = trim_run(env, header, f"trim_{code}", code)
+
+    guess = min(TRIM_CODES, key=lambda code: error(predict(code, TRIM_NOMINAL)))
+    if guess not in measured:
+        measure(guess)
+    for _ in TRIM_CODES:
+        best = min(measured, key=lambda code: error(measured[code]))
+        closer = [code for code in (best - 1, best + 1)
+                  if code in TRIM_CODES and code not in measured and error(predict(code, best)) < error(measured[best])]
+        if not closer:
             break
-        best = better
+        measure(min(closer, key=lambda code: error(predict(code, best))))
     else:
         raise BenchError("the trim search did not close on a code")
 
@@ -96,13 +103,16 @@ def production_trim(env, devices):
     return best, untrimmed, corner.get(best)
 
 
-def corner_run(env, devices, trim, code):
+def corner_deck(env, devices, trim, code):
     params = {"code": code, "enable_time": bench.ENABLE_S, "trim_first": trim, "trim_second": trim,
               "trim_third": trim, "second_time": 1, "third_time": 2}
     saves = ["v(OUT)", "v(VDD)", "i(vsupply)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]
-    deck = bench.write_deck(env, f"corner_code{code}", env["header"], CIRCUIT, params, CORNER_RUN_S,
+    return bench.write_deck(env, f"corner_code{code}", env["header"], CIRCUIT, params, CORNER_RUN_S,
                             sorted(set(saves)))
-    figures = bench.regulation_figures(bench.simulate(env, deck), devices, CORNER_WINDOW_S)
+
+
+def corner_figures(env, devices, plot, trim, code):
+    figures = bench.regulation_figures(plot, devices, CORNER_WINDOW_S)
     worst = figures.pop("worst")
     bench.log(env, f"corner {env['corner']} CODE {code} TRIM {trim}: " +
               ", ".join(f"{key} {value}" for key, value in figures.items()) +
@@ -111,12 +121,21 @@ def corner_run(env, devices, trim, code):
     return figures
 
 
+def corner_run(env, devices, trim, code):
+    plot = bench.simulate(env, corner_deck(env, devices, trim, code))
+    return corner_figures(env, devices, plot, trim, code)
+
+
 def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
     trim, untrimmed, reused = production_trim(env, devices)
     codes = [CODE_NOMINAL] if env["mismatch"] else list(CODES)
-    runs = [reused if code == CODE_NOMINAL and reused else corner_run(env, devices, trim, code) for code in codes]
+    # the codes still to run go side by side, one ngspice thread each
+    pending = [code for code in codes if not (code == CODE_NOMINAL and reused)]
+    plots = bench.simulate_all(env, [corner_deck(env, devices, trim, code) for code in pending])
+    done = {code: corner_figures(env, devices, plot, trim, code) for code, plot in zip(pending, plots)}
+    runs = [done.get(code, reused) for code in codes]
 
     worst = {
         "vout_mean_v": max((run["vout_mean_v"] for run in runs), key=lambda v: abs(v - bench.TARGET_V)),

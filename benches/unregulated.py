@@ -24,12 +24,15 @@ def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
     saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
-    outputs, margins = [], []
+    decks = []
     for code in CODES:
         params = {"code": code, "enable_time": bench.ENABLE_S, "trim_first": TRIM_NOMINAL,
                   "trim_second": TRIM_NOMINAL, "trim_third": TRIM_NOMINAL, "second_time": 1, "third_time": 2}
-        deck = bench.write_deck(env, f"unregulated_code{code}", env["header"], CIRCUIT, params, RUN_S, saves)
-        plot = bench.simulate(env, deck)
+        decks.append(bench.write_deck(env, f"unregulated_code{code}", env["header"], CIRCUIT, params, RUN_S, saves))
+
+    # the four codes run side by side, one ngspice thread each
+    outputs, margins = [], []
+    for code, plot in zip(CODES, bench.simulate_all(env, decks)):
         time, out = plot["time"], bench.voltage(plot, "OUT")
         mean = waves.window_mean(time, out, RUN_S - WINDOW_S, RUN_S)
         drift = (waves.window_mean(time, out, RUN_S - 1e-6, RUN_S)

@@ -25,65 +25,65 @@ Findings on the plan
      - high
      - Bank sized by equation 1 for the real C_G, two-diode clamp from node k to GT that holds Vsg
        near 2.7 V.
-     - ``stage_onestage`` at tt and fast, every CODE. F1_RESULT
+     - ``stage_onestage`` at tt and fast, every CODE. The bank is 180 fF plus 10 and 20 fF, sized by equation 1 for a gate node of 0.38 pF (0.2 pF was assumed in the plan). Gate drop 1.89 to 2.09 V at tt against 1.91 to 2.12 V from equation 1, largest Vsg 2.94 V at tt and 3.18 V at fast. Least GT and D reach -0.68 and -0.70 V at tt (-0.51 and -0.57 V at fast) during start-up while OUT is below about 1.6 V, so this is still open; settled they stay above -0.2 V.
    * - 2
      - A stopped clock let the delayed phase fall with the leak switch off, pushing D to -VDD.
      - high
      - DPHA and DPHB fall a fixed delay after the opposite phase rises and rise as it falls, so both
        stay high while the clock is stopped.
-     - ``gated`` at tt, one cycle on and three off, every CODE. F2_RESULT
+     - ``gated`` at tt, one cycle on and three off, every CODE. Met: least V(D) -0.11 V, an isolated pulse carries 0.979 to 0.986 of a continuous cycle (12.3 pC against 12.55 pC).
    * - 3
      - The input switch never turns off cleanly because its source never falls.
      - high
      - Own input subcircuit, M3 gated by PHA, two 100/0.5 um devices and a fixed leak.
-     - ``pump_unregulated`` at tt, every CODE. F3_RESULT
+     - ``pump_unregulated`` at tt, every CODE. Node 1 averages about 3.18 V while PHB is high (target 3.3 V), so this is still open. The reverse charge through the input switch is 0.12 to 0.35 pC a cycle, under the 1 pC target.
    * - 4
      - With EN low the chain holds its charge while the load drains OUT, overstressing the output
        switch and the well bias.
      - high
      - Forward diode-connected pMOS across every switch in its own well, and a bench load that stops
        at 0 V.
-     - ``enable_cycle`` at tt: EN high, low for 20 us, high again. F4_RESULT
+     - ``enable_cycle`` at tt: EN high, low for 20 us, high again. Met: least margin 1.22 V (M3 of stage 5, 4.28 V of Vgs), OUT drains to 0 V and the chain follows it.
    * - 5
      - A trim multiplexer at 1.2 V has no gate drive, so the tap settles in 20 to 50 ns and the
        kickback dips it.
      - medium
      - One fixed tap, nMOS trim switches at the VSS end, compensated divider (1 pF from OUT, 5 pF to
        VSS, trimmed with the string), strobe 10 ns after CLK rises.
-     - ``divider_step`` at tt, slow and fast, every TRIM code. F5_RESULT
+     - ``divider_step`` at tt, slow and fast, every TRIM code. Met: worst tap error 0.17, 0.19 and 0.10 mV at tt, slow and fast.
    * - 6
      - Ripple at fast has no margin, and the calibration picks the code with the largest pulse.
      - medium
      - 40 pF on OUT, output switch as strong as the inner ones, every CODE run at each point without
        mismatch and the worst printed.
-     - ``regulation`` at every corner and CODE, design target 230 mV. F6_RESULT
+     - ``regulation`` at every corner and CODE, design target 230 mV. Worst over the codes 111 mV at tt and 135 mV at fast, under the 230 mV target. At slow the run ends before start-up, so its 1282 mV is the ramp and the row stays open.
    * - 7
      - The unregulated budget left out the divider, the low MIM corner and the output switch at 125 C.
      - medium
      - 2 MOhm compensated divider, strong output switch, budget recomputed.
-     - ``unregulated`` at slow, -40 and 125 C, every CODE. F7_RESULT
+     - ``unregulated`` at slow, -40 and 125 C, every CODE. 7.51 V at -40 C (CODE 0, still rising at the end of the 20 us run) and 7.66 V at 125 C, so -40 C is still open.
    * - 8
      - The power budget left out about 0.5 mW of C_LK drive, leak charge and well swing.
      - low
      - Budget recomputed.
-     - ``regulation`` supply_power row at tt. F8_RESULT
+     - ``regulation`` supply_power row at tt. Met: 2.66 mW at tt, worst code.
    * - 9
      - A four-run binary trim search can leave a whole 0.5% step.
      - low
      - The search runs the nominal code, predicts every code from the divider's tap ratios, runs the
        predicted code, and runs a neighbour whenever it is predicted closer to 7.00 V.
-     - ``regulation`` bench log. F9_RESULT
+     - ``regulation`` bench log. Each log names the chosen code and both neighbours, measured or predicted from the tap ratios. One tt sample first oscillated between two codes, because the prediction of a measured code differed from its measurement by a few mV. The search now compares measured codes directly.
    * - 10
      - The CPU budget rested on an untested run time.
      - low
      - None needed at review.
-     - CPU time of one regulation point, in the regulation bench log. F10_RESULT
+     - CPU time of one regulation point, in the regulation bench log. A regulation point at tt without mismatch took 1089 s of ngspice time (one trim run and four 13 us corner runs), 1425 s at slow (two trim runs). The whole sign-off took 330 core-minutes and 48 minutes on 8 cores, above the 30 minutes aimed at.
    * - --
      - At ss and -40 C, VTN + abs(VTP) of the comparator is above the supply, so a small input may
        resolve slowly.
      - (no fault shown)
      - Weak always-on pMOS keepers on the latch outputs.
-     - ``comparator_resolve`` at tt, slow and fast with a 0.1 mV input. FX_RESULT
+     - ``comparator_resolve`` at tt, slow and fast with a 0.1 mV input. Met: 3.8, 6.1 and 2.5 ns at tt, slow and fast.
 
 
 Calibration load

@@ -47,7 +47,30 @@ hand-written SPICE subcircuit in `analog/`, and `filkor_top` only wires them.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of `signoff/filkor.toml` (benches `function`, `regulation`, `unregulated`
+and `dickson`), all on the schematic. No layout is drawn yet, so the rows that name the extracted pump
+are held on the schematic. At points without mismatch the regulation and unregulated benches run every
+C_LK code and report the worst.
+
+| Row | Limit | tt (1.8 V, 27 C) | slow (ss, 1.62 V, -40 C) | fast (ff, 1.98 V, 125 C) | Status |
+|---|---|---|---|---|---|
+| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.004 V | | | met |
+| Mean output after trim, every CODE | 7.00 V +/-2% | 7.003 V | 5.90 V | 7.024 V | missed at slow |
+| Mean output after trim, 8 mismatch samples, CODE 2 | 7.00 V +/-2% | 6.98 to 7.02 V | 6.69 to 6.73 V | 6.98 to 7.03 V | missed at slow |
+| Start-up, EN to within 2% | 10 us | 5.3 us | over 13 us | 4.1 us | missed at slow |
+| Ripple, peak to peak | 250 mV | 111 mV | 1282 mV (on the ramp) | 135 mV | missed at slow |
+| Supply power in regulation | 3.4 mW | 2.66 mW | | | met |
+| Least margin to a device rating | 0 V | 1.46 V | 1.47 V | 1.35 V | met |
+| Unregulated output, every CODE | 7.6 V | | 7.51 V (-40 C), 7.66 V (125 C) | | missed at -40 C |
+| Least rating margin, unregulated | 0 V | | 1.12 V | | met |
+| Advantage over a Dickson pump | 3.0 V | 5.47 V | | | met |
+
+At the slow corner the pump delivers only 7.2 to 7.8 pC per cycle at 7 V, so start-up takes more than
+11 us and the regulated mean is taken while OUT is still rising. The model, the calibration logic and the
+layout are not built yet. `signoff/pending` lists every open row with its figure.
+
+![Start-up and regulation at the typical corner](doc/startup_ripple.png)
+
 
 ## Running
 

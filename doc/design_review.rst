@@ -36,7 +36,7 @@ Findings on the plan
      - The input switch never turns off cleanly because its source never falls.
      - high
      - Own input subcircuit, M3 gated by PHA, two 100/0.5 um devices and a fixed leak.
-     - ``pump_unregulated`` at tt, every CODE. Node 1 averages about 3.18 V while PHB is high (target 3.3 V), so this is still open. The reverse charge through the input switch is 0.12 to 0.35 pC a cycle, under the 1 pC target.
+     - ``pump_unregulated`` at tt, every CODE. Node 1 averages 3.17 V while PHB is high (target 3.3 V), so this is still open. The reverse charge through the input switch is 0.12 to 0.35 pC a cycle, under the 1 pC target.
    * - 4
      - With EN low the chain holds its charge while the load drains OUT, overstressing the output
        switch and the well bias.

@@ -56,7 +56,7 @@ C_LK code and report the worst.
 |---|---|---|---|---|---|
 | Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.004 V | | | met |
 | Mean output after trim, every CODE | 7.00 V +/-2% | 7.003 V | 5.90 V | 7.024 V | missed at slow |
-| Mean output after trim, 8 mismatch samples, CODE 2 | 7.00 V +/-2% | 6.98 to 7.02 V | 6.69 to 6.73 V | 6.98 to 7.03 V | missed at slow |
+| Mean output after trim, 8 mismatch samples, CODE 2 | 7.00 V +/-2% | 6.98 to 7.01 V | 6.69 to 6.73 V | 6.99 to 7.04 V | missed at slow |
 | Start-up, EN to within 2% | 10 us | 5.3 us | over 13 us | 4.1 us | missed at slow |
 | Ripple, peak to peak | 250 mV | 111 mV | 1282 mV (on the ramp) | 135 mV | missed at slow |
 | Supply power in regulation | 3.4 mW | 2.66 mW | | | met |

@@ -31,8 +31,8 @@ Where a figure depends on CODE the worst code is given.
 | Parameter | Condition | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|---|
 | Mean output | after trim | 7.003 V | 5.90 V | 7.024 V | 7.00 V +/-2% | `regulation` |
-| Mean output, 8 mismatch samples | CODE 2 | 6.98 to 7.02 V | 6.69 to 6.73 V | 6.98 to 7.03 V | 7.00 V +/-2% | `regulation` |
-| Error before trim, 8 samples | TRIM 8, 27 C, 1.8 V | -0.75 to +0.35% | | | reported | `regulation` |
+| Mean output, 8 mismatch samples | CODE 2 | 6.98 to 7.01 V | 6.69 to 6.73 V | 6.99 to 7.04 V | 7.00 V +/-2% | `regulation` |
+| Error before trim, 8 samples | TRIM 8, 27 C, 1.8 V | -0.27 to +0.30% | | | reported | `regulation` |
 | Start-up | EN to mean within 2% | 5.3 us | over 13 us | 4.1 us | 10 us | `regulation` |
 | Ripple | peak to peak | 111 mV | not settled | 135 mV | 250 mV | `regulation` |
 | Supply power | in regulation | 2.66 mW | | | 3.4 mW | `regulation` |

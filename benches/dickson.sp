@@ -1,7 +1,6 @@
 Filkor L-type pump against a pMOS Dickson pump, unregulated
 .include benches/fixture.spice
-.param code=2 enable_time=0.5u disable_time=1 reenable_time=2
-.param trim_first=8 trim_second=8 trim_third=8 second_time=20u third_time=21u
+.param code=2 trim=8 enable_time=0.5u disable_time=1 reenable_time=2
 
 * L-type pump with its clock generator, gate held open
 Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON filkor_clkgen

@@ -17,9 +17,7 @@ CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
-    params = {"code": CODE_NOMINAL, "enable_time": bench.ENABLE_S, "disable_time": DISABLE_S,
-              "reenable_time": REENABLE_S, "trim_first": TRIM_NOMINAL, "trim_second": TRIM_NOMINAL,
-              "trim_third": TRIM_NOMINAL, "second_time": 1, "third_time": 2}
+    params = {"code": CODE_NOMINAL, "trim": TRIM_NOMINAL, "disable_time": DISABLE_S, "reenable_time": REENABLE_S}
     saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
     deck = bench.write_deck(env, "enable_cycle", env["header"], CIRCUIT, params, RUN_S, saves)
     plot = bench.simulate(env, deck)

@@ -1,6 +1,5 @@
 * Filkor bench drive and load
-* Expects .param vdd (from the run's header), code, enable_time, disable_time, reenable_time,
-* trim_first, trim_second, trim_third, second_time and third_time.
+* Expects .param vdd (from the run's header), code, trim, enable_time, disable_time and reenable_time.
 
 * Gear integration: with trapezoidal steps and the default truncation tolerance, a strobe in a
 * quiet cycle can be taken in one or two steps, and the StrongARM then resolves the wrong way by
@@ -27,21 +26,11 @@ Rreference reference_source REF 1k
 Creference REF 0 5p
 
 * trim and C_LK codes on pins
-* The trim code can step twice during a run (trim_first, then trim_second at second_time,
-* then trim_third at third_time) so that one run searches three codes.
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
-Vtrim0 trim0_source 0 PWL(0 {vdd * bit(trim_first, 1)} {second_time} {vdd * bit(trim_first, 1)}
-+ {second_time + 1n} {vdd * bit(trim_second, 1)} {third_time} {vdd * bit(trim_second, 1)}
-+ {third_time + 1n} {vdd * bit(trim_third, 1)})
-Vtrim1 trim1_source 0 PWL(0 {vdd * bit(trim_first, 2)} {second_time} {vdd * bit(trim_first, 2)}
-+ {second_time + 1n} {vdd * bit(trim_second, 2)} {third_time} {vdd * bit(trim_second, 2)}
-+ {third_time + 1n} {vdd * bit(trim_third, 2)})
-Vtrim2 trim2_source 0 PWL(0 {vdd * bit(trim_first, 4)} {second_time} {vdd * bit(trim_first, 4)}
-+ {second_time + 1n} {vdd * bit(trim_second, 4)} {third_time} {vdd * bit(trim_second, 4)}
-+ {third_time + 1n} {vdd * bit(trim_third, 4)})
-Vtrim3 trim3_source 0 PWL(0 {vdd * bit(trim_first, 8)} {second_time} {vdd * bit(trim_first, 8)}
-+ {second_time + 1n} {vdd * bit(trim_second, 8)} {third_time} {vdd * bit(trim_second, 8)}
-+ {third_time + 1n} {vdd * bit(trim_third, 8)})
+Vtrim0 trim0_source 0 {vdd * bit(trim, 1)}
+Vtrim1 trim1_source 0 {vdd * bit(trim, 2)}
+Vtrim2 trim2_source 0 {vdd * bit(trim, 4)}
+Vtrim3 trim3_source 0 {vdd * bit(trim, 8)}
 Vcode0 code0_source 0 {vdd * bit(code, 1)}
 Vcode1 code1_source 0 {vdd * bit(code, 2)}
 Rtrim0 trim0_source TRIM0 1k

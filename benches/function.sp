@@ -1,8 +1,7 @@
 Filkor whole circuit at the nominal trim and C_LK codes
 .include analog/filkor_top.spice
 .include benches/fixture.spice
-.param code=2 enable_time=0.5u disable_time=1 reenable_time=2
-.param trim_first=8 trim_second=8 trim_third=8 second_time=20u third_time=21u
+.param code=2 trim=8 enable_time=0.5u disable_time=1 reenable_time=2
 
 Xfilkor VDD 0 CLK EN REF TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 OUT PUMP_ON filkor_top
 

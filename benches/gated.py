@@ -39,9 +39,8 @@ def main():
     saves = ["i(vprobe)"] + [f"v({node})" for node in leak_nodes]
     decks = []
     for code in CODES:
-        params = {"code": code, "enable_time": bench.ENABLE_S, "trim_first": 8, "trim_second": 8, "trim_third": 8,
-                  "second_time": 1, "third_time": 2}
-        decks.append(bench.write_deck(env, f"gated_code{code}", env["header"], CIRCUIT, params, RUN_S, saves))
+        decks.append(bench.write_deck(env, f"gated_code{code}", env["header"], CIRCUIT, {"code": code, "trim": 8},
+                                      RUN_S, saves))
 
     # the four codes run side by side, one ngspice thread each
     least, ratios = [], []

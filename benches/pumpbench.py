@@ -18,6 +18,8 @@ WINDOW_S = 1e-6
 ENABLE_S = 0.5e-6
 PRODUCTION_TEMP = 27
 PRODUCTION_VDD = 1.8
+# EN rises once at 0.5 us and stays high unless a bench moves disable_time and reenable_time
+DECK_DEFAULTS = {"enable_time": ENABLE_S, "disable_time": 1, "reenable_time": 2}
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 
@@ -33,7 +35,6 @@ def environment():
     env["folder"] = pathlib.Path(env["dir"])
     env["vdd"] = float(env["vdd"])
     env["temp"] = float(env["temp"])
-    env["seed"] = os.environ.get("SIGNOFF_SEED", "")
     header_text = pathlib.Path(env["header"]).read_text()
     env["mismatch"] = bool(re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header_text, re.M | re.I))
     return env
@@ -70,7 +71,7 @@ def write_deck(env, name, header, circuit, params, stop_s, saves):
              f".include {env['netlist']}",
              f".include {ROOT / 'analog' / 'filkor_top.spice'}",
              f".include {ROOT / 'benches' / 'fixture.spice'}",
-             ".param " + " ".join(f"{key}={value}" for key, value in ({"disable_time": 1, "reenable_time": 2} | params).items()),
+             ".param " + " ".join(f"{key}={value}" for key, value in (DECK_DEFAULTS | params).items()),
              circuit.rstrip("\n")]
     for index in range(0, len(saves), 8):
         lines.append(".save " + " ".join(saves[index:index + 8]))

@@ -21,13 +21,12 @@ CORNER_WINDOW_S = 4e-6
 CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 
 
-def trim_run(env, header, name, trim, stop_s=TRIM_RUN_S):
+def trim_run(env, header, name, trim):
     """Mean output at the production point with one trim code, over the end of the run."""
-    params = {"code": CODE_NOMINAL, "enable_time": bench.ENABLE_S, "trim_first": trim, "trim_second": trim,
-              "trim_third": trim, "second_time": 1, "third_time": 2}
-    deck = bench.write_deck(env, name, header, CIRCUIT, params, stop_s, ["v(OUT)"])
+    params = {"code": CODE_NOMINAL, "trim": trim}
+    deck = bench.write_deck(env, name, header, CIRCUIT, params, TRIM_RUN_S, ["v(OUT)"])
     plot = bench.simulate(env, deck)
-    mean = waves.window_mean(plot["time"], bench.voltage(plot, "OUT"), stop_s - TRIM_WINDOW_S, stop_s)
+    mean = waves.window_mean(plot["time"], bench.voltage(plot, "OUT"), TRIM_RUN_S - TRIM_WINDOW_S, TRIM_RUN_S)
     bench.log(env, f"trim search {name}: TRIM {trim:2d} mean {mean:.4f} V")
     return mean
 
@@ -104,8 +103,7 @@ def production_trim(env, devices):
 
 
 def corner_deck(env, devices, trim, code):
-    params = {"code": code, "enable_time": bench.ENABLE_S, "trim_first": trim, "trim_second": trim,
-              "trim_third": trim, "second_time": 1, "third_time": 2}
+    params = {"code": code, "trim": trim}
     saves = ["v(OUT)", "v(VDD)", "i(vsupply)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]
     return bench.write_deck(env, f"corner_code{code}", env["header"], CIRCUIT, params, CORNER_RUN_S,
                             sorted(set(saves)))

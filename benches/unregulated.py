@@ -26,8 +26,7 @@ def main():
     saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
     decks = []
     for code in CODES:
-        params = {"code": code, "enable_time": bench.ENABLE_S, "trim_first": TRIM_NOMINAL,
-                  "trim_second": TRIM_NOMINAL, "trim_third": TRIM_NOMINAL, "second_time": 1, "third_time": 2}
+        params = {"code": code, "trim": TRIM_NOMINAL}
         decks.append(bench.write_deck(env, f"unregulated_code{code}", env["header"], CIRCUIT, params, RUN_S, saves))
 
     # the four codes run side by side, one ngspice thread each

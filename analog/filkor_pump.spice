@@ -5,11 +5,12 @@
 * XG0, XG1, DY0, DY1 are the same phases gated by CODE0 and CODE1.
 .subckt filkor_pump_stage LO HI GT X Y DY XG0 XG1 DY0 DY1 VSS
 
-* Transfer switch. A wider M1 loses more charge backwards at each turn-off than it gains,
-* and it loads GT. 25 um gave the most output at slow -40 C (35 and 60 um gave less).
-XM1 HI GT LO well sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* resets GT to HI as soon as LO falls a threshold below it
-XM3 GT LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Transfer switch. At slow -40 C a wider M1 loses more charge backwards at each turn-off than
+* it gains, and 25 um gave 0.5 pC less a cycle at 8 V than 18 um. Under 16 um the hot end loses.
+XM1 HI GT LO well sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* Resets GT to HI as soon as LO falls a threshold below it. Wider adds to the gate node more
+* than it speeds the reset.
+XM3 GT LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Two diodes hold GT within about 2.7 V of LO, so a gate pulled to VSS at start-up
 * cannot keep M1 on for good.
@@ -23,37 +24,26 @@ XMW2 well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * Forward diode so the chain follows OUT down while the clock is stopped.
 XMD HI HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Gate capacitor, 0.14 pF to DY. DY falls after X has risen and kicks GT down on top of the
-* leak, and it rises as X falls, so GT is lifted before M3 can act and M1 stops conducting
-* backwards sooner. Coupled to HI instead, it gave about 0.2 V less output at slow.
-* GT sits up to 9 V above DY, so it is two MIMs in series with the midpoint held halfway.
-XCGA GT gmid sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-XCGB gmid DY sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
-XRGA GT gmid VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-XRGB gmid DY VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-* bottom plates, 5% of 0.28 pF (the kit's MIM has none)
-Cbgm gmid VSS 14f
-Cbgd DY VSS 14f
-
-* C_LK bank of 180, 190, 200 and 210 fF for CODE 0 to 3, sized by equation 1 of the paper
-* for the gate node as measured, about 0.38 pF with the gate capacitor and the channel of M1.
-* The leak alone then drops GT by 1.25 to 1.45 V at tt, and the DY kick adds about 0.65 V.
-* Near 150 fF the pump started too slowly at slow -40 C, and past 210 fF the reverse current
-* of the deeper gate costs output at slow, so the codes are kept close together.
-* Each leak switch is sized to follow the DY edge.
-XML GT X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* C_LK bank of 60, 80, 100 and 120 fF for CODE 0 to 3, in 20 fF units. The best bank moves
+* from about 60 fF at slow -40 C (a sharp optimum, the pump stops under 45 fF) to 120 fF and
+* more at tt and fast, since the leak charge grows with 2 VDD - VTN while the turn-off loss
+* grows with the gate drop.
+XML GT X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR d Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC d DY sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
+XCA d DY sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XCB d DY sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XCC d DY sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 
-* CODE0 segment, 10 fF
+* CODE0 segment, one unit
 XML0 GT XG0 d0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR0 d0 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC0 d0 DY0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+XC0 d0 DY0 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 
-* CODE1 segment, 20 fF
-XML1 GT XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CODE1 segment, two units
+XML1 GT XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR1 d1 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1 d1 DY1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1A d1 DY1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1B d1 DY1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 
 * local wires
 Cgt GT VSS 5f

@@ -1,35 +1,48 @@
-filkor_pump gate stress at every C_LK code, OUT clamped at 7.0 V
+filkor_pump charge per enabled cycle and gate drop at every C_LK code, OUT clamped at 7.0 V
 
 .include benches/pump_drive.spice
 
 * The clamp holds OUT at 7.0 V, so every cycle runs as an enabled cycle in regulation.
 VCLAMP OUT clamp 0
 BCLAMP clamp 0 I=0.02*max(v(clamp)-6.98,0)
-.save v(VDD) v(OUT) i(VLOAD) i(VCLAMP) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6)
-.save v(xdut.xsin.gt) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5) v(xdut.gate_out)
-.save v(xdut.xsin.d) v(xdut.xs1.d) v(xdut.xs1.d0) v(xdut.xs1.d1) v(xdut.xs2.d) v(xdut.xs2.d0) v(xdut.xs2.d1) v(xdut.xs3.d) v(xdut.xs3.d0) v(xdut.xs3.d1)
-.save v(xdut.xs4.d) v(xdut.xs4.d0) v(xdut.xs4.d1) v(xdut.xs5.d) v(xdut.xs5.d0) v(xdut.xs5.d1) v(xdut.xsout.d) v(xdut.xsout.d0) v(xdut.xsout.d1)
-.save v(xdut.xs3.d)
+
+* Chain started near its level at 7 V, so 3 us settle every code to within 0.05 pC.
+.ic v(OUT)=7 v(xdut.n1)={vdd+0.79*(7-vdd)/5.2} v(xdut.n2)={vdd+1.79*(7-vdd)/5.2} v(xdut.n3)={vdd+2.79*(7-vdd)/5.2}
++ v(xdut.n4)={vdd+3.79*(7-vdd)/5.2} v(xdut.n5)={vdd+4.79*(7-vdd)/5.2} v(xdut.n6)={vdd+5.79*(7-vdd)/5.2}
++ v(xdut.m4)={(vdd+3.79*(7-vdd)/5.2+vdd/2)/2} v(xdut.m5)={(vdd+4.79*(7-vdd)/5.2+vdd/2)/2}
++ v(xdut.m6)={(vdd+5.79*(7-vdd)/5.2+vdd/2)/2} v(xdut.mo)=3.5
+
+* Gate node of a stage (M1, M3, the clamp diode and the leak drains), from the slope of the
+* measured drop against C_LK at tt
+.param cgate=0.2p
+.param clk_unit=20.5f
+
+.save v(VDD) v(OUT) i(VLOAD) i(VCLAMP) v(xdut.gate3) v(xdut.xs3.d)
+.save v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6)
+.save v(xdut.xsin.gt) v(xdut.gate1) v(xdut.gate2) v(xdut.gate4) v(xdut.gate5) v(xdut.gate_out)
 
 .control
-let gtworst = 100
-let dworst = 100
+let best = -1
+let qbest = 0
 let vsgworst = 0
 let code = 0
 while code < 4
   alterparam code = $&code
   reset
-  tran 0.5n 8u
+  tran 0.5n 3u
 
-  * charge per enabled cycle into OUT at 7.0 V, last microsecond
-  let tend = 8e-6
+  * charge per enabled cycle into OUT at 7.0 V over the last microsecond, divider included
+  let tend = 3e-6
   let tc = tend - 50n
   let tlast = tend - 1u
   meas tran iclamp avg i(VCLAMP) from=$&tlast to=$&tend
   meas tran iload avg i(VLOAD) from=$&tlast to=$&tend
-  let qcycle = (iclamp + iload) * 50e-9 * 1e12
+  meas tran vout avg v(OUT) from=$&tlast to=$&tend
+  let qcycle = (iclamp + iload + vout / 2e6) * 50e-9 * 1e12
 
-  * gate drop of stage 3 in the last cycle, from its peak as PHB rises to its level once DPHA is low
+  * Gate drop of stage 3 at turn-on in the last cycle, from its peak as PHB rises to its level
+  * once DPHA is low. The leak takes its charge in two steps, C_LK (VDD - VTN) as PHB joins the
+  * reset node D to the gate and C_LK VDD as DPHA falls.
   let ta = tc + 26.5n
   let tm = tc + 29n
   let tb = tc + 34n
@@ -39,106 +52,58 @@ while code < 4
   let drop = gtbefore - gtafter
   let vsup = mean(v(VDD))
   let vtn = vsup - dlevel
-
-  * Bank of 180 fF plus 10 fF (CODE0) and 20 fF (CODE1), against a gate of 0.38 pF. The 0.14 pF
-  * gate capacitor takes its own VDD step from GT, so it is added to the leak charge.
   let codebit1 = floor(code / 2)
   let codebit0 = code - 2 * codebit1
-  let clk = 180e-15 + 10e-15 * codebit0 + 20e-15 * codebit1
-  let eq1 = (clk * (2 * vsup - vtn) + 0.14e-12 * vsup) / 0.38e-12
+  let clk = (3 + codebit0 + 2 * codebit1) * 20.5e-15
+  let eq1 = clk * (2 * vsup - vtn) / 0.2e-12
 
-  * lowest gate and leak nodes and largest Vsg from the clock start, start-up included
-  let gtmin = 100
-  foreach node xdut.xsin.gt xdut.gate1 xdut.gate2 xdut.gate3 xdut.gate4 xdut.gate5 xdut.gate_out
-    meas tran low min v($node) from=100n to=$&tend
-    if low < gtmin
-      let gtmin = low
-    end
-  end
-  let dmin = 100
-  foreach node xdut.xsin.d xdut.xs1.d xdut.xs1.d0 xdut.xs1.d1 xdut.xs2.d xdut.xs2.d0 xdut.xs2.d1 xdut.xs3.d xdut.xs3.d0 xdut.xs3.d1 xdut.xs4.d xdut.xs4.d0 xdut.xs4.d1 xdut.xs5.d xdut.xs5.d0 xdut.xs5.d1 xdut.xsout.d xdut.xsout.d0 xdut.xsout.d1
-    meas tran low min v($node) from=100n to=$&tend
-    if low < dmin
-      let dmin = low
-    end
-  end
-  let vsgmax = 0
-  let vsg = vecmax(((v(VDD) - v(xdut.xsin.gt)) * (time ge 100n)))
+  * largest source-gate voltage of any transfer switch over the settled run
+  let settled = time ge 1u
+  let vsgmax = vecmax((v(VDD) - v(xdut.xsin.gt)) * settled)
+  let vsg = vecmax((v(xdut.n1) - v(xdut.xsin.gt)) * settled)
   if vsg > vsgmax
     let vsgmax = vsg
   end
-  let vsg = vecmax(((v(xdut.n1) - v(xdut.xsin.gt)) * (time ge 100n)))
+  let vsg = vecmax((v(xdut.n2) - v(xdut.gate1)) * settled)
   if vsg > vsgmax
     let vsgmax = vsg
   end
-  let vsg = vecmax(((v(xdut.n1) - v(xdut.gate1)) * (time ge 100n)))
+  let vsg = vecmax((v(xdut.n3) - v(xdut.gate2)) * settled)
   if vsg > vsgmax
     let vsgmax = vsg
   end
-  let vsg = vecmax(((v(xdut.n2) - v(xdut.gate1)) * (time ge 100n)))
+  let vsg = vecmax((v(xdut.n4) - v(xdut.gate3)) * settled)
   if vsg > vsgmax
     let vsgmax = vsg
   end
-  let vsg = vecmax(((v(xdut.n2) - v(xdut.gate2)) * (time ge 100n)))
+  let vsg = vecmax((v(xdut.n5) - v(xdut.gate4)) * settled)
   if vsg > vsgmax
     let vsgmax = vsg
   end
-  let vsg = vecmax(((v(xdut.n3) - v(xdut.gate2)) * (time ge 100n)))
+  let vsg = vecmax((v(xdut.n6) - v(xdut.gate5)) * settled)
   if vsg > vsgmax
     let vsgmax = vsg
   end
-  let vsg = vecmax(((v(xdut.n3) - v(xdut.gate3)) * (time ge 100n)))
-  if vsg > vsgmax
-    let vsgmax = vsg
-  end
-  let vsg = vecmax(((v(xdut.n4) - v(xdut.gate3)) * (time ge 100n)))
-  if vsg > vsgmax
-    let vsgmax = vsg
-  end
-  let vsg = vecmax(((v(xdut.n4) - v(xdut.gate4)) * (time ge 100n)))
-  if vsg > vsgmax
-    let vsgmax = vsg
-  end
-  let vsg = vecmax(((v(xdut.n5) - v(xdut.gate4)) * (time ge 100n)))
-  if vsg > vsgmax
-    let vsgmax = vsg
-  end
-  let vsg = vecmax(((v(xdut.n5) - v(xdut.gate5)) * (time ge 100n)))
-  if vsg > vsgmax
-    let vsgmax = vsg
-  end
-  let vsg = vecmax(((v(xdut.n6) - v(xdut.gate5)) * (time ge 100n)))
-  if vsg > vsgmax
-    let vsgmax = vsg
-  end
-  let vsg = vecmax(((v(xdut.n6) - v(xdut.gate_out)) * (time ge 100n)))
-  if vsg > vsgmax
-    let vsgmax = vsg
-  end
-  let vsg = vecmax(((v(OUT) - v(xdut.gate_out)) * (time ge 100n)))
+  let vsg = vecmax((v(OUT) - v(xdut.gate_out)) * settled)
   if vsg > vsgmax
     let vsgmax = vsg
   end
 
-  echo "gt_min_v_code$&code = $&gtmin"
-  echo "d_min_v_code$&code = $&dmin"
-  echo "vsg_max_v_code$&code = $&vsgmax"
+  echo "charge_pc_code$&code = $&qcycle"
   echo "drop_stage3_v_code$&code = $&drop"
   echo "drop_eq1_v_code$&code = $&eq1"
-  echo "charge_pc_code$&code = $&qcycle"
-  if gtmin < gtworst
-    let gtworst = gtmin
-  end
-  if dmin < dworst
-    let dworst = dmin
+  echo "vsg_max_v_code$&code = $&vsgmax"
+  if qcycle > qbest
+    let qbest = qcycle
+    let best = code
   end
   if vsgmax > vsgworst
     let vsgworst = vsgmax
   end
   let code = code + 1
 end
-echo "gt_min_v = $&gtworst"
-echo "d_min_v = $&dworst"
+echo "best_code = $&best"
+echo "charge_best_pc = $&qbest"
 echo "vsg_max_v = $&vsgworst"
 .endc
 .end

@@ -11,7 +11,10 @@ run:
 	signoff sim $(CONFIG) function --corner tt
 	signoff sim $(CONFIG) regulation --corner tt
 
+# a fresh machine has the tools but not always pytest
 test:
+	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -23,3 +26,9 @@ review:
 
 plots:
 	$(PYTHON) scripts/datasheet_plots.py
+
+# drawn pump core
+PYTHON_EXE ?= python3
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/filkor_pump.py build/gds/filkor_pump.gds

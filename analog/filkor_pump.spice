@@ -1,4 +1,5 @@
 * filkor_pump: six-stage leakage-pulled-gate L-type charge pump
+* Wire loads and bottom plates come from the extraction of the drawn layout.
 
 * One transfer switch with its own gate leak bank.
 * LO and HI are the nodes it joins, X, Y and DY the phases of LO, HI and the delayed phase paired with Y.
@@ -44,12 +45,6 @@ XML1 GT XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 XMR1 d1 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1A d1 DY1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 XC1B d1 DY1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
-
-* local wires
-Cgt GT VSS 5f
-Cd d VSS 2f
-Cd0 d0 VSS 2f
-Cd1 d1 VSS 2f
 .ends filkor_pump_stage
 
 * Input switch from VDD. Its source never falls, so M3 is gated by PHA, and a fixed leak
@@ -67,8 +62,6 @@ XMD N1 N1 VDD well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XML gt PHA d VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR d PHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC d DPHB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-Cgt gt VSS 5f
-Cd d VSS 5f
 .ends filkor_pump_input
 
 .subckt filkor_pump_inv A Y VDD VSS
@@ -144,43 +137,4 @@ XCOA mo OUT sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 XCOB mo VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 XROA OUT mo VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XROB mo VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-
-* The kit's MIM has no bottom-plate parasitic. We add 5% from each bottom plate (second pin) to VSS.
-Cb1 P1 VSS 1p
-Cb2 P2 VSS 1p
-Cb3 P3 VSS 1p
-Cb4a m4 VSS 2p
-Cb4b P4 VSS 2p
-Cb5a m5 VSS 2p
-Cb5b P5 VSS 2p
-Cb6a m6 VSS 2p
-Cb6b P6 VSS 2p
-Cboa OUT VSS 4p
-Cbd DPHA VSS 27f
-Cbb DPHB VSS 37f
-Cbda0 dpha0 VSS 2f
-Cbda1 dpha1 VSS 3f
-Cbdb0 dphb0 VSS 2f
-Cbdb1 dphb1 VSS 3f
-
-* wires along the pump
-Cwpha PHA VSS 100f
-Cwphb PHB VSS 100f
-Cwdpha DPHA VSS 100f
-Cwdphb DPHB VSS 100f
-Cwpha0 pha0 VSS 80f
-Cwpha1 pha1 VSS 80f
-Cwphb0 phb0 VSS 80f
-Cwphb1 phb1 VSS 80f
-Cwdpha0 dpha0 VSS 80f
-Cwdpha1 dpha1 VSS 80f
-Cwdphb0 dphb0 VSS 80f
-Cwdphb1 dphb1 VSS 80f
-Cwn1 n1 VSS 20f
-Cwn2 n2 VSS 20f
-Cwn3 n3 VSS 20f
-Cwn4 n4 VSS 20f
-Cwn5 n5 VSS 20f
-Cwn6 n6 VSS 20f
-Cwout OUT VSS 50f
 .ends filkor_pump

@@ -17,14 +17,17 @@ BCLAMP clamp 0 I=0.02*max(v(clamp)-6.98,0)
 .param cgate=0.2p
 .param clk_unit=20.5f
 
-.save v(VDD) v(OUT) i(VLOAD) i(VCLAMP) v(xdut.gate3) v(xdut.xs3.d)
+.save v(VDD) i(VDD) v(OUT) i(VLOAD) i(VCLAMP) v(xdut.gate3) v(xdut.xs3.d)
 .save v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6)
 .save v(xdut.xsin.gt) v(xdut.gate1) v(xdut.gate2) v(xdut.gate4) v(xdut.gate5) v(xdut.gate_out)
 
 .control
 let best = -1
 let qbest = 0
+let qreset = 0
 let vsgworst = 0
+let n1worst = 100
+let qrevworst = 0
 let code = 0
 while code < 4
   alterparam code = $&code
@@ -56,6 +59,16 @@ while code < 4
   let codebit0 = code - 2 * codebit1
   let clk = (3 + codebit0 + 2 * codebit1) * 20.5e-15
   let eq1 = clk * (2 * vsup - vtn) / 0.2e-12
+
+  * Node 1 high level while PHB is high and node 1 hands its charge on, and the charge pushed
+  * back into VDD through the input switch. A sourcing supply reads negative, so the positive
+  * part is reverse charge.
+  let tn1 = tc + 30n
+  let tn2 = tc + 45n
+  meas tran n1high avg v(xdut.n1) from=$&tn1 to=$&tn2
+  let back = i(VDD) * (i(VDD) gt 0) * (time ge tlast)
+  let charge = integ(back)
+  let qrev = vecmax(charge) / 20 * 1e12
 
   * largest source-gate voltage of any transfer switch over the settled run
   let settled = time ge 1u
@@ -93,6 +106,18 @@ while code < 4
   echo "drop_stage3_v_code$&code = $&drop"
   echo "drop_eq1_v_code$&code = $&eq1"
   echo "vsg_max_v_code$&code = $&vsgmax"
+  echo "node1_high_v_code$&code = $&n1high"
+  echo "reverse_charge_pc_code$&code = $&qrev"
+  if n1high < n1worst
+    let n1worst = n1high
+  end
+  if qrev > qrevworst
+    let qrevworst = qrev
+  end
+  * CODE 0 is the reset code, the best at slow
+  if code = 0
+    let qreset = qcycle
+  end
   if qcycle > qbest
     let qbest = qcycle
     let best = code
@@ -102,8 +127,11 @@ while code < 4
   end
   let code = code + 1
 end
+echo "charge_reset_pc = $&qreset"
 echo "best_code = $&best"
 echo "charge_best_pc = $&qbest"
 echo "vsg_max_v = $&vsgworst"
+echo "node1_high_v = $&n1worst"
+echo "reverse_charge_pc = $&qrevworst"
 .endc
 .end

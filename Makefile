@@ -2,12 +2,12 @@
 PYTHON ?= python3
 CONFIG := signoff/filkor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-REVIEW_BENCHES := stage_onestage pump_unregulated gated enable_cycle divider_step comparator_resolve clkgen_timing
+REVIEW_BENCHES := stage_onestage startup_gates gated enable_cycle divider_step comparator_resolve clkgen_timing
 
-.PHONY: run test signoff review plots
+.PHONY: run test signoff review plots crossings
 
 # whole circuit at the typical corner
-run:
+run: layout
 	signoff sim $(CONFIG) function --corner tt
 	signoff sim $(CONFIG) regulation --corner tt
 
@@ -21,7 +21,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # runs for the plan review's findings, at the typical corner
-review:
+review: layout
 	@for bench in $(REVIEW_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 plots:
@@ -32,3 +32,7 @@ PYTHON_EXE ?= python3
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/filkor_pump.py build/gds/filkor_pump.gds
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: layout
+	signoff sim benches/crossings.toml clkgen_timing divider_step comparator_resolve stage_onestage --out build/crossings -j 3

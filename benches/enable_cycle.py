@@ -9,7 +9,6 @@ DISABLE_S = 7e-6
 REENABLE_S = 27e-6
 RUN_S = 33e-6
 TRIM_NOMINAL = 8
-CODE_NOMINAL = 2
 
 CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 
@@ -17,7 +16,7 @@ CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
-    params = {"code": CODE_NOMINAL, "trim": TRIM_NOMINAL, "disable_time": DISABLE_S, "reenable_time": REENABLE_S}
+    params = {"code": bench.RESET_CODE, "trim": TRIM_NOMINAL, "disable_time": DISABLE_S, "reenable_time": REENABLE_S}
     saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
     deck = bench.write_deck(env, "enable_cycle", env["header"], CIRCUIT, params, RUN_S, saves)
     plot = bench.simulate(env, deck)

@@ -1,4 +1,4 @@
-"""Shared pieces of the Filkor command benches: decks, ngspice runs and figures of one run."""
+"""Shared pieces of the Filkor command benches: decks, starting states and ngspice runs."""
 
 import concurrent.futures
 import os
@@ -6,6 +6,8 @@ import pathlib
 import re
 import subprocess
 import sys
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -18,6 +20,19 @@ WINDOW_S = 1e-6
 ENABLE_S = 0.5e-6
 PRODUCTION_TEMP = 27
 PRODUCTION_VDD = 1.8
+# C_LK code before calibration, the best at slow in the one-stage bench
+RESET_CODE = 0
+PRINT_STEP = "1n"
+
+# Regulated chain with the clock stopped (every P low), from a run from zero at tt, CODE 3:
+# node = VDD + fraction x (OUT - VDD). Node 1 sits below VDD because P1 has just fallen.
+REGULATED_START = {"n1": -0.164, "n2": 0.162, "n3": 0.180, "n4": 0.508, "n5": 0.529, "n6": 0.831,
+                   "m4": 0.070, "m5": 0.080, "m6": 0.227, "mo": 0.326}
+# Chain pumping every cycle, at the end of a whole cycle (every P low), from runs from zero at tt and
+# slow 125 C with the clock never gated, CODE 3, which agreed within 0.011. The unregulated bench
+# starts from it once and then from the chain of its own last run.
+UNREGULATED_START = {"n1": -0.068, "n2": 0.162, "n3": 0.273, "n4": 0.505, "n5": 0.622, "n6": 0.829,
+                     "m4": 0.122, "m5": 0.181, "m6": 0.279, "mo": 0.378}
 # EN rises once at 0.5 us and stays high unless a bench moves disable_time and reenable_time
 DECK_DEFAULTS = {"enable_time": ENABLE_S, "disable_time": 1, "reenable_time": 2}
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
@@ -64,7 +79,34 @@ def rated_devices(env, circuit):
     return ratings.devices(texts)
 
 
-def write_deck(env, name, header, circuit, params, stop_s, saves):
+def start_near(prefix, table, vdd, out):
+    """.ic values of OUT and the pump's chain for a run that starts near its final state."""
+    start = {"OUT": out}
+    start.update({f"{prefix}xpump.{node}": vdd + fraction * (out - vdd) for node, fraction in table.items()})
+    return start
+
+
+def chain_fractions(plot, prefix, table, vdd):
+    """The start table's fractions as they stand in a run, at its last whole-cycle end (every P low, P1 last)."""
+    time = plot["time"]
+    phases = [voltage(plot, f"{prefix}P{k}") for k in range(1, 7)]
+    low = np.all([phase < 0.1 * vdd for phase in phases], axis=0)
+    ends = np.flatnonzero(low[1:] & ~low[:-1] & (phases[0][:-1] > phases[1][:-1])) + 1
+    if not len(ends) or time[ends[-1]] < time[-1] / 2:
+        raise BenchError("the run ends no whole pump cycle in its second half")
+    out = voltage(plot, "OUT")[ends[-1]]
+    return {node: (voltage(plot, prefix + "xpump." + node)[ends[-1]] - vdd) / (out - vdd) for node in table}
+
+
+def check_start(devices, start):
+    """Every .ic node must be a node of the circuit, or the run would start from zero unseen."""
+    known = set(ratings.nodes(devices)) | {"out"}
+    missing = sorted(node for node in start if node.lower() not in known)
+    if missing:
+        raise BenchError(f"the start table names nodes the circuit lacks: {', '.join(missing)}")
+
+
+def write_deck(env, name, header, circuit, params, stop_s, saves, start=None):
     """Write a deck that runs one transient and writes every saved vector to NAME.raw."""
     lines = [f"Filkor {name}",
              f".include {header}",
@@ -75,7 +117,11 @@ def write_deck(env, name, header, circuit, params, stop_s, saves):
              circuit.rstrip("\n")]
     for index in range(0, len(saves), 8):
         lines.append(".save " + " ".join(saves[index:index + 8]))
-    lines += [f".tran 1n {stop_s:g}",
+    if start:
+        nodes = sorted(start)
+        for index in range(0, len(nodes), 6):
+            lines.append(".ic " + " ".join(f"v({node})={start[node]:.4f}" for node in nodes[index:index + 6]))
+    lines += [f".tran {PRINT_STEP} {stop_s:g}",
               ".control", "set filetype=binary", "run", f"write {name}.raw", ".endc", ".end"]
     folder = env["folder"] / name
     folder.mkdir(exist_ok=True)
@@ -88,12 +134,16 @@ def run_ngspice(env, deck):
     """Run ngspice on one deck in its own folder; returns its log, or raises if the run failed."""
     folder = deck.parent
     (folder / ".spiceinit").write_text(SPICEINIT)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) or "simulation interrupted" in text.lower():
-        raise BenchError(f"ngspice failed on {deck.name}; see {log}")
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log(env, f"CPU time of {deck.stem}: {usage.ru_utime + usage.ru_stime:.1f} s")
+    text = log_path.read_text(errors="replace")
+    failed = process.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I)
+    if failed or "simulation interrupted" in text.lower():
+        raise BenchError(f"ngspice failed on {deck.name}; see {log_path}")
     return text
 
 
@@ -107,10 +157,10 @@ def simulate(env, deck):
 
 
 def simulate_all(env, decks):
-    """The transient plots of several decks, each run on one thread of its own at the same time."""
+    """The transient plots of several decks, run side by side on the cores this process may use."""
     if not decks:
         return []
-    with concurrent.futures.ThreadPoolExecutor(len(decks)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(min(len(decks), len(os.sched_getaffinity(0)))) as pool:
         return list(pool.map(lambda deck: simulate(env, deck), decks))
 
 
@@ -126,24 +176,6 @@ def voltage(plot, node):
     if key not in plot:
         raise BenchError(f"the run lacks {key}")
     return plot[key]
-
-
-def regulation_figures(plot, devices, settle_window_s):
-    """Mean, ripple, start-up, supply power and rating margin of one regulated run."""
-    time = plot["time"]
-    out = voltage(plot, "OUT")
-    stop = float(time[-1])
-    start = stop - settle_window_s
-    startup = waves.settling_time(time, out, ENABLE_S, TARGET_V, BAND_V, WINDOW_S)
-    margin, worst, _ = ratings.margin(devices, plot)
-    return {
-        "vout_mean_v": waves.window_mean(time, out, start, stop),
-        "ripple_mv": 1e3 * waves.window_peak_to_peak(time, out, start, stop),
-        "startup_us": None if startup is None else 1e6 * startup,
-        "supply_power_mw": 1e3 * waves.supply_power(time, voltage(plot, "VDD"), current(plot, "vsupply"), start, stop),
-        "rating_margin_v": margin,
-        "worst": worst,
-    }
 
 
 def log(env, text):

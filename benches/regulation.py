@@ -11,24 +11,22 @@ from measure import waves
 
 TRIM_NOMINAL = 8
 TRIM_CODES = range(16)
-CODE_NOMINAL = 2
 CODES = range(4)
-TRIM_RUN_S = 7e-6
-TRIM_WINDOW_S = 1.5e-6
-CORNER_RUN_S = 13e-6
-CORNER_WINDOW_S = 4e-6
+SHARE = 0.05
+
+# Runs that start near regulation hold EN low for two clock cycles. Their window opens once the
+# mean over the last SETTLE_WIDTH_S has entered the band and stays there, by SETTLE_S at the latest.
+WARM_ENABLE_S = 0.1e-6
+SETTLE_WIDTH_S = 0.5e-6
+SETTLE_S = 0.6e-6
+MEAN_WINDOW_S = 1e-6
+CODE_WINDOW_S = 2e-6
+# Runs from zero judge start-up up to 10 us, and hold it for another 0.5 us.
+STARTUP_LIMIT_S = 10e-6
+COLD_RUN_S = bench.ENABLE_S + STARTUP_LIMIT_S + 0.5e-6
 
 CIRCUIT = bench.top_instance(bench.TOP_PORTS)
-
-
-def trim_run(env, header, name, trim):
-    """Mean output at the production point with one trim code, over the end of the run."""
-    params = {"code": CODE_NOMINAL, "trim": trim}
-    deck = bench.write_deck(env, name, header, CIRCUIT, params, TRIM_RUN_S, ["v(OUT)"])
-    plot = bench.simulate(env, deck)
-    mean = waves.window_mean(plot["time"], bench.voltage(plot, "OUT"), TRIM_RUN_S - TRIM_WINDOW_S, TRIM_RUN_S)
-    bench.log(env, f"trim search {name}: TRIM {trim:2d} mean {mean:.4f} V")
-    return mean
+PREFIX = "xfilkor."
 
 
 def divider_taps(env):
@@ -54,107 +52,188 @@ def divider_taps(env):
     return taps
 
 
-def production_trim(env, devices):
+class Run:
+    """One regulated run that starts near regulation: its deck, and its figures once simulated.
+
+    A full run saves every rated node and the supply, and takes the longer window that the
+    enabled-cycle count needs. A mean run saves OUT alone.
+    """
+
+    def __init__(self, env, devices, name, header, vdd, trim, code, expected, full):
+        self.env, self.devices, self.name = env, devices, name
+        self.vdd, self.trim, self.code, self.full = vdd, trim, code, full
+        self.window = CODE_WINDOW_S if full else MEAN_WINDOW_S
+        self.stop = SETTLE_S + self.window
+        start = bench.start_near(PREFIX, bench.REGULATED_START, vdd, expected)
+        bench.check_start(devices, start)
+        saves = ["v(OUT)"]
+        if full:
+            saves += ["v(VDD)", "i(vsupply)", "v(PUMP_ON)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]
+        params = {"code": code, "trim": trim, "enable_time": WARM_ENABLE_S}
+        self.deck = bench.write_deck(env, name, header, CIRCUIT, params, self.stop, sorted(set(saves)), start)
+
+    def measure(self, plot):
+        """Figures over the window, which opens only once OUT has settled to its own mean."""
+        time, out = plot["time"], bench.voltage(plot, "OUT")
+        start = self.stop - self.window
+        mean = waves.window_mean(time, out, start, self.stop)
+        own = waves.settling_time(time, out, 0.0, mean, bench.BAND_V, SETTLE_WIDTH_S)
+        target = waves.settling_time(time, out, 0.0, bench.TARGET_V, bench.BAND_V, SETTLE_WIDTH_S)
+        self.settled = target is not None and target <= start
+        self.figures = {"vout_mean_v": mean}
+        text = (f"{self.name}: TRIM {self.trim} CODE {self.code}, mean {mean:.4f} V over "
+                f"{start * 1e6:.2f} to {self.stop * 1e6:.2f} us, settled within 2% of 7.00 V "
+                f"{'never' if target is None else f'at {target * 1e6:.2f} us'}")
+        if own is None or own > start:
+            bench.log(self.env, text)
+            raise BenchError(f"{self.name}: OUT did not settle before its window opened "
+                             f"(mean {mean:.4f} V over the window)")
+        if self.full:
+            margin, worst, _ = bench.ratings.margin(self.devices, plot)
+            edges = waves.rising_edges(time, bench.voltage(plot, "PUMP_ON"), 0.3 * self.vdd, 0.7 * self.vdd,
+                                       start, self.stop)
+            power = waves.supply_power(time, bench.voltage(plot, "VDD"), bench.current(plot, "vsupply"), start, self.stop)
+            self.figures.update({
+                "ripple_mv": 1e3 * waves.window_peak_to_peak(time, out, start, self.stop),
+                "supply_power_mw": 1e3 * power,
+                "rating_margin_v": margin,
+                "cycles": len(edges),
+            })
+            text += (f", ripple {self.figures['ripple_mv']:.1f} mV, {len(edges)} enabled cycles, "
+                     f"supply {self.figures['supply_power_mw']:.3f} mW, least margin {margin:.3f} V at "
+                     f"{worst['device']} {worst['pair']} ({worst['peak_v']:.3f} V of {worst['rating_v']} V)")
+        bench.log(self.env, text)
+        return self
+
+    def judged(self):
+        """The figures of a judged run, whose window must open after OUT settled within 2% of 7.00 V."""
+        if not self.settled:
+            raise BenchError(f"{self.name}: OUT never settled within 2% of 7.00 V before the window "
+                             f"(mean {self.figures['vout_mean_v']:.4f} V), so the run gives no figure")
+        return self.figures
+
+
+def run_all(env, runs):
+    plots = bench.simulate_all(env, [run.deck for run in runs])
+    return [run.measure(plot) for run, plot in zip(runs, plots)]
+
+
+def production_trim(env, devices, full):
     """Production trim at 27 C and 1.8 V with the corner's process and the sample's mismatch.
 
-    OUT scales as 1/tap, so one run at the nominal code predicts every code. The predicted best code
-    is run, and then a neighbour of the best code so far whenever its prediction is closer to 7.00 V.
-    At a corner that is the production point, each run is a corner run of CODE 2 and is kept.
+    OUT scales as 1/tap, so the run at TRIM 8 predicts every code. The predicted code is checked
+    by a run of its own, and another code is run only where its prediction from the best run so
+    far is closer to 7.00 V. Where the corner is the production point these are its runs of the
+    reset code, so they are kept.
     """
     taps = divider_taps(env)
     header = bench.production_header(env)
     production = env["temp"] == bench.PRODUCTION_TEMP and env["vdd"] == bench.PRODUCTION_VDD
-    untrimmed = trim_run(env, header, "trim_nominal", TRIM_NOMINAL)
-    measured = {TRIM_NOMINAL: untrimmed}
-    corner = {}
+    runs = {}
 
     def error(value):
         return abs(value - bench.TARGET_V)
 
+    def mean(code):
+        return runs[code].figures["vout_mean_v"]
+
     def predict(code, base):
-        return measured[base] * taps[base] / taps[code]
+        return mean(base) * taps[base] / taps[code]
 
-    def measure(code):
-        if production:
-            corner[code] = corner_run(env, devices, code, CODE_NOMINAL)
-            measured[code] = corner[code]["vout_mean_v"]
-            bench.log(env, f"trim search: TRIM {code:2d} mean {measured[code]:.4f} V (corner run)")
-        else:
-            measured[code] = trim_run(env, header, f"trim_{code}", code)
+    def measure(code, expected, name):
+        run = Run(env, devices, name, header, bench.PRODUCTION_VDD, code, bench.RESET_CODE, expected,
+                  full and production)
+        runs[code] = run_all(env, [run])[0]
 
-    guess = min(TRIM_CODES, key=lambda code: error(predict(code, TRIM_NOMINAL)))
-    if guess not in measured:
-        measure(guess)
+    measure(TRIM_NOMINAL, bench.TARGET_V, "trim_nominal")
     for _ in TRIM_CODES:
-        best = min(measured, key=lambda code: error(measured[code]))
-        closer = [code for code in (best - 1, best + 1)
-                  if code in TRIM_CODES and code not in measured and error(predict(code, best)) < error(measured[best])]
-        if not closer:
+        best = min(runs, key=lambda code: error(mean(code)))
+        candidates = [code for code in TRIM_CODES if code not in runs and error(predict(code, best)) < error(mean(best))]
+        if not candidates:
             break
-        measure(min(closer, key=lambda code: error(predict(code, best))))
+        code = min(candidates, key=lambda code: error(predict(code, best)))
+        measure(code, predict(code, best), f"trim_{code}")
     else:
         raise BenchError("the trim search did not close on a code")
 
-    neighbours = ", ".join(f"TRIM {code} {measured[code] if code in measured else predict(code, best):.4f} V"
-                           f"{'' if code in measured else ' predicted'}"
+    neighbours = ", ".join(f"TRIM {code} {mean(code) if code in runs else predict(code, best):.4f} V"
+                           f"{'' if code in runs else ' predicted'}"
                            for code in (best - 1, best + 1) if code in TRIM_CODES)
-    bench.log(env, f"production trim: TRIM {best} gives {measured[best]:.4f} V; neighbours {neighbours}")
-    return best, untrimmed, corner.get(best)
-
-
-def corner_deck(env, devices, trim, code):
-    params = {"code": code, "trim": trim}
-    saves = ["v(OUT)", "v(VDD)", "i(vsupply)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]
-    return bench.write_deck(env, f"corner_code{code}", env["header"], CIRCUIT, params, CORNER_RUN_S,
-                            sorted(set(saves)))
-
-
-def corner_figures(env, devices, plot, trim, code):
-    figures = bench.regulation_figures(plot, devices, CORNER_WINDOW_S)
-    worst = figures.pop("worst")
-    bench.log(env, f"corner {env['corner']} CODE {code} TRIM {trim}: " +
-              ", ".join(f"{key} {value}" for key, value in figures.items()) +
-              f"; least margin at {worst['device']} {worst['pair']} {worst['peak_v']:.3f} V "
-              f"against {worst['rating_v']} V at {worst['time_s'] * 1e6:.3f} us")
-    return figures
-
-
-def corner_run(env, devices, trim, code):
-    plot = bench.simulate(env, corner_deck(env, devices, trim, code))
-    return corner_figures(env, devices, plot, trim, code)
+    bench.log(env, f"production trim: TRIM {best} gives {mean(best):.4f} V after {len(runs)} runs; "
+                   f"neighbours {neighbours}")
+    return best, mean(TRIM_NOMINAL), mean(best), runs[best] if production else None
 
 
 def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
-    trim, untrimmed, reused = production_trim(env, devices)
-    codes = [CODE_NOMINAL] if env["mismatch"] else list(CODES)
-    # the codes still to run go side by side, one ngspice thread each
-    pending = [code for code in codes if not (code == CODE_NOMINAL and reused)]
-    plots = bench.simulate_all(env, [corner_deck(env, devices, trim, code) for code in pending])
-    done = {code: corner_figures(env, devices, plot, trim, code) for code, plot in zip(pending, plots)}
-    runs = [done.get(code, reused) for code in codes]
+    full = not env["mismatch"]
+    trim, untrimmed, level, reused = production_trim(env, devices, full)
 
-    worst = {
-        "vout_mean_v": max((run["vout_mean_v"] for run in runs), key=lambda v: abs(v - bench.TARGET_V)),
-        "ripple_mv": max(run["ripple_mv"] for run in runs),
-        "supply_power_mw": max(run["supply_power_mw"] for run in runs),
-        "rating_margin_v": min(run["rating_margin_v"] for run in runs),
-    }
-    startups = [run["startup_us"] for run in runs]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench.log(env, f"CPU time of this point: {cpu.ru_utime + cpu.ru_stime:.1f} s in ngspice")
+    # mismatch samples hold the reset code
+    codes = list(CODES) if full else [bench.RESET_CODE]
+    pending = [code for code in codes if not (code == bench.RESET_CODE and reused)]
+    runs = [Run(env, devices, f"corner_code{code}", env["header"], env["vdd"], trim, code, level, full)
+            for code in pending]
+    done = {run.code: run for run in run_all(env, runs)}
+    if reused:
+        done[bench.RESET_CODE] = reused
     print(f"trim_code = {trim}")
     print(f"untrimmed_error_pct = {100 * (untrimmed - bench.TARGET_V) / bench.TARGET_V:.4f}")
-    for key, value in worst.items():
-        print(f"{key} = {value:.6g}")
+    if not full:
+        print(f"vout_mean_v = {done[bench.RESET_CODE].judged()['vout_mean_v']:.6g}")
+        log_cpu(env)
+        return 0
+
+    # codes the product can run here
+    counts = {code: done[code].figures["cycles"] for code in codes}
+    judged = waves.fewest_cycles(counts, bench.RESET_CODE, SHARE)
+    bench.log(env, f"enabled cycles over {CODE_WINDOW_S * 1e6:g} us: " +
+              ", ".join(f"CODE {code} {count}" for code, count in counts.items()) +
+              f"; judged CODE {', '.join(str(code) for code in judged)}")
+    figures = {code: done[code].judged() for code in judged}
+
+    cold = run_all_cold(env, devices, trim, judged)
+    margins = [done[code].figures["rating_margin_v"] for code in codes] + [run["rating_margin_v"] for run in cold.values()]
+    print(f"vout_mean_v = {waves.farthest([figures[code]['vout_mean_v'] for code in judged], bench.TARGET_V):.6g}")
+    print(f"ripple_mv = {max(figures[code]['ripple_mv'] for code in judged):.6g}")
+    print(f"supply_power_mw = {max(done[code].figures['supply_power_mw'] for code in codes):.6g}")
+    print(f"rating_margin_v = {min(margins):.6g}")
+    log_cpu(env)
+    startups = [cold[code]["startup_us"] for code in judged]
     if None in startups:
         # no figure: the row then fails as unmeasured rather than passing on a made-up number
-        bench.log(env, "start-up: the output never stayed within 2% of 7.00 V in at least one run")
-        print("startup_us not printed: the output never stayed within 2% of 7.00 V", file=sys.stderr)
+        print("startup_us not printed: the output of a run from zero never stayed within 2% of 7.00 V",
+              file=sys.stderr)
         return 0
     print(f"startup_us = {max(startups):.4g}")
     return 0
+
+
+def run_all_cold(env, devices, trim, codes):
+    """Start-up and rating margin from zero, at the codes judged here."""
+    saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
+    decks = [bench.write_deck(env, f"startup_code{code}", env["header"], CIRCUIT, {"code": code, "trim": trim},
+                              COLD_RUN_S, saves) for code in codes]
+    figures = {}
+    for code, plot in zip(codes, bench.simulate_all(env, decks)):
+        time, out = plot["time"], bench.voltage(plot, "OUT")
+        startup = waves.settling_time(time, out, bench.ENABLE_S, bench.TARGET_V, bench.BAND_V, bench.WINDOW_S)
+        margin, worst, _ = bench.ratings.margin(devices, plot)
+        figures[code] = {"startup_us": None if startup is None else 1e6 * startup, "rating_margin_v": margin}
+        # the mean at the end cross-checks the runs that start near regulation
+        tail = waves.window_mean(time, out, COLD_RUN_S - MEAN_WINDOW_S, COLD_RUN_S)
+        bench.log(env, f"startup_code{code}: TRIM {trim}, start-up "
+                       f"{'none' if startup is None else f'{startup * 1e6:.3f} us'}, mean {tail:.4f} V over the last "
+                       f"{MEAN_WINDOW_S * 1e6:g} us, least margin {margin:.3f} V at "
+                       f"{worst['device']} {worst['pair']} ({worst['peak_v']:.3f} V of {worst['rating_v']} V "
+                       f"at {worst['time_s'] * 1e6:.3f} us)")
+    return figures
+
+
+def log_cpu(env):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.log(env, f"CPU time of this point: {usage.ru_utime + usage.ru_stime:.1f} s in ngspice")
 
 
 if __name__ == "__main__":

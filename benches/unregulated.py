@@ -1,14 +1,25 @@
 #!/usr/bin/env python3
 """Filkor unregulated bench: clock generator, pump and divider with the clock gate held open."""
 
+import resource
 
 import pumpbench as bench
+from pumpbench import BenchError
 from measure import waves
 
 CODES = range(4)
 TRIM_NOMINAL = 8
-RUN_S = 20e-6
+FIRST_GUESS_V = 7.6
+# EN rises before the first falling CLK edge at 35 ns. OUT droops under the load until that
+# cycle pumps, so it starts higher by that much; a deficit here is refilled through the whole
+# chain, which takes microseconds.
+ENABLE_S = 10e-9
+DROOP_V = 104e-6 * 35e-9 / 145e-12
+SETTLE_S = 1e-6
 WINDOW_S = 2e-6
+RUN_S = SETTLE_S + WINDOW_S
+DRIFT_LIMIT = 10e-3 / 1e-6
+ROUNDS = 2
 
 CIRCUIT = """\
 Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON filkor_clkgen
@@ -20,29 +31,78 @@ Cstrobe STROBE 0 100f
 """
 
 
+def final_level(time, out):
+    """Where OUT is heading, from three equal parts of the window taken as one exponential."""
+    edges = [SETTLE_S + part * WINDOW_S / 3 for part in range(4)]
+    first, second, third = (waves.window_mean(time, out, a, b) for a, b in zip(edges, edges[1:]))
+    step, last = second - first, third - second
+    if step * last > 0 and abs(last) < abs(step):
+        ratio = min(last / step, 0.9)
+        return third + last * ratio / (1 - ratio)
+    return third + last
+
+
+def rounds(env, devices, codes, guesses, tables):
+    """Runs that start near the expected output, again from a better guess while OUT still drifts.
+
+    Each run starts from the chain of the run before it, scaled to the new guess, so the start
+    follows the pump as it is.
+    """
+    saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
+    results, pending = {}, list(codes)
+    for attempt in range(ROUNDS):
+        decks = []
+        for code in pending:
+            start = bench.start_near("", tables[code], env["vdd"], guesses[code])
+            start["OUT"] += DROOP_V
+            bench.check_start(devices, start)
+            params = {"code": code, "trim": TRIM_NOMINAL, "enable_time": ENABLE_S}
+            decks.append(bench.write_deck(env, f"unregulated_code{code}_{attempt}", env["header"], CIRCUIT, params,
+                                          RUN_S, saves, start))
+        for code, plot in zip(pending, bench.simulate_all(env, decks)):
+            time, out = plot["time"], bench.voltage(plot, "OUT")
+            mean = waves.window_mean(time, out, SETTLE_S, RUN_S)
+            drift = waves.drift(time, out, SETTLE_S, RUN_S)
+            margin, worst, _ = bench.ratings.margin(devices, plot)
+            guesses[code] = final_level(time, out)
+            tables[code] = bench.chain_fractions(plot, "", tables[code], env["vdd"])
+            bench.log(env, f"CODE {code} from {out[0]:.3f} V: mean {mean:.4f} V over {SETTLE_S * 1e6:g} to "
+                           f"{RUN_S * 1e6:g} us, drift {drift * 1e-3:.2f} mV/us, heading for {guesses[code]:.3f} V, "
+                           f"least margin {margin:.3f} V at {worst['device']} {worst['pair']}")
+            results[code] = {"vout_v": mean, "drift": drift, "rating_margin_v": margin}
+        pending = [code for code in pending if abs(results[code]["drift"]) > DRIFT_LIMIT]
+        if not pending:
+            break
+    return results
+
+
 def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
-    saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
-    decks = []
-    for code in CODES:
-        params = {"code": code, "trim": TRIM_NOMINAL}
-        decks.append(bench.write_deck(env, f"unregulated_code{code}", env["header"], CIRCUIT, params, RUN_S, saves))
 
-    # the four codes run side by side, one ngspice thread each
-    outputs, margins = [], []
-    for code, plot in zip(CODES, bench.simulate_all(env, decks)):
-        time, out = plot["time"], bench.voltage(plot, "OUT")
-        mean = waves.window_mean(time, out, RUN_S - WINDOW_S, RUN_S)
-        drift = (waves.window_mean(time, out, RUN_S - 1e-6, RUN_S)
-                 - waves.window_mean(time, out, RUN_S - WINDOW_S, RUN_S - WINDOW_S + 1e-6)) / (WINDOW_S - 1e-6) * 1e-6
-        margin, worst, _ = bench.ratings.margin(devices, plot)
-        bench.log(env, f"CODE {code}: mean {mean:.4f} V over the last {WINDOW_S * 1e6:g} us, drift {drift * 1e3:.1f} mV/us, "
-                       f"least margin {margin:.3f} V at {worst['device']} {worst['pair']}")
-        outputs.append(mean)
-        margins.append(margin)
-    print(f"vout_v = {min(outputs):.6g}")
-    print(f"rating_margin_v = {min(margins):.6g}")
+    # the reset code first, then the others from where it settled
+    guesses = {bench.RESET_CODE: FIRST_GUESS_V}
+    tables = {bench.RESET_CODE: dict(bench.UNREGULATED_START)}
+    results = rounds(env, devices, [bench.RESET_CODE], guesses, tables)
+    others = [code for code in CODES if code != bench.RESET_CODE]
+    results.update(rounds(env, devices, others, {code: guesses[bench.RESET_CODE] for code in others},
+                          {code: dict(tables[bench.RESET_CODE]) for code in others}))
+
+    for code in CODES:
+        print(f"drift_code{code}_mv_per_us = {results[code]['drift'] * 1e-3:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.log(env, f"CPU time of this point: {usage.ru_utime + usage.ru_stime:.1f} s in ngspice")
+    drifting = [code for code in CODES if abs(results[code]["drift"]) > DRIFT_LIMIT]
+    if drifting:
+        raise BenchError(f"OUT still drifts by more than {DRIFT_LIMIT * 1e-3:g} mV/us over the window at CODE "
+                         + ", ".join(f"{code} ({results[code]['drift'] * 1e-3:.1f} mV/us)" for code in drifting))
+
+    # judged: the reset code and the code with the highest output
+    highest = max(CODES, key=lambda code: results[code]["vout_v"])
+    judged = sorted({bench.RESET_CODE, highest})
+    bench.log(env, f"judged CODE {', '.join(str(code) for code in judged)}")
+    print(f"vout_v = {min(results[code]['vout_v'] for code in judged):.6g}")
+    print(f"rating_margin_v = {min(results[code]['rating_margin_v'] for code in CODES):.6g}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Output figures from a transient: settled mean, ripple, start-up and mean power."""
+"""Output figures from a transient: settled mean, ripple, start-up, drift, mean power and pulse counts."""
 
 import numpy as np
 
@@ -12,9 +12,16 @@ def _check(time, values):
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
         raise MeasureError("time and values must be equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("time and values must be finite")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time must not run backwards")
     return time, values
+
+
+def _check_window(time, start, stop):
+    if not (time[0] <= start < stop <= time[-1] + 1e-15):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
 
 
 def _integral(time, values):
@@ -25,16 +32,14 @@ def _integral(time, values):
 def window_mean(time, values, start, stop):
     """Time-weighted mean over [start, stop]."""
     time, values = _check(time, values)
-    if not (time[0] <= start < stop <= time[-1] + 1e-15):
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    _check_window(time, start, stop)
     area = _integral(time, values)
     return float((np.interp(stop, time, area) - np.interp(start, time, area)) / (stop - start))
 
 
 def window_peak_to_peak(time, values, start, stop):
     time, values = _check(time, values)
-    if not (time[0] <= start < stop <= time[-1] + 1e-15):
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    _check_window(time, start, stop)
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
         raise MeasureError("fewer than two points in the window")
@@ -68,3 +73,60 @@ def supply_power(time, voltage, current, start, stop):
     time, voltage = _check(time, voltage)
     time, current = _check(time, current)
     return window_mean(time, -voltage * current, start, stop)
+
+
+def drift(time, values, start, stop):
+    """Slope of the mean over [start, stop]: the second half's mean less the first half's, over half the window."""
+    middle = (start + stop) / 2
+    return (window_mean(time, values, middle, stop) - window_mean(time, values, start, middle)) / (middle - start)
+
+
+def rising_edges(time, values, low, high, start, stop):
+    """Times of the rising edges in [start, stop) of a logic signal, each taken where it crosses halfway.
+
+    An edge counts only when the signal goes from below low to above high, so a glitch that stays
+    between the two is no edge. A signal that never goes below low anywhere in the run is garbled,
+    not a signal without edges.
+    """
+    time, values = _check(time, values)
+    _check_window(time, start, stop)
+    if not low < high:
+        raise MeasureError("the low threshold must lie below the high one")
+    if not np.any(values < low):
+        raise MeasureError(f"the signal never falls below {low:g}")
+
+    # logic level of every sample, a sample between the thresholds keeping the level before it
+    level = np.where(values < low, -1, np.where(values > high, 1, 0))
+    known = np.nonzero(level)[0]
+    level = level[known]
+    rises = known[1:][(level[:-1] == -1) & (level[1:] == 1)]
+
+    middle = (low + high) / 2
+    edges = []
+    for index in rises:
+        below = index - 1
+        while values[below] >= middle:
+            below -= 1
+        edge = float(np.interp(middle, values[below:below + 2], time[below:below + 2]))
+        if start <= edge < stop:
+            edges.append(edge)
+    return edges
+
+
+def fewest_cycles(counts, reset, share=0.05):
+    """Codes judged in regulation: the reset code, the code with the fewest cycles and every code within share of it."""
+    if not counts or reset not in counts:
+        raise MeasureError("the counts must include the reset code")
+    if any(count < 0 or count != int(count) for count in counts.values()):
+        raise MeasureError(f"cycle counts must be whole and not negative: {counts}")
+    fewest = min(counts.values())
+    if fewest <= 0:
+        raise MeasureError(f"a code had no enabled cycle in its window: {counts}")
+    return sorted({reset} | {code for code, count in counts.items() if count <= fewest * (1 + share)})
+
+
+def farthest(values, target):
+    """The value farthest from target; of two equally far, the first."""
+    if not values:
+        raise MeasureError("nothing to choose from")
+    return max(values, key=lambda value: abs(value - target))

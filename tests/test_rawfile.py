@@ -32,7 +32,7 @@ def test_truncated_binary_fails(run_ngspice, tmp_path):
 
 def test_garbled_header_fails():
     with pytest.raises(rawfile.RawFileError):
-        rawfile.read(CASES / "garbled.raw")
+        rawfile.read(CASES / "garbled_header.txt")
 
 
 def test_missing_and_empty_files_fail(tmp_path):

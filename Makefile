@@ -24,7 +24,7 @@ signoff:
 review: layout
 	@for bench in $(REVIEW_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-plots:
+plots: layout
 	$(PYTHON) scripts/datasheet_plots.py
 
 # drawn pump core

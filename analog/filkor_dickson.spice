@@ -39,13 +39,6 @@ XR5B m5 P5 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR6A n6 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR6B m6 P6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 
-* output capacitor, 40 pF
-* The upper bottom plate sits on OUT, so the midpoint carries no parasitic and stays halfway.
-XCOA mo OUT sky130_fd_pr__cap_mim_m3_1 w=200 l=200
-XCOB mo VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
-XROA OUT mo VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-XROB mo VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-
 * bottom plates, 5% to VSS (the kit's MIM has none)
 Cb1 P1 VSS 1p
 Cb2 P2 VSS 1p
@@ -56,7 +49,6 @@ Cb5a m5 VSS 2p
 Cb5b P5 VSS 2p
 Cb6a m6 VSS 2p
 Cb6b P6 VSS 2p
-Cboa OUT VSS 4p
 
 * wires
 Cwn1 n1 VSS 20f

@@ -123,7 +123,7 @@ XC6A n6 m6 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 XC6B m6 P6 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 
 * Midpoints held halfway, about 4.6 MOhm each. In regulation the three pairs draw
-* about 1.7 uA from the chain and the output pair 0.8 uA from OUT.
+* about 1.7 uA from the chain.
 XR4A n4 m4 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR4B m4 P4 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR5A n5 m5 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
@@ -131,10 +131,6 @@ XR5B m5 P5 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR6A n6 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 XR6B m6 P6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
 
-* output capacitor, 40 pF as two 80 pF in series
-* The upper bottom plate sits on OUT, so the midpoint carries no parasitic and stays halfway.
-XCOA mo OUT sky130_fd_pr__cap_mim_m3_1 w=200 l=200
-XCOB mo VSS sky130_fd_pr__cap_mim_m3_1 w=200 l=200
-XROA OUT mo VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-XROB mo VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5000
+* No capacitor on OUT. 40 pF there held 28% of the start-up charge, and start-up at slow took
+* 10.25 us with it, while the 100 pF load alone keeps the ripple under 250 mV.
 .ends filkor_pump

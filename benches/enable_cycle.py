@@ -5,9 +5,11 @@
 import pumpbench as bench
 from measure import waves
 
-DISABLE_S = 7e-6
-REENABLE_S = 27e-6
-RUN_S = 33e-6
+# The run starts near regulation, so EN can fall after 2 us; the restart from 0 V is run in full.
+ENABLE_S = 0.1e-6
+DISABLE_S = 2e-6
+REENABLE_S = 22e-6
+RUN_S = 28e-6
 TRIM_NOMINAL = 8
 
 CIRCUIT = bench.top_instance(bench.TOP_PORTS)
@@ -16,9 +18,12 @@ CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
-    params = {"code": bench.RESET_CODE, "trim": TRIM_NOMINAL, "disable_time": DISABLE_S, "reenable_time": REENABLE_S}
+    params = {"code": bench.RESET_CODE, "trim": TRIM_NOMINAL, "enable_time": ENABLE_S,
+              "disable_time": DISABLE_S, "reenable_time": REENABLE_S}
     saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
-    deck = bench.write_deck(env, "enable_cycle", env["header"], CIRCUIT, params, RUN_S, saves)
+    start = bench.start_near("xfilkor.", bench.REGULATED_START, env["vdd"], bench.TARGET_V)
+    bench.check_start(devices, start)
+    deck = bench.write_deck(env, "enable_cycle", env["header"], CIRCUIT, params, RUN_S, saves, start)
     plot = bench.simulate(env, deck)
     time, out = plot["time"], bench.voltage(plot, "OUT")
 

@@ -33,7 +33,7 @@ Rabove above_source ABOVE 1k
 def main():
     env = bench.environment()
     devices = bench.rated_devices(env, CIRCUIT)
-    leak_nodes = [node for node in bench.ratings.nodes(devices) if re.fullmatch(r"xpump\.[^.]+\.d\d?", node)]
+    leak_nodes = [node for node in bench.ratings.nodes(devices) if re.fullmatch(r"xpump\.[^.]+[._]d\d?", node)]
     if not leak_nodes:
         raise BenchError("no leak-switch node D found in the pump")
     saves = ["i(vprobe)"] + [f"v({node})" for node in leak_nodes]

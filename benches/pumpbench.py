@@ -27,12 +27,12 @@ PRINT_STEP = "1n"
 # Regulated chain with the clock stopped (every P low), from a run from zero at tt, CODE 3:
 # node = VDD + fraction x (OUT - VDD). Node 1 sits below VDD because P1 has just fallen.
 REGULATED_START = {"n1": -0.164, "n2": 0.162, "n3": 0.180, "n4": 0.508, "n5": 0.529, "n6": 0.831,
-                   "m4": 0.070, "m5": 0.080, "m6": 0.227, "mo": 0.326}
+                   "m4": 0.070, "m5": 0.080, "m6": 0.227}
 # Chain pumping every cycle, at the end of a whole cycle (every P low), from runs from zero at tt and
 # slow 125 C with the clock never gated, CODE 3, which agreed within 0.011. The unregulated bench
 # starts from it once and then from the chain of its own last run.
 UNREGULATED_START = {"n1": -0.068, "n2": 0.162, "n3": 0.273, "n4": 0.505, "n5": 0.622, "n6": 0.829,
-                     "m4": 0.122, "m5": 0.181, "m6": 0.279, "mo": 0.378}
+                     "m4": 0.122, "m5": 0.181, "m6": 0.279}
 # EN rises once at 0.5 us and stays high unless a bench moves disable_time and reenable_time
 DECK_DEFAULTS = {"enable_time": ENABLE_S, "disable_time": 1, "reenable_time": 2}
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"

@@ -10,7 +10,7 @@ BCLAMP clamp 0 I=0.02*max(v(clamp)-6.98,0)
 .ic v(OUT)=7 v(xdut.n1)={vdd+0.79*(7-vdd)/5.2} v(xdut.n2)={vdd+1.79*(7-vdd)/5.2} v(xdut.n3)={vdd+2.79*(7-vdd)/5.2}
 + v(xdut.n4)={vdd+3.79*(7-vdd)/5.2} v(xdut.n5)={vdd+4.79*(7-vdd)/5.2} v(xdut.n6)={vdd+5.79*(7-vdd)/5.2}
 + v(xdut.m4)={(vdd+3.79*(7-vdd)/5.2+vdd/2)/2} v(xdut.m5)={(vdd+4.79*(7-vdd)/5.2+vdd/2)/2}
-+ v(xdut.m6)={(vdd+5.79*(7-vdd)/5.2+vdd/2)/2} v(xdut.mo)=3.5
++ v(xdut.m6)={(vdd+5.79*(7-vdd)/5.2+vdd/2)/2}
 
 * Gate node of a stage (M1, M3, the clamp diode and the leak drains), from the slope of the
 * measured drop against C_LK at tt

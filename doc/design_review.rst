@@ -146,3 +146,115 @@ unchanged.
 
 The calibration logic is not built yet, so none of this is designed or simulated. The rules above
 stand for it, and the calibration row, the cell and the review cases stay on the pending list.
+
+
+Review of the whole circuit as first landed
+-------------------------------------------
+
+Once the whole circuit regulated at tt and fast, its netlists, benches and pending list were read
+and runs were made outside CI. The plan for the next steps (corners, layout, model, calibration)
+was then reviewed by a fresh reviewer with the specification, the plan, the netlists and the failure
+notes (F1 to F5), and those findings were folded into R1 to R7. Figures below name their bench and
+say whether the pump was the schematic or the extracted layout; SIGNOFF names the sign-off run of
+both configurations that CI makes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it, and its result
+   * - R1
+     - The 0.14 pF capacitor from GT to DY was a clocked gate drive (the LC type), about 40% of the
+       gate node, so the leak's own drop was diluted.
+     - high
+     - No capacitor from a gate node to a clock phase. M1 18 um and M3 20 um, bank resized for the
+       smaller gate node. The hybrid's figures are in the failure notes.
+     - ``stage_onestage`` at tt, slow and fast prints the gate drop of stage 3 at turn-on for each
+       code beside equation 1 with a 0.2 pF gate node (RESULT_R1).
+   * - R2
+     - The bank of 180 to 210 fF spanned 8%, so every code gave nearly the same charge and the
+       calibration had nothing to choose.
+     - high
+     - Bank of 60, 80, 100 and 120 fF in 20 fF units. The best code moves from CODE 0 at slow to
+       CODE 3 at tt and fast, and the end codes lose more than 5% against the best at slow and fast.
+       The reset code is CODE 0, the best at slow.
+     - ``stage_onestage`` at tt, slow and fast, charge per enabled cycle into OUT held at 7.0 V
+       (RESULT_R2). The table is in the datasheet.
+   * - R3
+     - The slow corner had no headroom: 7.2 to 7.8 pC a cycle at 7 V, 7.51 V unregulated at -40 C,
+       6.86 V first reached 10.8 us after EN.
+     - high
+     - Third recorded attempt (failure notes): bank, M1, M3 and gap studied at slow -40 C with the
+       charge at 7 and 8 V. Design targets were start-up at slow within 8 us and the unregulated
+       output at slow at least 8.0 V at both temperatures.
+     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow (RESULT_R3).
+   * - R4
+     - GT and D of the output switch reach -0.7 V while OUT is below about 1.6 V, which forward-biases
+       the leak switches' drains into the substrate.
+     - medium
+     - Holding the delayed phases high after EN was tried and does not help, because node 6 pulls the
+       output switch's gate below VSS through M1 while OUT is near 0 V even with the leak off, and the
+       hold stops the pump at slow. Still open, with two attempts in the failure notes.
+     - ``startup_gates`` at tt, slow and fast, every code, rows ``review_gate_low`` and
+       ``review_leak_node_low`` (RESULT_R4).
+   * - R5
+     - The 13 us regulation run opened its window at 9 us whatever the start-up took, so the slow
+       mean was taken on the ramp.
+     - medium
+     - Every window opens once the 0.5 us mean of OUT has entered the 2% band and stayed. A run that
+       never settles fails with its reason and prints no figure.
+     - ``regulation`` at every corner (RESULT_R5).
+   * - R6
+     - The unregulated figure was taken while still rising at 97 mV/us.
+     - medium
+     - The bench prints each code's drift over its window and fails above 10 mV/us. Runs start from a
+       table of node voltages, checked once against a 40 us run from zero at slow 125 C (8.100 V
+       from zero against 8.107 V warm, 6 mV apart, schematic).
+     - ``unregulated`` and ``pump_unregulated`` logs (RESULT_R6).
+   * - R7
+     - CI took 330 core-minutes, more than a 2-core machine can run in 120 minutes.
+     - high
+     - Trim predicted from one run and the divider's tap ratios, then one check run. Runs from zero
+       only at the judged codes. Samples, trim runs and code runs start near regulation from a table
+       of node voltages. Only needed nodes saved.
+     - CPU of each bench in the README (RESULT_R7).
+   * - R8
+     - ``make test`` stopped with ``No module named pytest`` on a fresh machine.
+     - low
+     - The test target installs pytest and NumPy when they are missing, as CI does.
+     - ``make test`` in CI.
+   * - F1
+     - The L type without the clocked capacitor might not reach the slow rows.
+     - high
+     - Feasibility study first, stop rule of three attempts (R3).
+     - As R3.
+   * - F2
+     - The start-up dip of GT and D is set by the sequence, not the sizes.
+     - high
+     - Hold the delayed phases high until the chain has risen. Runs showed the dip comes from node 6
+       pulling the gate down while OUT is low, with the leak off too, so the fix in the plan does not
+       hold (R4).
+     - As R4.
+   * - F3
+     - A bank that brackets the optimum has codes that fail at some corner, and a reset code that never
+       regulates would lock the calibration out.
+     - high
+     - Rows judged on the reset code, the code with the fewest enabled cycles and codes within 5% of
+       its count. Ratings on every code. Reset code CODE 0, the best at slow.
+     - ``regulation`` and ``unregulated`` logs list every code and the judged ones.
+   * - F4
+     - The model cannot rank the codes from the leak charge alone.
+     - high
+     - Charge per code at two output levels from block runs. The model is not built yet.
+     - ``model_agreement``, pending.
+   * - F5
+     - 150 core-minutes is not reached by the listed runs.
+     - high
+     - As R7. The extracted pump costs 22.4 s of one core per simulated us at slow against 17.3 s for
+       its schematic without estimated loads.
+     - As R7.
+

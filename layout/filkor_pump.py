@@ -24,7 +24,6 @@ SIZES = {
     "coupling_unit": 33.34,                     # large MIM unit side
     "coupling_units": 9,                        # 20 pF, stages 1 to 3
     "series_units": 18,                         # each 40 pF half, stages 4 to 6
-    "output_units": 36,                         # each 80 pF half
     "resistor_w": 0.35, "resistor_l": 5000, "resistor_segments": 20,
 }
 GATE_L = 0.5
@@ -391,7 +390,7 @@ divider, divider_ends = resistor("filkor_pump_res", segments, SIZES["resistor_l"
 # floorplan: blocks in a row, the global channel above them, the large MIMs above that
 top = layout.create_cell("filkor_pump")
 GLOBAL = ["VSS", "VDD", "PHA", "PHB", "DPHA", "DPHB", "CODE0", "CODE1", "pha0", "pha1", "phb0", "phb1",
-          "dpha0", "dpha1", "dphb0", "dphb1", "n1", "n2", "n3", "n4", "n5", "n6", "OUT", "m4", "m5", "m6", "mo",
+          "dpha0", "dpha1", "dphb0", "dphb1", "n1", "n2", "n3", "n4", "n5", "n6", "OUT", "m4", "m5", "m6",
           "P1", "P2", "P3", "P4", "P5", "P6"]
 PORTS = ["VDD", "VSS", "PHA", "PHB", "DPHA", "DPHB", "P1", "P2", "P3", "P4", "P5", "P6", "CODE0", "CODE1", "OUT"]
 row_top = max(block.top for block in (stage, input_switch, logic))
@@ -447,7 +446,7 @@ CAPS = [(None, None, rows)]
 CAPS += [(f"n{k}", f"P{k}", SIZES["coupling_units"]) for k in (1, 2, 3)]
 for k in (4, 5, 6):
     CAPS += [(f"n{k}", f"m{k}", SIZES["series_units"]), (f"m{k}", f"P{k}", SIZES["series_units"])]
-CAPS += [("mo", "OUT", SIZES["output_units"]), ("mo", "VSS", SIZES["output_units"]), (None, None, rows)]
+CAPS += [(None, None, rows)]
 x = 2.0
 for top_net, bottom_net, units in CAPS:
     dummy = top_net is None
@@ -474,8 +473,8 @@ for top_net, bottom_net, units in CAPS:
 
 # midpoint resistors under the large MIMs, right of the blocks
 array_right = x
-x = array_right - 8 * (segments + 1.6)
-for a, b in (("n4", "m4"), ("m4", "P4"), ("n5", "m5"), ("m5", "P5"), ("n6", "m6"), ("m6", "P6"), ("OUT", "mo"), ("mo", "VSS")):
+x = array_right - 6 * (segments + 1.6)
+for a, b in (("n4", "m4"), ("m4", "P4"), ("n5", "m5"), ("m5", "P5"), ("n6", "m6"), ("m6", "P6")):
     left = x + 1.0
     top.insert(db.CellInstArray(divider.cell_index(), db.Trans(nm(left), nm(A0 + 1.0))))
     for net, (dx, y) in zip((a, b), divider_ends):

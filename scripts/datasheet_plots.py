@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Make the datasheet's plots from a whole-circuit run at the typical corner (schematic)."""
+"""Make the datasheet's plots from a whole-circuit run at the typical corner, with the pump extracted."""
 
 import pathlib
 import subprocess
@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT))
 from measure import rawfile  # noqa: E402
 
 BUILD = ROOT / "build" / "plots"
+# the reset code, which the product runs until calibration
+CODE = 0
 CONFIG = """\
 kind = "models"
 kit = "sky130"
@@ -37,7 +39,7 @@ DECK = """\
 Filkor start-up and regulation waveform
 .include analog/filkor_top.spice
 .include benches/fixture.spice
-.param code=2 trim={trim} enable_time=0.5u disable_time=1 reenable_time=2
+.param code={code} trim={trim} enable_time=0.5u disable_time=1 reenable_time=2
 
 Xfilkor VDD 0 CLK EN REF TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 OUT PUMP_ON filkor_top
 
@@ -58,10 +60,11 @@ def main():
     trim = int(sys.argv[1]) if len(sys.argv) > 1 else 8
     BUILD.mkdir(parents=True, exist_ok=True)
     raw = BUILD / "waveform.raw"
-    cells = "".join(f'[[cell]]\nname = "{name}"\nschematic = "analog/{name}.spice"\n\n'
+    cells = "".join(f'[[cell]]\nname = "{name}"\nschematic = "analog/{name}.spice"\n'
+                    + ('layout = "build/gds/filkor_pump.gds"\n' if name == "filkor_pump" else "") + "\n"
                     for name in ("filkor_clkgen", "filkor_pump", "filkor_divider", "filkor_comparator"))
     (BUILD / "plots.toml").write_text(CONFIG.format(cells=cells))
-    (BUILD / "waveform.sp").write_text(DECK.format(trim=trim, raw=raw))
+    (BUILD / "waveform.sp").write_text(DECK.format(trim=trim, code=CODE, raw=raw))
     subprocess.run(["signoff", "sim", str(BUILD / "plots.toml"), "waveform", "--corner", "tt"], cwd=ROOT, check=True)
 
     plot = rawfile.last_plot(raw)
@@ -72,7 +75,7 @@ def main():
     whole.axhspan(6.86, 7.14, color="tab:green", alpha=0.15, label="7.00 V +/-2%")
     whole.set_xlabel("time (us)")
     whole.set_ylabel("OUT (V)")
-    whole.set_title(f"Start-up, tt 1.8 V 27 C, TRIM {trim}, CODE 2, 100 uA, schematic")
+    whole.set_title(f"Start-up, tt 1.8 V 27 C, TRIM {trim}, CODE {CODE}, 100 uA, extracted pump")
     whole.legend(loc="lower right")
     whole.grid(alpha=0.3)
 

@@ -17,7 +17,7 @@ test:
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest numpy
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # runs for the plan review's findings, at the typical corner
@@ -26,6 +26,7 @@ review: layout
 
 plots: layout
 	$(PYTHON) scripts/datasheet_plots.py
+	$(PYTHON_EXE) layout/render.py build/gds/filkor_pump.gds doc/filkor_pump_layout.png 900
 
 # drawn pump core
 PYTHON_EXE ?= python3

@@ -23,12 +23,14 @@ Bload_d OUT_D 0 I = 100u * tanh(max(v(OUT_D), 0) / 50m)
 Cload_d OUT_D 0 100p
 
 .save v(OUT) v(OUT_D)
-.tran 1n 14u
+* The L-type pump is still rising at 8 us (9.2 V against 10.0 V settled), so the advantage is
+* understated a little, which keeps the run short.
+.tran 1n 8u
 
 .control
 run
-meas tran vout_ltype AVG v(OUT) from=11u to=14u
-meas tran vout_dickson AVG v(OUT_D) from=11u to=14u
+meas tran vout_ltype AVG v(OUT) from=6u to=8u
+meas tran vout_dickson AVG v(OUT_D) from=6u to=8u
 let advantage = vout_ltype - vout_dickson
 echo "vout_ltype_v = $&vout_ltype"
 echo "vout_dickson_v = $&vout_dickson"

@@ -12,7 +12,7 @@ CODES = range(4)
 TRIM_NOMINAL = 8
 ENABLE_S = 0.2e-6
 # The deepest dips come within 0.4 us of the first enabled cycle.
-RUN_S = 1.7e-6
+RUN_S = 1.0e-6
 
 CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 # Schematic and extracted names: xpump.xsin.gt or xpump.xsin_gt, xpump.xs3.d1 or xpump.xs3_d1

@@ -174,7 +174,7 @@ both configurations that CI makes.
      - No capacitor from a gate node to a clock phase. M1 18 um and M3 20 um, bank resized for the
        smaller gate node. The hybrid's figures are in the failure notes.
      - ``stage_onestage`` at tt, slow and fast prints the gate drop of stage 3 at turn-on for each
-       code beside equation 1 with a 0.2 pF gate node (RESULT_R1).
+       code beside equation 1 with a 0.2 pF gate node (Extracted pump, CODE 0 to 3: 1.88 to 2.38 V at tt against 0.82 to 1.64 V from equation 1, 2.16 to 2.94 V at slow against 0.69 to 1.36 V, and 1.22 to 1.62 V at fast against 0.97 to 1.93 V. The measured drop also holds the gate's coupling to node k+1 falling at turn-on, and the clamp diodes stop it near 2.7 V of Vsg (2.49 to 2.76 V measured), so equation 1 only follows it at fast).
    * - R2
      - The bank of 180 to 210 fF spanned 8%, so every code gave nearly the same charge and the
        calibration had nothing to choose.
@@ -183,7 +183,7 @@ both configurations that CI makes.
        CODE 3 at tt and fast, and the end codes lose more than 5% against the best at slow and fast.
        The reset code is CODE 0, the best at slow.
      - ``stage_onestage`` at tt, slow and fast, charge per enabled cycle into OUT held at 7.0 V
-       (RESULT_R2). The table is in the datasheet.
+       (Extracted pump: 8.40, 8.36, 8.08 and 7.97 pC at slow (best CODE 0), 12.20, 12.76, 12.97 and 13.04 pC at tt and 13.20, 14.31, 15.09 and 15.53 pC at fast (best CODE 3). CODE 3 loses 5.1% at slow and CODE 0 loses 15% at fast). The table is in the datasheet.
    * - R3
      - The slow corner had no headroom: 7.2 to 7.8 pC a cycle at 7 V, 7.51 V unregulated at -40 C,
        6.86 V first reached 10.8 us after EN.
@@ -191,7 +191,7 @@ both configurations that CI makes.
      - Third recorded attempt (failure notes): bank, M1, M3 and gap studied at slow -40 C with the
        charge at 7 and 8 V. Design targets were start-up at slow within 8 us and the unregulated
        output at slow at least 8.0 V at both temperatures.
-     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow (RESULT_R3).
+     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow (Met for the rows: unregulated at slow 8.67 V (-40 C) and 8.25 V (125 C), and 8.67 V in the drawn pump's own configuration, all with the extracted pump; start-up at slow 8.09 us after the 40 pF output capacitor was removed (10.25 us with it), so the 8 us design target is missed by 0.09 us).
    * - R4
      - GT and D of the output switch reach -0.7 V while OUT is below about 1.6 V, which forward-biases
        the leak switches' drains into the substrate.
@@ -200,28 +200,28 @@ both configurations that CI makes.
        output switch's gate below VSS through M1 while OUT is near 0 V even with the leak off, and the
        hold stops the pump at slow. Still open, with two attempts in the failure notes.
      - ``startup_gates`` at tt, slow and fast, every code, rows ``review_gate_low`` and
-       ``review_leak_node_low`` (RESULT_R4).
+       ``review_leak_node_low`` (Missed: -0.72 V at tt, -0.81 V at slow and -0.40 V at fast for the gates, -0.69, -0.80 and -0.45 V for the leak nodes, extracted pump, on the pending list).
    * - R5
      - The 13 us regulation run opened its window at 9 us whatever the start-up took, so the slow
        mean was taken on the ramp.
      - medium
      - Every window opens once the 0.5 us mean of OUT has entered the 2% band and stayed. A run that
        never settles fails with its reason and prints no figure.
-     - ``regulation`` at every corner (RESULT_R5).
+     - ``regulation`` at every corner (Every judged run settled before its window. Means 7.015, 6.985 and 7.030 V at tt, slow and fast, extracted pump).
    * - R6
      - The unregulated figure was taken while still rising at 97 mV/us.
      - medium
      - The bench prints each code's drift over its window and fails above 10 mV/us. Runs start from a
        table of node voltages, checked once against a 40 us run from zero at slow 125 C (8.100 V
        from zero against 8.107 V warm, 6 mV apart, schematic).
-     - ``unregulated`` and ``pump_unregulated`` logs (RESULT_R6).
+     - ``unregulated`` and ``pump_unregulated`` logs (Drift of every code under 10 mV/us at the end of each run. The warm start's first guess drifted 11.5 to 13.2 mV/us in one version and the bench failed as it should).
    * - R7
      - CI took 330 core-minutes, more than a 2-core machine can run in 120 minutes.
      - high
      - Trim predicted from one run and the divider's tap ratios, then one check run. Runs from zero
        only at the judged codes. Samples, trim runs and code runs start near regulation from a table
        of node voltages. Only needed nodes saved.
-     - CPU of each bench in the README (RESULT_R7).
+     - CPU of each bench in the README (160.9 core-minutes for the whole CI run with the extracted pump, over the 150 budget. Windows were then shortened (function, Dickson, start-up gates, mismatch samples) by about 14 core-minutes).
    * - R8
      - ``make test`` stopped with ``No module named pytest`` on a fresh machine.
      - low
@@ -258,3 +258,44 @@ both configurations that CI makes.
        its schematic without estimated loads.
      - As R7.
 
+
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench was run once outside CI (``make crossings``, ``benches/crossings.toml``)
+at the four crossings, with the pump extracted. The pump then still had its 40 pF output capacitor,
+which the one-stage bench does not see because it holds OUT at 7.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``clkgen_timing`` failures
+     - ``divider_step`` tap error
+     - ``comparator_resolve``
+     - ``stage_onestage`` reset-code charge
+   * - ss, 1.98 V, -40 C
+     - 0
+     - 0.14 mV
+     - 3.6 ns
+     - 16.7 pC
+   * - ff, 1.62 V, 125 C
+     - 0
+     - 0.14 mV
+     - 3.7 ns
+     - 7.9 pC
+   * - ss, 1.62 V, -40 C, high R and C
+     - 5 (gap 3.9 ns, STROBE 16.5 ns after CLK, driver edges 3.6 ns)
+     - 0.20 mV
+     - 6.1 ns
+     - 10.5 pC
+   * - ff, 1.98 V, 125 C, low R and C
+     - 3 (gap 1.23 ns, DPHx 1.8 ns after its phase, STROBE 7.7 ns after CLK)
+     - -0.11 mV
+     - 2.5 ns
+     - 11.4 pC
+
+The clock generator's RC timing follows the resistors and MIMs, so its own windows are missed where
+the passives run against the transistors. The phases never overlap and the comparator keeps 8.4 ns to
+resolve, but the whole circuit was not run at those crossings, so the case stands on the pending list.

@@ -1,9 +1,9 @@
 # Filkor datasheet
 
 Filkor supplies 7.00 V at up to 100 uA for programming an embedded NOR flash. It runs from a 1.62 to
-1.98 V supply with a 20 MHz clock and a 1.2 V reference. All figures on this page come from
-simulations of the schematic in ngspice with the SKY130 models, and each names the bench that made it.
-No layout has been drawn or extracted yet.
+1.98 V supply with a 20 MHz clock and a 1.2 V reference. All figures on this page come from ngspice
+with the SKY130 models and name the bench that made them. The pump core is drawn and simulated as
+extracted from its layout, and the clock generator, divider and comparator as schematics.
 
 ## Operation
 
@@ -25,41 +25,67 @@ load and corner, so it is a 2-bit bank set by CODE[1:0].
 
 ## Electrical characteristics
 
-Schematic, from the sign-off run of `signoff/filkor.toml`, 100 uA and 100 pF on OUT, production trim.
-Where a figure depends on CODE the worst code is given.
+From the sign-off run that CI makes of `signoff/filkor.toml`, 100 uA and 100 pF on OUT, production
+trim, extracted pump. Where a figure depends on CODE, the worst of the judged codes is given (the reset
+code CODE 0, the code with the fewest enabled cycles and any within 5% of its count).
 
 | Parameter | Condition | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Mean output | after trim | 7.003 V | 5.90 V | 7.024 V | 7.00 V +/-2% | `regulation` |
-| Mean output, 8 mismatch samples | CODE 2 | 6.98 to 7.01 V | 6.69 to 6.73 V | 6.99 to 7.04 V | 7.00 V +/-2% | `regulation` |
-| Error before trim, 8 samples | TRIM 8, 27 C, 1.8 V | -0.27 to +0.30% | | | reported | `regulation` |
-| Start-up | EN to mean within 2% | 5.3 us | over 13 us | 4.1 us | 10 us | `regulation` |
-| Ripple | peak to peak | 111 mV | not settled | 135 mV | 250 mV | `regulation` |
-| Supply power | in regulation | 2.66 mW | | | 3.4 mW | `regulation` |
-| Unregulated output | clock never gated | 9.0 V | 7.51 V (-40 C), 7.66 V (125 C) | | 7.6 V | `unregulated`, `pump_unregulated` |
-| Dickson pump, same capacitors | unregulated | 3.6 V | | | | `dickson` |
-| Least margin to a device rating | whole run | 1.46 V | 1.47 V | 1.35 V | 0 V | `regulation` |
+| Mean output | after trim | 7.015 V | 6.985 V | 7.030 V | 7.00 V +/-2% | `regulation` |
+| Mean output, 8 mismatch samples | CODE 0 | 6.958 to 7.022 V over the three corners | | | 7.00 V +/-2% | `regulation` |
+| Error before trim, 8 samples | TRIM 8, 27 C, 1.8 V | -0.30 to +0.63% over the three corners | | | reported | `regulation` |
+| Start-up | EN to mean within 2% | 4.68 us | 8.09 us | 4.71 us | 10 us | `regulation` |
+| Ripple | peak to peak | 163 mV | 114 mV | 183 mV | 250 mV | `regulation` |
+| Supply power | in regulation | 2.02 mW | 2.06 mW | 2.27 mW | 3.4 mW at tt | `regulation` |
+| Unregulated output | clock never gated | 9.96 V | 8.67 V (-40 C), 8.25 V (125 C) | | 7.6 V at slow | `unregulated`, `dickson` |
+| Dickson pump, same capacitors | unregulated | 3.60 V | | | | `dickson` |
+| Least margin to a device rating | whole run, every code | 1.46 V | 1.59 V | 1.33 V | 0 V | `regulation` |
+| Least gate and leak node | first 0.8 us after EN | -0.72 V | -0.81 V | -0.40 V | -0.3 V (own target, missed) | `startup_gates` |
 
-The slow corner (ss, 1.62 V, -40 C, low MIM) is the open problem. The pump gives 7.2 to 7.8 pC per
-cycle at 7 V there against 5 pC of load, so OUT takes more than 11 us to rise, and at -40 C the weakest
-code is still rising at 7.51 V after 20 us.
+The gates and leak nodes of the output switch dip below -0.3 V in the first cycles after EN, while OUT
+is still near 0 V, because node 6 pulls the output switch's gate down through M1. This is open.
+
+Noise has not been estimated.
 
 ## C_LK bank
 
-The gate node of each transfer switch (M1 25/0.5 um, M3, the diode clamp and a 0.14 pF capacitor to DY)
-is about 0.38 pF. The bank is sized by equation 1 for that node. The 0.14 pF capacitor also kicks the
-gate down by its own VDD step when DY falls, and lifts it as X falls, which stops reverse conduction
-sooner.
+Each bank is built from one 20 fF MIM unit: three units always on, one for CODE0 and two for CODE1, so
+the codes give 60, 80, 100 and 120 fF. The best bank moves from the smallest at slow to the largest at
+tt and fast, because the leak's charge grows with 2 VDD - VTN while the turn-off loss at slow grows with
+the depth of the gate drop. CODE 0, the best at slow, is the reset code that runs until calibration.
 
-| CODE | C_LK | Gate drop at tt (`stage_onestage`) | Equation 1 with the kick |
-|---|---|---|---|
-| 0 | 180 fF | 1.89 V | 1.91 V |
-| 1 | 190 fF | 1.97 V | 1.98 V |
-| 2 | 200 fF | 2.02 V | 2.05 V |
-| 3 | 210 fF | 2.09 V | 2.12 V |
+Charge per enabled cycle into OUT held at 7.0 V, from `stage_onestage` in the CI run, extracted pump:
 
-The codes are close together on purpose. Below about 180 fF the pump starts too slowly at -40 C, and
-above about 210 fF the deeper gate loses output through reverse current.
+| CODE | C_LK | tt | slow | fast |
+|---|---|---|---|---|
+| 0 | 60 fF | 12.20 pC | 8.40 pC | 13.20 pC |
+| 1 | 80 fF | 12.76 pC | 8.36 pC | 14.31 pC |
+| 2 | 100 fF | 12.97 pC | 8.08 pC | 15.09 pC |
+| 3 | 120 fF | 13.04 pC | 7.97 pC | 15.53 pC |
+
+The load and divider take about 5.2 pC a cycle. The gate drop of stage 3 at turn-on is 1.88 to 2.38 V
+at tt, where equation 1 with a 0.2 pF gate node gives 0.82 to 1.64 V. The measured drop also holds the
+gate's coupling to node k+1 as it falls, and the clamp diodes limit the source-gate voltage near 2.7 V,
+so equation 1 only follows it at fast (1.22 to 1.62 V against 0.97 to 1.93 V).
+
+## Layout
+
+The pump core is drawn by `layout/filkor_pump.py` with klayout.db. It is 590.8 x 386.7 um (228,430 um2),
+with zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match. The six stages are
+one cell placed in one orientation, every C_LK bank is built from one 3.04 um unit MIM with a dummy
+column at each end, and the coupling capacitors are arrays of 33.34 um units (9 for each 20 pF, 18 for
+each 40 pF half) with a dummy column at each end of the array. The extracted pump costs about 1.3 times
+the schematic's CPU time.
+
+![Pump core](filkor_pump_layout.png)
+
+## Crossings
+
+Each block's shortest bench was run at the crossings of the ranges (`make crossings`). The divider,
+comparator and pump hold their targets at all four. The clock generator's RC-timed windows are missed
+where the passives run against the transistors (gap 3.9 ns and STROBE 16.5 ns after CLK at ss with high
+R and C, gap 1.23 ns at ff with low R and C). The phases never overlap there, but the whole circuit has
+not been run at those crossings. The table is in the design review.
 
 ## Trim
 
@@ -82,10 +108,10 @@ of the lower leg.
 
 ## Waveforms
 
-![Start-up and regulation at the typical corner, schematic](startup_ripple.png)
+![Start-up and regulation at the typical corner, extracted pump](startup_ripple.png)
 
 The plot is made by `make plots` (`scripts/datasheet_plots.py`) from a whole-circuit run at tt with
-TRIM 8 and CODE 2.
+TRIM 8 and CODE 0, extracted pump.
 
 
 ## Departures from the published design
@@ -96,13 +122,13 @@ Filkor differs in three ways:
 - Every transistor is a 5 V g5v0d10v5 device. The 1.8 V devices of SKY130 are rated to 1.95 V, below
   the 1.98 V supply, and most pump nodes are far above the supply anyway.
 - The coupling capacitors are cap_mim_m3_1, which are linear and have no threshold, in place of MOS
-  capacitors. The MIM is rated to 5.0 V, so every capacitor that could see more (stages 4 to 6 and OUT)
+  capacitors. The MIM is rated to 5.0 V, so every capacitor that could see more (stages 4 to 6)
   is two MIMs in series with a resistor pair holding the midpoint halfway.
 - C_LK is a 2-bit bank instead of a fixed capacitor, because its best value moves with load and
   corner. The bank is set on pins in the benches and by a start-up calibration in the product.
 
 ## Production trim
 
-The divider is trimmed once, at 27 C and 1.8 V, with CODE 2 and the 100 uA load. The tester measures
+The divider is trimmed once, at 27 C and 1.8 V, with CODE 0 and the 100 uA load. The tester measures
 the mean of OUT at TRIM 8, predicts every other code from the divider's tap ratio, programs the code
 closest to 7.00 V and checks it. The code is then held at every supply and temperature.

@@ -97,8 +97,9 @@ is held to 150 core-minutes, because a later machine may have two cores and CI s
 | whole `.ci/run` | | 160.9 (user and system) |
 
 That run took 160.9 core-minutes and 32 minutes on 8 cores, over the budget. The windows of the
-`function`, `dickson` and `startup_gates` benches and of the mismatch samples were then shortened by
-about 14 core-minutes, and the run after that is recorded in the closing CPU line of `.ci/run`.
+`function`, `dickson` and `startup_gates` benches and of the mismatch samples were then shortened, and
+the next CI run took 231 core-minutes and 42 minutes, part of it shared with other runs on the machine.
+The budget is not met yet.
 
 ## Running
 

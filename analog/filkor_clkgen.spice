@@ -109,15 +109,23 @@ XMN40 p6_stage3 p6_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.
 XMP41 P6 p6_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58
 XMN41 P6 p6_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
 
-* P1 driver
-XMP42 p1_stage1 b_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN42 p1_stage1 b_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP43 p1_stage2 p1_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
-XMN43 p1_stage2 p1_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMP44 p1_stage3 p1_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XMN44 p1_stage3 p1_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP45 P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58
-XMN45 P1 p1_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
+* P1 driver, three of the others in parallel from stage 3, since node 1 has 60 pF
+XMP42 p1_stage1 b_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN42 p1_stage1 b_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP43 p1_stage2 p1_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=76 l=0.5 ad=22.04 as=22.04 pd=152.6 ps=152.6
+XMN43 p1_stage2 p1_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMP44A p1_stage3 p1_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.6 ps=280.6
+XMP44B p1_stage3 p1_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.6 ps=280.6
+XMP44C p1_stage3 p1_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.6 ps=280.6
+XMN44A p1_stage3 p1_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMN44B p1_stage3 p1_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMN44C p1_stage3 p1_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP45A P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1321 ps=1321
+XMP45B P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1321 ps=1321
+XMP45C P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1321 ps=1321
+XMN45A P1 p1_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.6 ps=350.6
+XMN45B P1 p1_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.6 ps=350.6
+XMN45C P1 p1_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.6 ps=350.6
 
 * P3 driver
 XMP46 p3_stage1 b_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -19,7 +19,7 @@ XS5 n5 n6 filkor_dickson_stage
 XSOUT n6 OUT filkor_dickson_stage
 
 * coupling capacitors, 20 pF
-XC1 n1 P1 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XC1 n1 P1 sky130_fd_pr__cap_mim_m3_1 w=173.24 l=173.24
 XC2 n2 P2 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC3 n3 P3 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 

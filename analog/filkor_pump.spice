@@ -26,8 +26,7 @@ XMW2 well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XMD HI HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * C_LK bank of 60, 80, 100 and 120 fF for CODE 0 to 3, in 20 fF units. The best bank moves
-* from about 60 fF at slow -40 C (a sharp optimum, the pump stops under 45 fF) to 120 fF and
-* more at tt and fast, since the leak charge grows with 2 VDD - VTN while the turn-off loss
+* from 60 to 80 fF at slow -40 C (the pump stops under 45 fF) to 120 fF and more at tt and fast, since the leak charge grows with 2 VDD - VTN while the turn-off loss
 * grows with the gate drop.
 XML GT X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR d Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,8 +108,9 @@ XS5 n5 n6 gate5 PHB PHA DPHA phb0 phb1 dpha0 dpha1 VSS filkor_pump_stage
 * output switch, as strong as the others
 XSOUT n6 OUT gate_out PHA PHB DPHB pha0 pha1 dphb0 dphb1 VSS filkor_pump_stage
 
-* coupling capacitors, 20 pF
-XC1 n1 P1 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Node 1 refills fully to VDD, so its high level is set by its droop as it hands on about
+* 15 pC a cycle. 60 pF there keeps it near 3.3 V, and the other stages take 20 pF.
+XC1 n1 P1 sky130_fd_pr__cap_mim_m3_1 w=173.24 l=173.24
 XC2 n2 P2 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC3 n3 P3 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 

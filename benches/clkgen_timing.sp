@@ -19,8 +19,8 @@ Xdut vdd vss clk en above pha phb dpha dphb p1 p2 p3 p4 p5 p6 strobe pump_on fil
 
 * coupling capacitors with 1 pF of bottom plate and wiring, sensed for their charge
 Vload1 p1 load1 0
-XCP1 load1 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-CBP1 load1 vss 1p
+XCP1 load1 vss sky130_fd_pr__cap_mim_m3_1 w=173.24 l=173.24
+CBP1 load1 vss 3p
 Vload2 p2 load2 0
 XCP2 load2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 CBP2 load2 vss 1p

@@ -66,7 +66,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set out_previous = "$&out_regulated"
 
   * tap error at the strobe after the step
-  tran 5p 125n
+  tran 20p 125n
   let half = $high / 2
   meas tran strobe_up when v(strobe)=$&half rise=3
   meas tran fb_strobe find v(fb) when v(strobe)=$&half rise=3

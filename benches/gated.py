@@ -10,13 +10,16 @@ from pumpbench import BenchError
 from measure import waves
 
 CODES = range(4)
-PATTERN_START_S = 3.05e-6      # continuous pumping before, one cycle in four after
+# The chain starts near its level at 7.0 V and EN rises at 0.1 us. Continuous pumping until the
+# pattern starts, one cycle in four after it.
+ENABLE_S = 0.1e-6
+PATTERN_START_S = 1.8e-6
 PERIOD_S = 50e-9
-RUN_S = 5.85e-6
-CONTINUOUS_WINDOW = (2.05e-6, 3.05e-6)
-ISOLATED_WINDOW = (3.25e-6, 5.65e-6)
+RUN_S = 4.6e-6
+CONTINUOUS_WINDOW = (0.8e-6, 1.8e-6)
+ISOLATED_WINDOW = (2.0e-6, 4.4e-6)
 
-CIRCUIT = """\
+CIRCUIT = f"""\
 Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON filkor_clkgen
 Xpump VDD 0 PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 CODE0 CODE1 OUT_PUMP filkor_pump
 Cstrobe STROBE 0 100f
@@ -25,7 +28,7 @@ Vprobe OUT_PUMP OUT 0
 Rhold OUT hold_source 1
 Vhold hold_source 0 7.0
 * ABOVE low until the pattern starts, then low for one falling CLK edge in four
-Vabove above_source 0 PULSE(0 {vdd} 3.05u 1n 1n 148n 200n)
+Vabove above_source 0 PULSE(0 {{vdd}} {PATTERN_START_S:g} 1n 1n 148n 200n)
 Rabove above_source ABOVE 1k
 """
 
@@ -37,10 +40,13 @@ def main():
     if not leak_nodes:
         raise BenchError("no leak-switch node D found in the pump")
     saves = ["i(vprobe)"] + [f"v({node})" for node in leak_nodes]
+    start = bench.start_near("", bench.UNREGULATED_START, env["vdd"], 7.0)
+    del start["OUT"]
+    bench.check_start(devices, start)
     decks = []
     for code in CODES:
-        decks.append(bench.write_deck(env, f"gated_code{code}", env["header"], CIRCUIT, {"code": code, "trim": 8},
-                                      RUN_S, saves))
+        decks.append(bench.write_deck(env, f"gated_code{code}", env["header"], CIRCUIT,
+                                      {"code": code, "trim": 8, "enable_time": ENABLE_S}, RUN_S, saves, start))
 
     # the four codes run side by side, one ngspice thread each
     least, ratios = [], []

@@ -21,8 +21,9 @@ ENABLE_S = 0.5e-6
 PRODUCTION_TEMP = 27
 PRODUCTION_VDD = 1.8
 # C_LK code before calibration, the best at slow in the one-stage bench
-RESET_CODE = 0
-PRINT_STEP = "1n"
+RESET_CODE = 1
+# 2 ns moved the regulated mean by 0.7 mV and the ripple by 0.7 mV against 1 ns, for 15% less CPU
+PRINT_STEP = "2n"
 
 # Regulated chain with the clock stopped (every P low), from a run from zero at tt, CODE 3:
 # node = VDD + fraction x (OUT - VDD). Node 1 sits below VDD because P1 has just fallen.
@@ -106,8 +107,46 @@ def check_start(devices, start):
         raise BenchError(f"the start table names nodes the circuit lacks: {', '.join(missing)}")
 
 
-def write_deck(env, name, header, circuit, params, stop_s, saves, start=None):
-    """Write a deck that runs one transient and writes every saved vector to NAME.raw."""
+class Hold:
+    """Ends a run early once NODE has held in a band: the mean over the trailing WIDTH_S lies
+    within TARGET +/- TOLERANCE at each of COUNT pauses STEP_S apart. The first pause is at FIRST_S.
+    The pauses are simulated times, so the run is the same on any machine.
+    """
+
+    def __init__(self, node, target, tolerance, width_s, first_s, step_s=0.25e-6, count=3):
+        self.node, self.target, self.tolerance = node, target, tolerance
+        self.width_s, self.first_s, self.step_s, self.count = width_s, first_s, step_s, count
+
+    def control(self, tran, stop_s):
+        """Control lines that run TRAN in steps and stop it once held."""
+        low, high = self.target - self.tolerance, self.target + self.tolerance
+        return [f"let next = {self.first_s:g}", "let inband = 0",
+                f"stop when time > {self.first_s:g}",
+                tran,
+                f"while next < {stop_s:g}",
+                f"  let from = next - {self.width_s:g}",
+                f"  meas tran trailing avg v({self.node}) from=$&from to=$&next",
+                f"  if trailing > {low:g} and trailing < {high:g}",
+                "    let inband = inband + 1",
+                "  else",
+                "    let inband = 0",
+                "  end",
+                f"  if inband >= {self.count}",
+                '    echo "hold: held at $&next"',
+                "    break",
+                "  end",
+                "  delete all",
+                f"  let next = next + {self.step_s:g}",
+                "  stop when time > $&next",
+                "  resume",
+                "end"]
+
+
+def write_deck(env, name, header, circuit, params, stop_s, saves, start=None, hold=None):
+    """Write a deck that runs one transient and writes every saved vector to NAME.raw.
+
+    With a Hold the run pauses at set times and ends once its node has held in the band.
+    """
     lines = [f"Filkor {name}",
              f".include {header}",
              f".include {env['netlist']}",
@@ -121,8 +160,12 @@ def write_deck(env, name, header, circuit, params, stop_s, saves, start=None):
         nodes = sorted(start)
         for index in range(0, len(nodes), 6):
             lines.append(".ic " + " ".join(f"v({node})={start[node]:.4f}" for node in nodes[index:index + 6]))
-    lines += [f".tran {PRINT_STEP} {stop_s:g}",
-              ".control", "set filetype=binary", "run", f"write {name}.raw", ".endc", ".end"]
+    lines += [f".tran {PRINT_STEP} {stop_s:g}", ".control", "set filetype=binary"]
+    if hold:
+        lines += hold.control(f"tran {PRINT_STEP} {stop_s:g}", stop_s)
+    else:
+        lines.append("run")
+    lines += [f"write {name}.raw", ".endc", ".end"]
     folder = env["folder"] / name
     folder.mkdir(exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -142,7 +185,9 @@ def run_ngspice(env, deck):
     log(env, f"CPU time of {deck.stem}: {usage.ru_utime + usage.ru_stime:.1f} s")
     text = log_path.read_text(errors="replace")
     failed = process.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I)
-    if failed or "simulation interrupted" in text.lower():
+    # a Hold's own pauses are the only interruptions allowed
+    pauses = len(re.findall(r"condition met: stop", text, re.I))
+    if failed or len(re.findall(r"simulation interrupted", text, re.I)) != pauses:
         raise BenchError(f"ngspice failed on {deck.name}; see {log_path}")
     return text
 

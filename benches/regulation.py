@@ -21,9 +21,11 @@ SETTLE_WIDTH_S = 0.5e-6
 SETTLE_S = 0.6e-6
 MEAN_WINDOW_S = 0.8e-6
 CODE_WINDOW_S = 2e-6
-# Runs from zero judge start-up up to 10 us, and hold it for another 0.5 us.
+# Runs from zero judge start-up up to 10 us, and hold it for another 0.5 us. They end early once
+# the trailing mean has stayed in the band for 0.5 us, at three pauses 0.25 us apart.
 STARTUP_LIMIT_S = 10e-6
 COLD_RUN_S = bench.ENABLE_S + STARTUP_LIMIT_S + 0.5e-6
+COLD_HOLD = bench.Hold("OUT", bench.TARGET_V, bench.BAND_V, bench.WINDOW_S, bench.ENABLE_S + 2e-6)
 
 CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 PREFIX = "xfilkor."
@@ -121,10 +123,10 @@ def run_all(env, runs):
 def production_trim(env, devices, full):
     """Production trim at 27 C and 1.8 V with the corner's process and the sample's mismatch.
 
-    OUT scales as 1/tap, so the run at TRIM 8 predicts every code. The predicted code is checked
-    by a run of its own, and another code is run only where its prediction from the best run so
-    far is closer to 7.00 V. Where the corner is the production point these are its runs of the
-    reset code, so they are kept.
+    OUT scales as 1/tap, so the run at TRIM 8 predicts every code, as a tester would from one
+    reading. Where the corner is the production point the predicted code is checked by a run of
+    its own, which is also the corner's run of the reset code, and another code is run only where
+    its prediction from the best run so far is closer to 7.00 V. Elsewhere the prediction stands.
     """
     taps = divider_taps(env)
     header = bench.production_header(env)
@@ -146,6 +148,12 @@ def production_trim(env, devices, full):
         runs[code] = run_all(env, [run])[0]
 
     measure(TRIM_NOMINAL, bench.TARGET_V, "trim_nominal")
+    if not production:
+        best = min(TRIM_CODES, key=lambda code: error(predict(code, TRIM_NOMINAL)))
+        level = predict(best, TRIM_NOMINAL)
+        bench.log(env, f"production trim: TRIM {best} predicted at {level:.4f} V from TRIM {TRIM_NOMINAL}")
+        return best, mean(TRIM_NOMINAL), level, None
+
     for _ in TRIM_CODES:
         best = min(runs, key=lambda code: error(mean(code)))
         candidates = [code for code in TRIM_CODES if code not in runs and error(predict(code, best)) < error(mean(best))]
@@ -161,7 +169,7 @@ def production_trim(env, devices, full):
                            for code in (best - 1, best + 1) if code in TRIM_CODES)
     bench.log(env, f"production trim: TRIM {best} gives {mean(best):.4f} V after {len(runs)} runs; "
                    f"neighbours {neighbours}")
-    return best, mean(TRIM_NOMINAL), mean(best), runs[best] if production else None
+    return best, mean(TRIM_NOMINAL), mean(best), runs[best]
 
 
 def main():
@@ -214,7 +222,7 @@ def run_all_cold(env, devices, trim, codes):
     """Start-up and rating margin from zero, at the codes judged here."""
     saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
     decks = [bench.write_deck(env, f"startup_code{code}", env["header"], CIRCUIT, {"code": code, "trim": trim},
-                              COLD_RUN_S, saves) for code in codes]
+                              COLD_RUN_S, saves, hold=COLD_HOLD) for code in codes]
     figures = {}
     for code, plot in zip(codes, bench.simulate_all(env, decks)):
         time, out = plot["time"], bench.voltage(plot, "OUT")
@@ -222,10 +230,10 @@ def run_all_cold(env, devices, trim, codes):
         margin, worst, _ = bench.ratings.margin(devices, plot)
         figures[code] = {"startup_us": None if startup is None else 1e6 * startup, "rating_margin_v": margin}
         # the mean at the end cross-checks the runs that start near regulation
-        tail = waves.window_mean(time, out, COLD_RUN_S - MEAN_WINDOW_S, COLD_RUN_S)
+        tail = waves.window_mean(time, out, time[-1] - MEAN_WINDOW_S, time[-1])
         bench.log(env, f"startup_code{code}: TRIM {trim}, start-up "
-                       f"{'none' if startup is None else f'{startup * 1e6:.3f} us'}, mean {tail:.4f} V over the last "
-                       f"{MEAN_WINDOW_S * 1e6:g} us, least margin {margin:.3f} V at "
+                       f"{'none' if startup is None else f'{startup * 1e6:.3f} us'}, run ended at {time[-1] * 1e6:.2f} us, "
+                       f"mean {tail:.4f} V over its last {MEAN_WINDOW_S * 1e6:g} us, least margin {margin:.3f} V at "
                        f"{worst['device']} {worst['pair']} ({worst['peak_v']:.3f} V of {worst['rating_v']} V "
                        f"at {worst['time_s'] * 1e6:.3f} us)")
     return figures

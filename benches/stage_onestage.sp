@@ -114,8 +114,8 @@ while code < 4
   if qrev > qrevworst
     let qrevworst = qrev
   end
-  * CODE 0 is the reset code, the best at slow
-  if code = 0
+  * CODE 1 is the reset code, the best at slow
+  if code = 1
     let qreset = qcycle
   end
   if qcycle > qbest

@@ -9,17 +9,18 @@ from measure import waves
 
 CODES = range(4)
 TRIM_NOMINAL = 8
-FIRST_GUESS_V = 7.6
+# near the slow corner's output, between its two temperatures
+FIRST_GUESS_V = 8.4
 # EN rises before the first falling CLK edge at 35 ns. OUT droops under the load until that
 # cycle pumps, so it starts higher by that much; a deficit here is refilled through the whole
 # chain, which takes microseconds.
 ENABLE_S = 10e-9
 DROOP_V = 104e-6 * 35e-9 / 145e-12
-SETTLE_S = 1e-6
-WINDOW_S = 2e-6
+SETTLE_S = 0.6e-6
+WINDOW_S = 1.5e-6
 RUN_S = SETTLE_S + WINDOW_S
 DRIFT_LIMIT = 10e-3 / 1e-6
-ROUNDS = 2
+ROUNDS = 3
 
 CIRCUIT = """\
 Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON filkor_clkgen

@@ -22,7 +22,8 @@ SIZES = {
     "bank_units": 3, "code0_units": 1, "code1_units": 2, "bank_rows": 3,
     "input_leak_cap": 9.85,                     # one MIM
     "coupling_unit": 33.34,                     # large MIM unit side
-    "coupling_units": 9,                        # 20 pF, stages 1 to 3
+    "input_coupling_units": 27,                 # 60 pF, node 1
+    "coupling_units": 9,                        # 20 pF, stages 2 and 3
     "series_units": 18,                         # each 40 pF half, stages 4 to 6
     "resistor_w": 0.35, "resistor_l": 5000, "resistor_segments": 20,
 }
@@ -443,7 +444,8 @@ rows = 9
 A0 = g(GLOBAL[-1]) + 4.0
 array_top = A0 + rows * (unit + 0.84) - 0.84
 CAPS = [(None, None, rows)]
-CAPS += [(f"n{k}", f"P{k}", SIZES["coupling_units"]) for k in (1, 2, 3)]
+CAPS += [("n1", "P1", SIZES["input_coupling_units"])]
+CAPS += [(f"n{k}", f"P{k}", SIZES["coupling_units"]) for k in (2, 3)]
 for k in (4, 5, 6):
     CAPS += [(f"n{k}", f"m{k}", SIZES["series_units"]), (f"m{k}", f"P{k}", SIZES["series_units"])]
 CAPS += [(None, None, rows)]
@@ -460,7 +462,10 @@ for top_net, bottom_net, units in CAPS:
         via2(top, plate + dx, g(bottom_net or "VSS"))
     land(bottom_net or "VSS", "met3", plate, A0 - 3.0, 2.0)
     if not dummy:
+        # the lead comes down beside the blocks' own met3 verticals, 0.3 um clear of them
         lead = right - 2.0
+        while any(layer == "met3" and abs(lead - vx) < 1.0 + w / 2 + 0.3 and y1 < A0 for _, layer, vx, y1, _, w in verticals):
+            lead -= 0.5
         wire(top, "met4", lead, bottom + 1.0, lead, A0 - 2.5, 2.0)
         for dx in (-0.6, 0, 0.6):
             for dy in (-0.6, 0, 0.6):

@@ -16,7 +16,7 @@ from measure import rawfile  # noqa: E402
 
 BUILD = ROOT / "build" / "plots"
 # the reset code, which the product runs until calibration
-CODE = 0
+CODE = 1
 CONFIG = """\
 kind = "models"
 kit = "sky130"

@@ -37,6 +37,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Slow-corner headroom, third attempt (feasibility study without the clocked gate).** The charge per cycle into OUT held at 7 and 8 V was measured at ss, 1.62 V, -40 C with the pump alone and ideal phases through 10 Ohm, 4 us from a chain started near its level. With M1 25 um and M3 30 um the charge peaked at 60 fF of C_LK (7.73 pC at 7 V, 4.64 pC at 8 V), fell to 5.5 pC at 7 V by 180 fF, and collapsed under 45 fF (1.5 pC at 7.5 V with 40 fF). A wider M3 lost charge (3.8 pC at 8 V with 60 um, 3.75 pC with 90 um), because its drain adds to the gate node. A wider M1 lost more (2.4 pC with 35 um), and 14 um gave 5.25 pC at -40 C but only 4.0 to 4.5 pC at 125 C against 5.0 to 5.6 pC with 25 um. A non-overlap gap of 0.3, 1.5, 3 and 5 ns gave 5.20, 5.06, 5.12 and 4.88 pC, so the gap was left as the clock generator makes it. The pump now has M1 18 um, M3 20 um and a bank of 60, 80, 100 and 120 fF, which gives 5.07 pC at 8 V at -40 C (CODE 0) and 5.21 pC at 125 C (CODE 2), against about 5.25 pC of load and divider. The slow unregulated output therefore sits near 7.9 V, above the 7.6 V of the specification and short of the 8.0 V aimed at.
 - **Start-up at slow took 10.25 us with the reset code.** CODE 0 gives the most charge at 7 V at slow, so it is the reset code, but it is the slowest code to bring OUT up, and the 40 pF on-chip output capacitor held 28% of the start-up charge. The capacitor (two 80 pF MIMs in series with their resistor pair) was removed from the pump and from the Dickson pump. Start-up at slow is 8.09 us, ripple at fast 183 mV against 127 mV before, and the core lost 107,000 um2.
 - **Gates and leak nodes below -0.3 V in the first cycles after EN (first and second attempts).** Holding both delayed phases high from EN, so that the pump starts as a pMOS Dickson, did not keep GT and D up. With the leak held off the output switch's gate still fell to -0.47 V at slow and -0.50 V at tt, because node 6 pulls it down through M1's gate capacitance while OUT is near 0 V and M3 never sees node 6 a threshold below OUT. The first leak after the hold brought the dip back (-0.70 V at tt, -0.81 V at slow), and the hold delayed start-up by about 0.55 us per us of hold at tt and stopped the pump altogether at slow. The hold was not built. The resized pump above still reaches -0.77 V (GT) and -0.76 V (D) at slow in `startup_gates`, with the deepest dips at the output switch and stage 4 within 300 ns of the first enabled cycle. The case stays open.
+- **Gates and leak nodes below -0.3 V at start-up (third attempt, a hold released by OUT).** With an ideal detector in a study copy, the delayed phases were held high until OUT passed a threshold, and a capacitor from GT to node k+1 (allowed in the L type) diluted the coupling of node k into the gate, with the banks scaled up to keep the gate drop. The hold alone still left -0.70 V at the output gate and -0.54 V at stage 4 at tt, because the falling node k couples the gate down by about 1 V while the leak shares it with a freshly reset D. Opening the leak switches during the hold kept the gates up but OUT reached only 0.10 V in 6 us. 0.2 pF from GT to node k+1 on every stage with the banks 1.8 times larger met -0.3 V at tt (-0.18 V GT, -0.21 V D) but cut the reset code's charge at slow to 5.15 pC, under the 5.3 pC floor. Rebalanced (0.1 pF and banks 2.3 times on stages 1 to 5, 0.2 pF on the output switch) the slow charge came back to 8.19 pC at CODE 0, but the first leak after the release brought the dip back (-0.41 V at tt CODE 3, -0.80 V at slow CODE 3), and the held pump climbs so slowly that a later release costs start-up at slow. No configuration met both the dip and the slow charge, so none was built. A release threshold per stage was not tried. The rows stay open after three attempts.
+- **Node 1 high level 3.04 V against 3.3 V.** Node 1 already refilled to 1.80 V through the input switch, so a wider switch (two 150 um halves, 2.979 V at tt on the schematic) and a faster gate reset (M3 30 um, 2.979 V) changed nothing and added reverse charge. The level is set by the droop of node 1 as it hands on about 15 pC into 20 pF. XC1 went to 60 pF (27 units) with a P1 driver of three times the others, which keeps 2 ns edges. Node 1 now reads 3.39 V at tt, and the slow charge rose from 8.40 to 9.18 pC a cycle (extracted pump, `stage_onestage`). CODE 1 is now the best code at slow by 0.6%, so it is the reset code.
 
 ## Benches
 

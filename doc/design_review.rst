@@ -174,16 +174,16 @@ both configurations that CI makes.
      - No capacitor from a gate node to a clock phase. M1 18 um and M3 20 um, bank resized for the
        smaller gate node. The hybrid's figures are in the failure notes.
      - ``stage_onestage`` at tt, slow and fast prints the gate drop of stage 3 at turn-on for each
-       code beside equation 1 with a 0.2 pF gate node (Extracted pump, CODE 0 to 3: 1.88 to 2.38 V at tt against 0.82 to 1.64 V from equation 1, 2.16 to 2.94 V at slow against 0.69 to 1.36 V, and 1.22 to 1.62 V at fast against 0.97 to 1.93 V. The measured drop also holds the gate's coupling to node k+1 falling at turn-on, and the clamp diodes stop it near 2.7 V of Vsg (2.49 to 2.76 V measured), so equation 1 only follows it at fast).
+       code beside equation 1 with a 0.2 pF gate node (Extracted pump, CODE 0 to 3: 1.92 to 2.35 V at tt against 0.82 to 1.64 V from equation 1, 2.13 to 3.00 V at slow against 0.69 to 1.37 V, and 1.06 to 1.53 V at fast against 0.97 to 1.93 V. The measured drop also holds the gate's coupling to node k+1 falling at turn-on, and the clamp diodes stop it near 2.7 V of Vsg (2.49 to 2.76 V measured), so equation 1 only follows it at fast).
    * - R2
      - The bank of 180 to 210 fF spanned 8%, so every code gave nearly the same charge and the
        calibration had nothing to choose.
      - high
-     - Bank of 60, 80, 100 and 120 fF in 20 fF units. The best code moves from CODE 0 at slow to
-       CODE 3 at tt and fast, and the end codes lose more than 5% against the best at slow and fast.
-       The reset code is CODE 0, the best at slow.
+     - Bank of 60, 80, 100 and 120 fF in 20 fF units. The best code moves from CODE 1 at slow to
+       CODE 3 at tt and fast, and the end codes lose more than 5% against the best at fast.
+       The reset code is CODE 1, the best at slow since node 1 took 60 pF (CODE 0 before).
      - ``stage_onestage`` at tt, slow and fast, charge per enabled cycle into OUT held at 7.0 V
-       (Extracted pump: 8.40, 8.36, 8.08 and 7.97 pC at slow (best CODE 0), 12.20, 12.76, 12.97 and 13.04 pC at tt and 13.20, 14.31, 15.09 and 15.53 pC at fast (best CODE 3). CODE 3 loses 5.1% at slow and CODE 0 loses 15% at fast). The table is in the datasheet.
+       (Extracted pump, CI run at a66f25b: 9.13, 9.18, 8.91 and 8.83 pC at slow (best CODE 1), 13.00, 13.72, 14.06 and 14.26 pC at tt and 13.56, 14.81, 15.73 and 16.28 pC at fast (best CODE 3). CODE 3 loses 3.8% at slow and CODE 0 loses 17% at fast, so the slow end no longer spans 5%). The table is in the datasheet.
    * - R3
      - The slow corner had no headroom: 7.2 to 7.8 pC a cycle at 7 V, 7.51 V unregulated at -40 C,
        6.86 V first reached 10.8 us after EN.
@@ -191,23 +191,24 @@ both configurations that CI makes.
      - Third recorded attempt (failure notes): bank, M1, M3 and gap studied at slow -40 C with the
        charge at 7 and 8 V. Design targets were start-up at slow within 8 us and the unregulated
        output at slow at least 8.0 V at both temperatures.
-     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow (Met for the rows: unregulated at slow 8.67 V (-40 C) and 8.25 V (125 C), and 8.67 V in the drawn pump's own configuration, all with the extracted pump; start-up at slow 8.09 us after the 40 pF output capacitor was removed (10.25 us with it), so the 8 us design target is missed by 0.09 us).
+     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow (Met for the rows and the design targets, CI run at a66f25b, extracted pump: unregulated at slow 8.86 V (-40 C) and 8.54 V (125 C), 8.86 V in the drawn pump's own configuration, start-up at slow 6.94 us. The 40 pF output capacitor was removed (10.25 us with it, 8.09 us without), and node 1 took 60 pF, which raised the slow charge from 8.40 to 9.18 pC a cycle. Node 1 now reaches 3.39 V at tt against its 3.3 V target).
    * - R4
      - GT and D of the output switch reach -0.7 V while OUT is below about 1.6 V, which forward-biases
        the leak switches' drains into the substrate.
      - medium
-     - Holding the delayed phases high after EN was tried and does not help, because node 6 pulls the
-       output switch's gate below VSS through M1 while OUT is near 0 V even with the leak off, and the
-       hold stops the pump at slow. Still open, with two attempts in the failure notes.
+     - Three attempts are in the failure notes: the delayed phases held high for a time after EN, the
+       resized pump, and a hold released by OUT with capacitors from GT to node k+1 and larger banks.
+       The last met -0.3 V at tt but cost the slow corner its charge (5.15 pC against 5.3 pC), and
+       once rebalanced for charge the dip came back at the first leak after the release. Still open.
      - ``startup_gates`` at tt, slow and fast, every code, rows ``review_gate_low`` and
-       ``review_leak_node_low`` (Missed: -0.72 V at tt, -0.81 V at slow and -0.40 V at fast for the gates, -0.69, -0.80 and -0.45 V for the leak nodes, extracted pump, on the pending list).
+       ``review_leak_node_low`` (Missed, CI run at a66f25b: -0.72 V at tt, -0.81 V at slow and -0.40 V at fast for the gates, -0.69, -0.80 and -0.45 V for the leak nodes, extracted pump, on the pending list).
    * - R5
      - The 13 us regulation run opened its window at 9 us whatever the start-up took, so the slow
        mean was taken on the ramp.
      - medium
      - Every window opens once the 0.5 us mean of OUT has entered the 2% band and stayed. A run that
        never settles fails with its reason and prints no figure.
-     - ``regulation`` at every corner (Every judged run settled before its window. Means 7.015, 6.985 and 7.030 V at tt, slow and fast, extracted pump).
+     - ``regulation`` at every corner (Every judged run settled before its window. Means 7.018, 6.989 and 6.995 V at tt, slow and fast, extracted pump, CI run at a66f25b).
    * - R6
      - The unregulated figure was taken while still rising at 97 mV/us.
      - medium
@@ -218,10 +219,11 @@ both configurations that CI makes.
    * - R7
      - CI took 330 core-minutes, more than a 2-core machine can run in 120 minutes.
      - high
-     - Trim predicted from one run and the divider's tap ratios, then one check run. Runs from zero
-       only at the judged codes. Samples, trim runs and code runs start near regulation from a table
-       of node voltages. Only needed nodes saved.
-     - CPU of each bench in the README (160.9 core-minutes for the whole CI run with the extracted pump, over the 150 budget. Windows were then shortened (function, Dickson, start-up gates, mismatch samples) by about 14 core-minutes).
+     - Trim predicted from one run and the divider's tap ratios, checked by a run only at the production
+       point. Runs from zero only at the judged codes, and they end once OUT has held in its band for
+       0.5 us. Samples, trim runs, code runs and the gated run start near their level from a table of
+       node voltages. Only needed nodes saved, a 2 ns print step, shorter unregulated windows.
+     - CPU of each bench in the README (134.3 core-minutes and 26.8 minutes on 8 cores for the whole CI run at a66f25b with the extracted pump, within the 150 budget; 160.9 and 156 core-minutes in the two runs before these cuts).
    * - R8
      - ``make test`` stopped with ``No module named pytest`` on a fresh machine.
      - low
@@ -235,16 +237,16 @@ both configurations that CI makes.
    * - F2
      - The start-up dip of GT and D is set by the sequence, not the sizes.
      - high
-     - Hold the delayed phases high until the chain has risen. Runs showed the dip comes from node 6
-       pulling the gate down while OUT is low, with the leak off too, so the fix in the plan does not
-       hold (R4).
+     - Hold the delayed phases high until the chain has risen. Runs showed the dip comes from node k
+       pulling the gate down while node k+1 is low, with the leak off too, and a hold released by OUT
+       did not keep both the dip and the slow charge, so the fix in the plan does not hold (R4).
      - As R4.
    * - F3
      - A bank that brackets the optimum has codes that fail at some corner, and a reset code that never
        regulates would lock the calibration out.
      - high
      - Rows judged on the reset code, the code with the fewest enabled cycles and codes within 5% of
-       its count. Ratings on every code. Reset code CODE 0, the best at slow.
+       its count. Ratings on every code. Reset code CODE 1, the best at slow.
      - ``regulation`` and ``unregulated`` logs list every code and the judged ones.
    * - F4
      - The model cannot rank the codes from the leak charge alone.

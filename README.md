@@ -42,36 +42,40 @@ hand-written SPICE subcircuit in `analog/`, and `filkor_top` only wires them.
 | EN | input | pump enable, active high |
 | REF | input | 1.2 V reference |
 | TRIM[3:0] | input | production trim code, nominal 8 |
-| CODE[1:0] | input | C_LK bank code (40, 80, 120 and 160 fF) |
+| CODE[1:0] | input | C_LK bank code (60, 80, 100 and 120 fF) |
 | OUT | output | program supply |
 | PUMP_ON | output | high for every enabled pump cycle |
 
 ## Results
 
-Figures from the sign-off run that CI makes of `signoff/filkor.toml` and `signoff/pump.toml`, with the
-drawn pump extracted and the other blocks as schematics. At points without mismatch the regulation
-bench runs every C_LK code and judges the reset code (CODE 0), the code with the fewest enabled cycles
-and any code within 5% of its count. Mismatch samples hold the reset code.
+Figures from the sign-off run that CI makes of `signoff/filkor.toml` and `signoff/pump.toml` at commit
+a66f25b, with the drawn pump extracted and the other blocks as schematics. At points without mismatch
+the regulation bench runs every C_LK code and judges the reset code (CODE 1), the code with the fewest
+enabled cycles and any code within 5% of its count. Mismatch samples hold the reset code.
 
 | Row | Limit | tt (1.8 V, 27 C) | slow (ss, 1.62 V, -40 C) | fast (ff, 1.98 V, 125 C) | Status |
 |---|---|---|---|---|---|
-| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.009 V | | | met |
-| Mean output after trim, judged codes | 7.00 V +/-2% | 7.015 V | 6.985 V | 7.030 V | met |
-| Mean output after trim, 8 mismatch samples | 7.00 V +/-2% | 6.958 to 7.022 V over the three corners | | | met |
-| Error before trim, 8 samples | reported | -0.30 to +0.63% over the three corners | | | |
-| Start-up, EN to within 2% | 10 us | 4.68 us | 8.09 us | 4.71 us | met |
-| Ripple, peak to peak | 250 mV | 163 mV | 114 mV | 183 mV | met |
-| Supply power in regulation | 3.4 mW | 2.02 mW | | | met |
-| Least margin to a device rating | 0 V | 1.46 V | 1.59 V | 1.33 V | met |
-| Unregulated output | 7.6 V | | 8.67 V (-40 C), 8.25 V (125 C) | | met |
-| Least rating margin, unregulated | 0 V | | 1.01 V | | met |
-| Advantage over a Dickson pump | 3.0 V | 6.36 V | | | met |
-| Gates and leak nodes at start-up | -0.3 V | -0.72 V | -0.81 V | -0.40 V | missed |
-| Node 1 high level (own target) | 3.3 V | 3.04 V | | | missed |
+| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.013 V | | | met |
+| Mean output after trim, judged codes | 7.00 V +/-2% | 7.018 V | 6.989 V | 6.995 V | met |
+| Mean output after trim, 8 mismatch samples | 7.00 V +/-2% | 6.951 to 7.055 V over the three corners | | | met |
+| Error before trim, 8 samples | reported | -0.36 to +0.61% over the three corners | | | |
+| Start-up, EN to within 2% | 10 us | 3.95 us | 6.94 us | 4.09 us | met |
+| Ripple, peak to peak | 250 mV | 175 mV | 138 mV | 206 mV | met |
+| Supply power in regulation | 3.4 mW | 2.15 mW | | | met |
+| Least margin to a device rating | 0 V | 1.18 V | 1.27 V | 1.19 V | met |
+| Unregulated output | 7.6 V | | 8.86 V (-40 C), 8.54 V (125 C) | | met |
+| Least rating margin, unregulated | 0 V | | 0.79 V | | met |
+| Advantage over a Dickson pump | 3.0 V | 5.98 V | | | met |
+| Gates and leak nodes at start-up (own target) | -0.3 V | -0.72 V | -0.81 V | -0.45 V | missed |
+| Node 1 high level (own target) | 3.3 V | 3.39 V | | | met |
 
-The pump core is 590.8 x 386.7 um (228,430 um2), with zero DRC errors in the kit's KLayout deck and in
+At fast, CODE 2 gives 258 mV of ripple in the same run. It is not judged, because its 13 enabled cycles
+in the 2 us window are 8% above the 12 of CODE 3, but it is over the ripple limit, and a calibration that
+settles on CODE 2 at fast would miss the row. The bench log lists every code.
+
+The pump core is 659.1 x 386.7 um (254,866 um2), with zero DRC errors in the kit's KLayout deck and in
 Magic's rules and an LVS match. The drawn pump's own row (unregulated output at slow) is met with the
-extracted pump, 8.67 V, but `signoff` holds it to the schematic because the clock generator and divider
+extracted pump, 8.86 V, but `signoff` holds it to the schematic because the clock generator and divider
 around it have no layout, so it stands in `signoff/pending` with a reason that starts with 'tool:'. The
 model, the calibration logic and the calibration load are not built yet. `signoff/pending` lists every
 open row with its figure.
@@ -82,24 +86,32 @@ open row with its figure.
 
 ## CPU time of the sign-off
 
-One core each, on this machine, from the bench logs of the CI run (ngspice time). The whole `.ci/run`
-is held to 150 core-minutes, because a later machine may have two cores and CI stops at 120 minutes.
+One core each, on this machine, from the CI run at commit a66f25b. The command benches log the ngspice
+time of each run. The deck benches were timed by running each of that run's decks again with one
+ngspice thread. The whole `.ci/run` is held to 150 core-minutes, because a later machine may have two
+cores and CI stops at 120 minutes.
 
 | Bench | Points | Core-minutes |
 |---|---|---|
-| `regulation` | tt, slow, fast, and 8 mismatch samples at each | 76 |
-| `unregulated` | slow at -40 and 125 C, four codes | 19.6 |
-| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 7.9 |
-| `startup_gates` | tt, slow, fast, four codes | 11.7 |
-| `gated` | tt, four codes | 8.0 |
-| `enable_cycle` | tt | 6.0 |
-| deck benches and the fault run | `function`, `dickson`, `stage_onestage`, `clkgen_timing`, `divider_step`, `comparator_resolve` | about 22 |
-| whole `.ci/run` | | 160.9 (user and system) |
+| `regulation` | tt, slow, fast, and 8 mismatch samples at each | 66.6 |
+| `unregulated` | slow at -40 and 125 C, four codes | 13.8 |
+| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 6.8 |
+| `startup_gates` | tt, slow, fast, four codes | 8.7 |
+| `gated` | tt, four codes | 6.1 |
+| `enable_cycle` | tt | 6.5 |
+| `stage_onestage` | tt, slow, fast, four codes | 6.5 |
+| `dickson` | tt | 6.2 |
+| `function`, and its run under the planted divider fault | tt | 7.3 |
+| `clkgen_timing` | tt, slow, fast | 2.5 |
+| `divider_step` | tt, slow, fast | 1.4 |
+| `comparator_resolve` | tt, slow, fast | 0.3 |
+| tests, layout, DRC, LVS and extraction | | about 2 |
+| whole `.ci/run` | | 134.3 (user and system, 26.8 minutes on 8 cores) |
 
-That run took 160.9 core-minutes and 32 minutes on 8 cores, over the budget. The windows of the
-`function`, `dickson` and `startup_gates` benches and of the mismatch samples were then shortened, and
-the next CI run took 231 core-minutes and 42 minutes, part of it shared with other runs on the machine.
-The budget is not met yet.
+The budget was met by ending the runs from zero once OUT has held in its 2% band for 0.5 us, by
+predicting the production trim from one run away from the production point, by a 2 ns print step
+(the regulated mean moved by 0.7 mV), by a 20 ps step in the divider bench (1 uV of tap error), by
+shorter windows in the unregulated bench and by starting the gated run near its level.
 
 ## Running
 

@@ -38,10 +38,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Start-up at slow took 10.25 us with the reset code.** CODE 0 gives the most charge at 7 V at slow, so it is the reset code, but it is the slowest code to bring OUT up, and the 40 pF on-chip output capacitor held 28% of the start-up charge. The capacitor (two 80 pF MIMs in series with their resistor pair) was removed from the pump and from the Dickson pump. Start-up at slow is 8.09 us, ripple at fast 183 mV against 127 mV before, and the core lost 107,000 um2.
 - **Gates and leak nodes below -0.3 V in the first cycles after EN (first and second attempts).** Holding both delayed phases high from EN, so that the pump starts as a pMOS Dickson, did not keep GT and D up. With the leak held off the output switch's gate still fell to -0.47 V at slow and -0.50 V at tt, because node 6 pulls it down through M1's gate capacitance while OUT is near 0 V and M3 never sees node 6 a threshold below OUT. The first leak after the hold brought the dip back (-0.70 V at tt, -0.81 V at slow), and the hold delayed start-up by about 0.55 us per us of hold at tt and stopped the pump altogether at slow. The hold was not built. The resized pump above still reaches -0.77 V (GT) and -0.76 V (D) at slow in `startup_gates`, with the deepest dips at the output switch and stage 4 within 300 ns of the first enabled cycle. The case stays open.
 - **Gates and leak nodes below -0.3 V at start-up (third attempt, a hold released by OUT).** With an ideal detector in a study copy, the delayed phases were held high until OUT passed a threshold, and a capacitor from GT to node k+1 (allowed in the L type) diluted the coupling of node k into the gate, with the banks scaled up to keep the gate drop. The hold alone still left -0.70 V at the output gate and -0.54 V at stage 4 at tt, because the falling node k couples the gate down by about 1 V while the leak shares it with a freshly reset D. Opening the leak switches during the hold kept the gates up but OUT reached only 0.10 V in 6 us. 0.2 pF from GT to node k+1 on every stage with the banks 1.8 times larger met -0.3 V at tt (-0.18 V GT, -0.21 V D) but cut the reset code's charge at slow to 5.15 pC, under the 5.3 pC floor. Rebalanced (0.1 pF and banks 2.3 times on stages 1 to 5, 0.2 pF on the output switch) the slow charge came back to 8.19 pC at CODE 0, but the first leak after the release brought the dip back (-0.41 V at tt CODE 3, -0.80 V at slow CODE 3), and the held pump climbs so slowly that a later release costs start-up at slow. No configuration met both the dip and the slow charge, so none was built. A release threshold per stage was not tried. The rows stay open after three attempts.
-- **Node 1 high level 3.04 V against 3.3 V.** Node 1 already refilled to 1.80 V through the input switch, so a wider switch (two 150 um halves, 2.979 V at tt on the schematic) and a faster gate reset (M3 30 um, 2.979 V) changed nothing and added reverse charge. The level is set by the droop of node 1 as it hands on about 15 pC into 20 pF. XC1 went to 60 pF (27 units) with a P1 driver of three times the others, which keeps 2 ns edges. Node 1 now reads 3.39 V at tt, and the slow charge rose from 8.40 to 9.18 pC a cycle (extracted pump, `stage_onestage`). CODE 1 is now the best code at slow by 0.6%, so it is the reset code.
+- **Node 1 high level 3.04 V against 3.3 V.** Node 1 already refilled to 1.80 V through the input switch, so a wider switch (two 150 um halves, 2.979 V at tt on the schematic) and a faster gate reset (M3 30 um, 2.979 V) changed nothing and added reverse charge. The level is set by the droop of node 1 as it hands on about 15 pC into 20 pF. XC1 went to 60 pF (27 units) with a P1 driver of three times the others, which keeps 2 ns edges. Node 1 now reads 3.39 V at tt, and the slow charge rose from 8.40 to 9.18 pC a cycle (extracted pump, `stage_onestage` in the CI run at a66f25b), and start-up at slow fell from 8.09 to 6.94 us. CODE 1 is now the best code at slow by 0.6%, so it is the reset code.
 
 ## Benches
 
 - **Regulated mean moved by 0.3 V with the time step.** Trapezoidal integration took the strobe of a quiet cycle in one or two steps and the StrongARM resolved the wrong way by up to 20 mV of input, so the comparator showed 20 mV of false hysteresis only while the pump was idle. The benches use Gear integration, after which the wrong decisions are all under 1 mV, the comparator's own offset.
 - **Trim search read 7.12 V for a code that gives 7.01 V.** Stepping TRIM within one run upset FB for about 2 us because the compensation capacitors hold the old ratio until the 2 MOhm string recharges them. Each trim code is now a run of its own from EN, and the search predicts the other codes from the divider's tap ratios.
 - **Pump bench sink drew 150 to 180 uA above 8 V.** Drain-to-substrate current of the cascode. The whole-circuit benches use a behavioural 100 uA sink that stops at 0 V.
+- **CI took 156 to 161 core-minutes against its budget of 150.** The runs from zero ran to 11 us whatever the start-up took, every corner and sample ran a check of its predicted trim code, and the 1 ns print step held ngspice to small steps between edges. The runs from zero now end once OUT has held in its band for 0.5 us, the trim is checked by a run only at the production point, the print step is 2 ns, the unregulated windows are shorter and the gated run starts near its level. CI then took 134.3 core-minutes.
+- **Ripple over the limit at an unjudged code.** After node 1 took 60 pF, CODE 2 at fast gives 258 mV of ripple in the regulation bench, against 250 mV. The row is judged on the codes the product runs, and CODE 2 has 13 enabled cycles in the 2 us window against 12 for CODE 3, so it is not judged, but the margin at fast is thin (206 mV at the judged codes). The cause is the larger pulse at fast (15.7 pC at CODE 2). It is not fixed yet. The calibration bench on the model will show whether the calibration can settle on CODE 2 at fast, and a capacitor on OUT would cut the ripple at the cost of start-up at slow.

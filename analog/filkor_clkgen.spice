@@ -168,7 +168,7 @@ XMP61 PHB phb_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5 ad=7.54 as=
 XMN61 PHB phb_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DPHB, falls a fixed delay after PHA rises and rises with its fall
-XMP62 dphb_ramp pha_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pha_stage2 leads PHA by two stages, which cancels the gates below
+XMP62 dphb_ramp pha_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pha_stage2 runs two stages ahead of PHA, which cancels the gates below
 XR3 dphb_ramp dphb_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=32 $ RC is most of the delay and runs long where the gates run short
 XMN62 dphb_discharge pha_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC3 dphb_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ bottom plate on VSS, so its parasitic is shorted

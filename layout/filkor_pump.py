@@ -462,18 +462,18 @@ for top_net, bottom_net, units in CAPS:
         via2(top, plate + dx, g(bottom_net or "VSS"))
     land(bottom_net or "VSS", "met3", plate, A0 - 3.0, 2.0)
     if not dummy:
-        # the lead comes down beside the blocks' own met3 verticals, 0.3 um clear of them
-        lead = right - 2.0
-        while any(layer == "met3" and abs(lead - vx) < 1.0 + w / 2 + 0.3 and y1 < A0 for _, layer, vx, y1, _, w in verticals):
-            lead -= 0.5
-        wire(top, "met4", lead, bottom + 1.0, lead, A0 - 2.5, 2.0)
+        # the top-plate feed comes down beside the blocks' own met3 verticals, 0.3 um clear of them
+        feed = right - 2.0
+        while any(layer == "met3" and abs(feed - vx) < 1.0 + w / 2 + 0.3 for _, layer, vx, _, _, w in verticals):
+            feed -= 0.5
+        wire(top, "met4", feed, bottom + 1.0, feed, A0 - 2.5, 2.0)
         for dx in (-0.6, 0, 0.6):
             for dy in (-0.6, 0, 0.6):
-                via3(top, lead + dx, A0 - 2.5 + dy)
-        wire(top, "met3", lead, A0 - 2.5, lead, A0 - 3.0, 2.0)
+                via3(top, feed + dx, A0 - 2.5 + dy)
+        wire(top, "met3", feed, A0 - 2.5, feed, A0 - 3.0, 2.0)
         for dx in (-0.6, 0, 0.6):
-            via2(top, lead + dx, g(top_net))
-        land(top_net, "met3", lead, A0 - 3.0, 2.0)
+            via2(top, feed + dx, g(top_net))
+        land(top_net, "met3", feed, A0 - 3.0, 2.0)
     x = right + 1.48
 
 # midpoint resistors under the large MIMs, right of the blocks

@@ -12,11 +12,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches.pumpbench import RESET_CODE  # noqa: E402
 from measure import rawfile  # noqa: E402
 
 BUILD = ROOT / "build" / "plots"
 # the reset code, which the product runs until calibration
-CODE = 1
+CODE = RESET_CODE
 CONFIG = """\
 kind = "models"
 kit = "sky130"

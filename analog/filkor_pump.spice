@@ -26,8 +26,9 @@ XMW2 well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XMD HI HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * C_LK bank of 60, 80, 100 and 120 fF for CODE 0 to 3, in 20 fF units. The best bank moves
-* from 60 to 80 fF at slow -40 C (the pump stops under 45 fF) to 120 fF and more at tt and fast, since the leak charge grows with 2 VDD - VTN while the turn-off loss
-* grows with the gate drop.
+* from 60 to 80 fF at slow -40 C (the pump stops under 45 fF) to 120 fF and more at tt and
+* fast, since the leak charge grows with 2 VDD - VTN while the turn-off loss grows with the
+* gate drop.
 XML GT X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR d Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA d DY sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04

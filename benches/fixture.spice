@@ -44,5 +44,8 @@ Rcode1 code1_source CODE1 1k
 Bload OUT 0 I = 100u * tanh(max(v(OUT), 0) / 50m)
 Cload OUT 0 100p
 
-* calibration counter input
+* calibration logic: its inputs, and the sink held off as in every transistor bench
 Cpump_on PUMP_ON 0 20f
+Cabove ABOVE 0 20f
+Vcal_load cal_load_source 0 0
+Rcal_load cal_load_source CAL_LOAD 1k

@@ -3,7 +3,7 @@ Filkor whole circuit at the nominal trim and C_LK codes
 .include benches/fixture.spice
 .param code=2 trim=8 enable_time=0.5u disable_time=1 reenable_time=2
 
-Xfilkor VDD 0 CLK EN REF TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 OUT PUMP_ON filkor_top
+Xfilkor VDD 0 CLK EN REF TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 OUT PUMP_ON CAL_LOAD ABOVE filkor_top
 
 .save v(OUT) v(EN)
 .tran 1n 9u

@@ -72,7 +72,8 @@ def top_instance(ports):
     return "Xfilkor " + " ".join(ports) + " filkor_top\n"
 
 
-TOP_PORTS = ["VDD", "0", "CLK", "EN", "REF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "CODE0", "CODE1", "OUT", "PUMP_ON"]
+TOP_PORTS = ["VDD", "0", "CLK", "EN", "REF", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "CODE0", "CODE1", "OUT", "PUMP_ON",
+             "CAL_LOAD", "ABOVE"]
 
 
 def rated_devices(env, circuit):

@@ -144,8 +144,61 @@ loop's 50 ns cycle is far faster than the sink's 9.8 us time constant, and the d
 unchanged.
 
 
-The calibration logic is not built yet, so none of this is designed or simulated. The rules above
-stand for it, and the calibration row, the cell and the review cases stay on the pending list.
+Calibration logic
+-----------------
+
+The plan of ``filkor_cal`` was reviewed on paper before any RTL was written, by a reviewer who had
+only the specification and the plan with the calibration logic added. The plan then calibrated on
+every rising EN, over codes 0 to 3, and raised DONE alone at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - L1
+     - Every EN recalibrated. Each calibration costs about 4,500 cycles (225 us) while the output
+       regulates within 4 to 7 us, so a host that gives each program operation its own EN would
+       spend most of its time calibrating, or never see DONE.
+     - medium
+     - Calibrate on the first EN after reset. The result holds until RST_N, and later EN edges
+       reuse it.
+     - ``cal_logic``, case of EN pulsing after DONE.
+   * - L2
+     - The stock flow times only the typical Liberty, so the slow and fast slack and the 5% derate
+       would never be seen.
+     - medium
+     - The flow runs with both corners (CORNERS slow fast), and the bench times the routed design
+       once per corner with the routed parasitics and the derate in the constraints.
+     - ``cal_flow``.
+   * - L3
+     - With every code dropped, DONE rose exactly as on success. With the host load applied early at
+       slow the demand is 10.2 pC a cycle against 9.18 pC at best, so the host would program from
+       OUT below 6.86 V.
+     - low
+     - A CAL_OK output, high with DONE only when a code was kept.
+     - ``cal_logic``, case of no code regulating.
+   * - L4
+     - A reset released while EN was already high gave no rising edge, so the logic waited forever.
+       EN also fed the state and counters with no synchroniser.
+     - low
+     - Start on the EN level while idle, a two-flop synchroniser on EN, and a reset released
+       synchronously.
+     - ``cal_logic``, reset in every state.
+
+The reviewer worked these cases without a fault: a reset in each state, EN dropping in a window, a
+code that cannot regulate after one that can (dropped within about six cycles of its window), a code
+that never reaches ABOVE (its time-out is seven times the slow start-up), ties, the slow corner's
+0.55% margin between codes 0 and 1, the count's resolution (one count is at most 0.36%, from 275
+counts at fast to 600 at slow), the counter widths, the sampling of PUMP_ON and ABOVE (25 ns of setup
+each), and a calibration time of 205 to 422 us. A load that changes during calibration can pick a
+code 17% worse at fast, so the result holds only when the host applies its load after DONE. The
+datasheet states that rule. The codes are now taken from the reset code on (1, 2, 3, 0), so start-up
+runs under the reset code, which the start-up row already covers.
 
 
 Review of the whole circuit as first landed

@@ -42,7 +42,7 @@ Filkor start-up and regulation waveform
 .include benches/fixture.spice
 .param code={code} trim={trim} enable_time=0.5u disable_time=1 reenable_time=2
 
-Xfilkor VDD 0 CLK EN REF TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 OUT PUMP_ON filkor_top
+Xfilkor VDD 0 CLK EN REF TRIM0 TRIM1 TRIM2 TRIM3 CODE0 CODE1 OUT PUMP_ON CAL_LOAD ABOVE filkor_top
 
 .save v(OUT) v(EN) v(PUMP_ON)
 .tran 1n 13u

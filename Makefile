@@ -4,7 +4,7 @@ CONFIG := signoff/filkor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REVIEW_BENCHES := stage_onestage startup_gates gated enable_cycle divider_step comparator_resolve clkgen_timing
 
-.PHONY: run test signoff review plots crossings
+.PHONY: run test signoff review plots crossings model-sweeps
 
 # whole circuit at the typical corner
 run: layout
@@ -37,3 +37,8 @@ layout:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
 	signoff sim benches/crossings.toml clkgen_timing divider_step comparator_resolve stage_onestage --out build/crossings -j 3
+
+# model against load, and calibration against the sink and host load, at each corner, outside CI
+model-sweeps: layout
+	signoff sim benches/model_sweeps.toml model_load_sweep calibration_sweep --corner tt,slow,fast --out build/model_sweeps -j 3
+	$(PYTHON) scripts/model_sweeps.py collect build/model_sweeps

@@ -19,7 +19,7 @@ SHARE = 0.05
 WARM_ENABLE_S = 0.1e-6
 SETTLE_WIDTH_S = 0.5e-6
 SETTLE_S = 0.6e-6
-MEAN_WINDOW_S = 0.8e-6
+MEAN_WINDOW_S = 0.6e-6
 CODE_WINDOW_S = 2e-6
 # Runs from zero judge start-up up to 10 us, and hold it for another 0.5 us. They end early once
 # the trailing mean has stayed in the band for 0.5 us, at three pauses 0.25 us apart.

@@ -17,8 +17,7 @@ FIRST_GUESS_V = 8.4
 ENABLE_S = 10e-9
 DROOP_V = 104e-6 * 35e-9 / 145e-12
 SETTLE_S = 0.6e-6
-WINDOW_S = 1.5e-6
-RUN_S = SETTLE_S + WINDOW_S
+WINDOW_S = 1.0e-6
 DRIFT_LIMIT = 10e-3 / 1e-6
 ROUNDS = 3
 
@@ -32,9 +31,9 @@ Cstrobe STROBE 0 100f
 """
 
 
-def final_level(time, out):
+def final_level(time, out, settle_s=SETTLE_S, window_s=WINDOW_S):
     """Where OUT is heading, from three equal parts of the window taken as one exponential."""
-    edges = [SETTLE_S + part * WINDOW_S / 3 for part in range(4)]
+    edges = [settle_s + part * window_s / 3 for part in range(4)]
     first, second, third = (waves.window_mean(time, out, a, b) for a, b in zip(edges, edges[1:]))
     step, last = second - first, third - second
     if step * last > 0 and abs(last) < abs(step):
@@ -43,12 +42,13 @@ def final_level(time, out):
     return third + last
 
 
-def rounds(env, devices, codes, guesses, tables):
+def rounds(env, devices, codes, guesses, tables, settle_s=SETTLE_S, window_s=WINDOW_S):
     """Runs that start near the expected output, again from a better guess while OUT still drifts.
 
     Each run starts from the chain of the run before it, scaled to the new guess, so the start
     follows the pump as it is.
     """
+    run_s = settle_s + window_s
     saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
     results, pending = {}, list(codes)
     for attempt in range(ROUNDS):
@@ -59,16 +59,16 @@ def rounds(env, devices, codes, guesses, tables):
             bench.check_start(devices, start)
             params = {"code": code, "trim": TRIM_NOMINAL, "enable_time": ENABLE_S}
             decks.append(bench.write_deck(env, f"unregulated_code{code}_{attempt}", env["header"], CIRCUIT, params,
-                                          RUN_S, saves, start))
+                                          run_s, saves, start))
         for code, plot in zip(pending, bench.simulate_all(env, decks)):
             time, out = plot["time"], bench.voltage(plot, "OUT")
-            mean = waves.window_mean(time, out, SETTLE_S, RUN_S)
-            drift = waves.drift(time, out, SETTLE_S, RUN_S)
+            mean = waves.window_mean(time, out, settle_s, run_s)
+            drift = waves.drift(time, out, settle_s, run_s)
             margin, worst, _ = bench.ratings.margin(devices, plot)
-            guesses[code] = final_level(time, out)
+            guesses[code] = final_level(time, out, settle_s, window_s)
             tables[code] = bench.chain_fractions(plot, "", tables[code], env["vdd"])
-            bench.log(env, f"CODE {code} from {out[0]:.3f} V: mean {mean:.4f} V over {SETTLE_S * 1e6:g} to "
-                           f"{RUN_S * 1e6:g} us, drift {drift * 1e-3:.2f} mV/us, heading for {guesses[code]:.3f} V, "
+            bench.log(env, f"CODE {code} from {out[0]:.3f} V: mean {mean:.4f} V over {settle_s * 1e6:g} to "
+                           f"{run_s * 1e6:g} us, drift {drift * 1e-3:.2f} mV/us, heading for {guesses[code]:.3f} V, "
                            f"least margin {margin:.3f} V at {worst['device']} {worst['pair']}")
             results[code] = {"vout_v": mean, "drift": drift, "rating_margin_v": margin}
         pending = [code for code in pending if abs(results[code]["drift"]) > DRIFT_LIMIT]

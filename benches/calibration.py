@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Filkor calibration bench: the logic on the model at one corner, against every code in a long run."""
+
+import concurrent.futures
+import subprocess
+
+import modelruns
+import pumpbench as bench
+from pumpbench import BenchError
+
+SOURCES = [bench.ROOT / "model" / "filkor_model.sv", bench.ROOT / "rtl" / "filkor_cal.sv",
+           bench.ROOT / "model" / "tb_calibration.sv"]
+# 100 us for OUT to reach its limit cycle, then 1 ms counted
+SETTLE_CYCLES = 2000
+WINDOW_CYCLES = 20000
+# four codes of at most 1024 + 64 + 1024 cycles, with start-up to spare
+LIMIT_CYCLES = 12000
+
+CALLOAD_DECK = """\
+Filkor calibration sink at 7.0 V
+.include {header}
+.include {netlist}
+Vsupply VDD 0 {{vdd}}
+Vout OUT 0 7.0
+Vcal CAL_LOAD 0 {{vdd}}
+Xcalload VDD 0 CAL_LOAD OUT filkor_calload
+.control
+op
+let calibration_sink_a = -i(vout)
+echo "calibration_sink_a = $&calibration_sink_a"
+.endc
+.end
+"""
+
+
+def calibration_sink(env):
+    deck = modelruns.deck_file(env, "calibration_sink", CALLOAD_DECK.format(
+        header=env["header"], netlist=env["netlist"]).splitlines())
+    text = bench.run_ngspice(env, deck)
+    return modelruns.printed(text, ["calibration_sink_a"], "the calibration sink's operating point")["calibration_sink_a"]
+
+
+def simulate(binary, params_path, plusargs):
+    command = ["vvp", "-n", str(binary), f"+model_params={params_path}", f"+settle_cycles={SETTLE_CYCLES}",
+               f"+window_cycles={WINDOW_CYCLES}"] + plusargs
+    result = subprocess.run(command, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    # Icarus can report a fatal error and still exit 0
+    if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
+        raise BenchError(f"the calibration run {' '.join(plusargs)} failed: {text.strip()}")
+    return text
+
+
+def model(env):
+    """Block runs at this corner with the sink the logic switches on, and the compiled testbench."""
+    params, _, _ = modelruns.block_runs(env)
+    params["calibration_sink_a"] = calibration_sink(env)
+    binary = env["folder"] / "tb_calibration.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return params, binary
+
+
+def calibrate(env, binary, params_path, calibration_host_load_a=0.0):
+    """Enabled cycles of every code held, and the code the logic keeps with its own count, in a long run."""
+    runs = [[f"+code={code}"] for code in modelruns.CODES]
+    runs.append(["+calibrate", f"+limit_cycles={LIMIT_CYCLES}", f"+calibration_host_load_a={calibration_host_load_a:g}"])
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        texts = list(pool.map(lambda plusargs: simulate(binary, params_path, plusargs), runs))
+    counts = {}
+    for code, text in zip(modelruns.CODES, texts):
+        figures = modelruns.printed(text, ["enabled_cycles", "vout_v"], f"the run at CODE {code}")
+        counts[code] = figures["enabled_cycles"]
+        bench.log(env, f"CODE {code}: {counts[code]:.0f} enabled cycles of {WINDOW_CYCLES}, OUT {figures['vout_v']:.4f} V "
+                       f"at the end")
+    chosen = modelruns.printed(texts[-1], ["calibration_cycles", "calibrated_code", "cal_ok", "enabled_cycles"],
+                               "the calibration run")
+    code = int(chosen["calibrated_code"])
+    best = min(counts.values())
+    excess = 100 * (counts[code] - best) / best
+    bench.log(env, f"the logic kept CODE {code} (CAL_OK {chosen['cal_ok']:.0f}) after {chosen['calibration_cycles']:.0f} "
+                   f"cycles with {calibration_host_load_a * 1e6:g} uA of host load, then counted "
+                   f"{chosen['enabled_cycles']:.0f} enabled cycles under the host load; {excess:.2f}% over the best")
+    return code, chosen["cal_ok"] == 1, excess
+
+
+def main():
+    env = bench.environment()
+    params, binary = model(env)
+    params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
+                                             f"Filkor model parameters at {env['corner']}")
+    bench.log(env, f"calibration sink {params['calibration_sink_a'] * 1e6:.1f} uA")
+    code, kept, excess = calibrate(env, binary, params_path)
+    if not kept:
+        raise BenchError("the calibration kept no code")
+    print(f"calibrated_code = {code}")
+    print(f"count_excess_pct = {excess:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run(main, "calibration")

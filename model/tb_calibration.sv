@@ -1,0 +1,95 @@
+`timescale 1ns/1ps
+
+// Calibration on the model: the logic's choice, and the enabled cycles of one code in a long run.
+module tb_calibration;
+
+    logic       CLK = 0;
+    logic       RST_N = 0;
+    logic       EN = 0;
+    logic       ABOVE, PUMP_ON;
+    logic [1:0] CODE, CALIBRATED_CODE;
+    logic       CAL_LOAD, CALIBRATION_LOAD, DONE, CAL_OK;
+    logic       fixed = 0;
+    logic [1:0] fixed_code = 0;
+
+    assign CODE = fixed ? fixed_code : CALIBRATED_CODE;
+    assign CAL_LOAD = fixed ? 1'b0 : CALIBRATION_LOAD;
+
+    filkor_model model (.CLK, .EN, .CODE, .CAL_LOAD, .ABOVE, .PUMP_ON);
+    filkor_cal logic_under_test (.CLK, .RST_N, .EN, .PUMP_ON, .ABOVE, .CODE(CALIBRATED_CODE),
+                                 .CAL_LOAD(CALIBRATION_LOAD), .DONE, .CAL_OK);
+
+    int  code, settle_cycles, window_cycles, limit_cycles, cycles;
+    real host_load_a, calibration_host_load_a;
+
+    // 20 MHz, first rising edge at 10 ns as in the transistor benches
+    initial begin
+        #10;
+        forever begin
+            CLK = 1;
+            #25;
+            CLK = 0;
+            #25;
+        end
+    end
+
+    initial begin
+        if (!$value$plusargs("settle_cycles=%d", settle_cycles) || !$value$plusargs("window_cycles=%d", window_cycles))
+            $fatal(1, "tb_calibration: +settle_cycles=N and +window_cycles=N are required");
+
+        // the model reads its file at time 0
+        #0.1;
+        host_load_a = model.load_a;
+        model.out_v = 0.0;
+
+        if ($value$plusargs("code=%d", code)) begin
+            if (code < 0 || code > 3)
+                $fatal(1, "tb_calibration: CODE %0d is out of range", code);
+            fixed = 1;
+            fixed_code = code;
+            model.out_v = 7.0;
+            RST_N = 1;
+            EN = 1;
+            count_window();
+        end else if ($test$plusargs("calibrate")) begin
+            if (!$value$plusargs("limit_cycles=%d", limit_cycles))
+                $fatal(1, "tb_calibration: +limit_cycles=N is required to calibrate");
+
+            // the host applies its load only once DONE is high, unless a sweep says otherwise
+            if (!$value$plusargs("calibration_host_load_a=%g", calibration_host_load_a))
+                calibration_host_load_a = 0.0;
+            model.load_a = calibration_host_load_a;
+            repeat (4) @(posedge CLK);
+            RST_N = 1;
+            EN = 1;
+            cycles = 0;
+            while (DONE !== 1'b1 && cycles < limit_cycles) begin
+                @(posedge CLK);
+                cycles++;
+            end
+            if (DONE !== 1'b1)
+                $fatal(1, "tb_calibration: no DONE within %0d cycles", limit_cycles);
+            $display("calibration_cycles = %0d", cycles);
+            $display("calibrated_code = %0d", CALIBRATED_CODE);
+            $display("cal_ok = %0d", CAL_OK);
+            model.load_a = host_load_a;
+            count_window();
+        end else
+            $fatal(1, "tb_calibration: give +code=N or +calibrate");
+        $finish;
+    end
+
+    // enabled cycles over the window, sampled mid-cycle as the logic samples them
+    task automatic count_window();
+        int enabled = 0;
+        repeat (settle_cycles) @(posedge CLK);
+        repeat (window_cycles) begin
+            @(posedge CLK);
+            if (PUMP_ON === 1'b1)
+                enabled++;
+        end
+        $display("enabled_cycles = %0d", enabled);
+        $display("vout_v = %.6f", model.out_v);
+    endtask
+
+endmodule

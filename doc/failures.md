@@ -47,3 +47,18 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Pump bench sink drew 150 to 180 uA above 8 V.** Drain-to-substrate current of the cascode. The whole-circuit benches use a behavioural 100 uA sink that stops at 0 V.
 - **CI took 156 to 161 core-minutes against its budget of 150.** The runs from zero ran to 11 us whatever the start-up took, every corner and sample ran a check of its predicted trim code, and the 1 ns print step held ngspice to small steps between edges. The runs from zero now end once OUT has held in its band for 0.5 us, the trim is checked by a run only at the production point, the print step is 2 ns, the unregulated windows are shorter and the gated run starts near its level. CI then took 134.3 core-minutes.
 - **Ripple over the limit at an unjudged code.** After node 1 took 60 pF, CODE 2 at fast gives 258 mV of ripple in the regulation bench, against 250 mV. The row is judged on the codes the product runs, and CODE 2 has 13 enabled cycles in the 2 us window against 12 for CODE 3, so it is not judged, but the margin at fast is thin (206 mV at the judged codes). The cause is the larger pulse at fast (15.7 pC at CODE 2). It is not fixed yet. The calibration bench on the model will show whether the calibration can settle on CODE 2 at fast, and a capacitor on OUT would cut the ripple at the cost of start-up at slow.
+
+## Calibration sink
+
+- **Sink current swung from 70 to 210 uA with OUT.** With the stacked nMOS taking 5 to 8 V, the kit's impact-ionization model sent 30 to 60% extra current from OUT into the substrate. A 31.5 kOhm res_high_po between OUT and the stacked device now takes most of the voltage while the sink is on, so the device sees under 6 V, and with the sink off it drops nothing. The sink holds 90 to 109 uA from 5 to 8 V at every corner.
+
+## Model
+
+- **Model 0.2 to 4.4 V above the transistors' unregulated output.** The effective step and series loss were fitted to the charge per cycle with OUT held at 6.5 and 7.5 V, but the charge falls faster above 7.5 V, so the line through those two points reached zero charge near 14.6 V at tt where the transistors stop at 10.3 V. The pulse runs now hold OUT at 7.0 V, the regulated level, and near each corner's unregulated output (10.2, 8.8 and 11.2 V at tt, slow and fast).
+- **Model still 90 to 110 mV low at tt after the move.** Five settling cycles left the chain's charge rising by 5% in two cycles near the unregulated level. The runs at the upper level now settle for nine cycles, and the error fell to about 5 mV at every corner.
+- **Transistor runs of the agreement bench took three rounds.** They started from the chain table of the unregulated bench and drifted by 40 to 50 mV/us. They now start from the chain at the end of the same code's pulse run near the unregulated level, and one round suffices.
+
+## Calibration logic
+
+- **The flow found two untimed paths.** CAL_OK, added after the logic's review, had no output delay in the constraints, so the timing check refused the run. Both output-delay lines now name it.
+

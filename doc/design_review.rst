@@ -144,6 +144,37 @@ loop's 50 ns cycle is far faster than the sink's 9.8 us time constant, and the d
 unchanged.
 
 
+The five cases are designed in as follows, with the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 50 47
+
+   * - #
+     - As built
+     - Run that covers it
+   * - C1
+     - ``filkor_top`` has a CAL_LOAD input, tied low through 1 kOhm in every transistor bench, and a
+       weak nMOS (0.42/20 um, gate at VDD) pulls it down inside ``filkor_calload``.
+     - ``calload``: under 1 nA into OUT up to 10.9 V with CAL_LOAD low or open, at every corner.
+   * - C2
+     - The logic calibrates under the sink alone and raises DONE, with CAL_OK, when it is finished.
+       The host applies its load after DONE.
+     - ``calibration`` calibrates without host load and judges under 100 uA. ``make model-sweeps``
+       also calibrates with 100 uA of host load present, at every corner.
+   * - C3
+     - A 1024-cycle window.
+     - ``calibration`` at every corner, and the sink at 0.8, 1 and 1.2 times its level in
+       ``make model-sweeps``.
+   * - C4
+     - Each window opens 64 cycles after the first ABOVE under its code.
+     - ``cal_logic`` checks the settling against its own scoreboard.
+   * - C5
+     - An nMOS with its gate at VDD is stacked on the sink, with a 31.5 kOhm resistor from OUT
+       (see the failure notes).
+     - ``calload``: least rating margin 0.55 V (slow) over its sweeps, which take OUT to 10.9 V with
+       the sink off.
+
 Calibration logic
 -----------------
 

@@ -32,6 +32,12 @@ hand-written SPICE subcircuit in `analog/`, and `filkor_top` only wires them.
 | `filkor_divider` | res_high_po string with the fixed tap FB, binary trim at the VSS end, compensation capacitors trimmed with the string |
 | `filkor_comparator` | StrongARM latch with an nMOS input pair and an SR latch |
 | `filkor_dickson` | pMOS Dickson pump with the same capacitors and well bias, for the comparison bench only |
+| `filkor_calload` | switched sink of about 100 uA on OUT for the calibration, a stacked off switch and a pull-down on CAL_LOAD |
+| `filkor_cal` | start-up calibration of CODE in synthesisable SystemVerilog (`rtl/`), placed beside `filkor_top` |
+
+A real-number SystemVerilog model of the pump, divider, comparator and clock gate (`model/`) takes its
+parameters from short transistor runs that each model bench makes at its own corner. It carries the
+records too long for ngspice: the calibration in a long run and the output against load.
 
 ## Ports of filkor_top
 
@@ -45,6 +51,11 @@ hand-written SPICE subcircuit in `analog/`, and `filkor_top` only wires them.
 | CODE[1:0] | input | C_LK bank code (60, 80, 100 and 120 fF) |
 | OUT | output | program supply |
 | PUMP_ON | output | high for every enabled pump cycle |
+| CAL_LOAD | input | calibration sink on, from `filkor_cal`; pulled down inside, held low in the transistor benches |
+| ABOVE | output | comparator decision, for `filkor_cal` |
+
+`filkor_cal` takes CLK, RST_N (asynchronous, released on CLK), EN, PUMP_ON and ABOVE, and drives
+CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 
 ## Results
 
@@ -125,23 +136,29 @@ make test
 
 `make run` draws the pump first (`make layout`), since the sign-off configuration simulates it extracted.
 `make test` installs pytest and NumPy when they are missing. `make signoff` runs the whole sign-off,
-which is what CI does after the tests, and `make crossings` runs each block's shortest bench at the
-crossings of the ranges.
+which is what CI does after the tests. Two more targets run records too long for CI and leave their
+results under `build/`: `make crossings` runs each block's shortest bench at the crossings of the
+ranges, and `make model-sweeps` runs the model against load and the calibration against its sink and
+host load at every corner, and redraws `doc/model_load.png`.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs the benches at
 every corner and judges every row), ngspice 45, Magic, Netgen and KLayout (`$PYTHON_EXE` with the
-klayout module), the SKY130 PDK under `$PDK_ROOT`, and Python 3 with NumPy and pytest. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last line of
-SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also
-names every row, cell and fault not built yet.
+klayout module), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
+SKY130 PDK under `$PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest. Only a `signoff run`
+whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that
+failed is on the pending list, `signoff/pending`, which also names every row, cell and fault not built
+yet.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `analog/` | the blocks and the top level, as SPICE subcircuits |
+| `rtl/` | the calibration logic and its timing constraints |
+| `model/` | the real-number model and its testbenches |
 | `layout/` | the klayout.db script that draws the pump core, and its PNG renderer |
-| `benches/` | ngspice decks and the command benches (Python) that the sign-off runs |
-| `measure/` | the project's own measurements: raw-file reader, device ratings, output figures |
+| `benches/` | ngspice decks and the command benches (Python) that the sign-off runs, the model's block runs, and the flow script |
+| `measure/` | the project's own measurements: raw-file reader, device ratings, output figures, flow reports |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurements, the logic's testbench and reset test (`tests/cal/`), planted faults, and their inputs in `tests/cases/` |
 | `doc/` | design review, design failures and the datasheet |

@@ -24,6 +24,9 @@ PRODUCTION_VDD = 1.8
 RESET_CODE = 1
 # 2 ns moved the regulated mean by 0.7 mV and the ripple by 0.7 mV against 1 ns, for 15% less CPU
 PRINT_STEP = "2n"
+# Steps of up to 2 ns let the StrongARM resolve the wrong way by up to 12 mV at FB in a quiet cycle
+# at fast, which put 294 mV of ripple on OUT against 172 mV. Steps are held to 1 ns for 11% more CPU.
+MAX_STEP = "1n"
 
 # Regulated chain with the clock stopped (every P low), from a run from zero at tt, CODE 3:
 # node = VDD + fraction x (OUT - VDD). Node 1 sits below VDD because P1 has just fallen.
@@ -161,9 +164,9 @@ def write_deck(env, name, header, circuit, params, stop_s, saves, start=None, ho
         nodes = sorted(start)
         for index in range(0, len(nodes), 6):
             lines.append(".ic " + " ".join(f"v({node})={start[node]:.4f}" for node in nodes[index:index + 6]))
-    lines += [f".tran {PRINT_STEP} {stop_s:g}", ".control", "set filetype=binary"]
+    lines += [f".tran {PRINT_STEP} {stop_s:g} 0 {MAX_STEP}", ".control", "set filetype=binary"]
     if hold:
-        lines += hold.control(f"tran {PRINT_STEP} {stop_s:g}", stop_s)
+        lines += hold.control(f"tran {PRINT_STEP} {stop_s:g} 0 {MAX_STEP}", stop_s)
     else:
         lines.append("run")
     lines += [f"write {name}.raw", ".endc", ".end"]

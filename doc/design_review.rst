@@ -231,6 +231,9 @@ code 17% worse at fast, so the result holds only when the host applies its load 
 datasheet states that rule. The codes are now taken from the reset code on (1, 2, 3, 0), so start-up
 runs under the reset code, which the start-up row already covers.
 
+In the CI run at bb35b40 ``cal_logic`` passes all eight of its cases and the reset test, and
+``cal_flow`` routes the logic with 19.74 ns of setup slack, 0.20 ns of hold slack and no violation.
+
 
 Review of the whole circuit as first landed
 -------------------------------------------
@@ -331,18 +334,22 @@ both configurations that CI makes.
      - high
      - Rows judged on the reset code, the code with the fewest enabled cycles and codes within 5% of
        its count. Ratings on every code. Reset code CODE 1, the best at slow.
-     - ``regulation`` and ``unregulated`` logs list every code and the judged ones.
+     - ``regulation`` and ``unregulated`` logs list every code and the judged ones. ``cal_logic``
+       shows a code that never regulates, or every code, being dropped (CI run at bb35b40).
    * - F4
      - The model cannot rank the codes from the leak charge alone.
      - high
-     - Charge per code at two output levels from block runs. The model is not built yet.
-     - ``model_agreement``, pending.
+     - Charge per code at two output levels from block runs, the effective step and series loss
+       fitted to them. The levels are 7.0 V and near each corner's unregulated output, since a fit
+       through 6.5 and 7.5 V missed by up to 4.4 V (failure notes).
+     - ``model_agreement`` at tt, slow and fast (Met, CI run at bb35b40: 4.9, 6.2 and 4.0 mV, with
+       the model and the transistors ranking the codes alike at 7.0 V at every corner).
    * - F5
      - 150 core-minutes is not reached by the listed runs.
      - high
      - As R7. The extracted pump costs 22.4 s of one core per simulated us at slow against 17.3 s for
        its schematic without estimated loads.
-     - As R7.
+     - As R7. With the model, the calibration and its logic, CI took 125.3 core-minutes at bb35b40.
 
 
 

@@ -5,20 +5,22 @@ from 1.62 to 1.98 V over -40 to 125 C with a 20 MHz clock and a 1.2 V reference.
 leakage-pulled-gate L-type charge pump (Chung and Shin, New charge pump circuits for high output voltage
 and large current drivability, section 2). Each pMOS transfer switch has its gate pulled down by charge
 dumped into a small capacitor C_LK, so its overdrive holds until turn-off. C_LK is a 2-bit bank of
-60 to 120 fF. A
-StrongARM comparator compares a divided copy of OUT with the reference at every clock and stops the pump
+60 to 120 fF. A StrongARM comparator compares a divided copy of OUT with the reference at every clock and stops the pump
 clock while OUT is high, so OUT is held by pulse skipping.
 
 ```
             +-----------+ PHA PHB DPHA DPHB +---------------------+
  CLK ------>|           |  P1..P6 --------->|  filkor_pump        |
- EN  ------>|  filkor_  |                   |  6 stages, 7 CTMs,  |----+---- OUT
-            |  clkgen   |   CODE[1:0] ----->|  C_LK banks, caps   |    |
-            |           |                   +---------------------+    |
-            |           |<-- ABOVE --+                                  |
+ EN  ------>|  filkor_  |                   |  6 stages, 7 CTMs,  |----+---------+---- OUT
+            |  clkgen   |   CODE[1:0] ----->|  C_LK banks, caps   |    |         |
+            |           |                   +---------------------+    |   filkor_calload
+            |           |<-- ABOVE --+                                  |         ^ CAL_LOAD
             |           |-- STROBE --+--> filkor_comparator <-- FB ----+ filkor_divider
-            +-----------+                   ^                          |  (TRIM[3:0])
-  PUMP_ON <-----(gate)                      REF (1.2 V)                VSS
+            +-----------+            |      ^                          |  (TRIM[3:0])
+  PUMP_ON <-----(gate)               |      REF (1.2 V)                VSS
+                                     +--> ABOVE
+
+  filkor_cal (RTL, beside filkor_top): PUMP_ON, ABOVE, EN in; CODE[1:0], CAL_LOAD, DONE, CAL_OK out
 ```
 
 Every transistor is a 5 V g5v0d10v5 device, because the supply reaches 1.98 V and most pump nodes are far
@@ -60,36 +62,71 @@ CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 ## Results
 
 Figures from the sign-off run that CI makes of `signoff/filkor.toml` and `signoff/pump.toml` at commit
-a66f25b, with the drawn pump extracted and the other blocks as schematics. At points without mismatch
-the regulation bench runs every C_LK code and judges the reset code (CODE 1), the code with the fewest
-enabled cycles and any code within 5% of its count. Mismatch samples hold the reset code.
+bb35b40. The drawn pump is extracted, the other blocks are schematics, and rows marked model come from
+the real-number model with each corner's own block runs. At points without mismatch the regulation bench
+runs every C_LK code and judges the reset code (CODE 1), the code with the fewest enabled cycles and any
+code within 5% of its count. Mismatch samples hold the reset code. Both configurations end in SIGNOFF
+OPEN, with every failing item on the pending list.
+
+Rows of the specification:
 
 | Row | Limit | tt (1.8 V, 27 C) | slow (ss, 1.62 V, -40 C) | fast (ff, 1.98 V, 125 C) | Status |
 |---|---|---|---|---|---|
-| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.013 V | | | met |
-| Mean output after trim, judged codes | 7.00 V +/-2% | 7.018 V | 6.989 V | 6.995 V | met |
-| Mean output after trim, 8 mismatch samples | 7.00 V +/-2% | 6.951 to 7.055 V over the three corners | | | met |
-| Error before trim, 8 samples | reported | -0.36 to +0.61% over the three corners | | | |
-| Start-up, EN to within 2% | 10 us | 3.95 us | 6.94 us | 4.09 us | met |
-| Ripple, peak to peak | 250 mV | 175 mV | 138 mV | 206 mV | met |
-| Supply power in regulation | 3.4 mW | 2.15 mW | | | met |
-| Least margin to a device rating | 0 V | 1.18 V | 1.27 V | 1.19 V | met |
-| Unregulated output | 7.6 V | | 8.86 V (-40 C), 8.54 V (125 C) | | met |
-| Least rating margin, unregulated | 0 V | | 0.79 V | | met |
+| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.014 V | | | met |
+| Mean output after trim, judged codes | 7.00 V +/-2% | 7.017 V | 6.989 V | 7.033 V | met |
+| Mean output after trim, 8 mismatch samples, CODE 1 | 7.00 V +/-2% | 6.949 to 7.020 V over the three corners | | | met |
+| Error before trim, 8 samples | reported | -0.41 to +0.58% over the three corners | | | stretch |
+| Unregulated output | 7.6 V | | 8.85 V (-40 C), 8.53 V (125 C) | | met |
+| Unregulated output, drawn pump's configuration | 7.6 V | | 8.85 V (-40 C) | | pending (tool) |
+| Least rating margin, unregulated | 0 V | | 0.80 V (-40 C), 0.98 V (125 C) | | met |
 | Advantage over a Dickson pump | 3.0 V | 5.98 V | | | met |
-| Gates and leak nodes at start-up (own target) | -0.3 V | -0.72 V | -0.81 V | -0.45 V | missed |
-| Node 1 high level (own target) | 3.3 V | 3.39 V | | | met |
+| Start-up, EN to within 2% | 10 us | 3.95 us | 6.96 us | 4.05 us | met |
+| Ripple, peak to peak | 250 mV | 174 mV | 125 mV | 184 mV | met |
+| Supply power in regulation | 3.4 mW | 2.17 mW | | | met |
+| Least margin to a device rating | 0 V | 1.18 V | 1.28 V | 1.18 V | met |
+| Model against transistors, unregulated | 150 mV | 4.9 mV | 6.2 mV | 4.0 mV | met |
+| Calibrated code's enabled cycles over the best code's (model) | 5% | 0.00% | 0.00% | 0.00% | met |
+| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.970 V | | | stretch, met |
+| Calibration testbench failures (Icarus) | 0 | 0 | | | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| Setup slack at slow and fast, 5% derate | 0 ns | 19.74 ns | | | met |
+| Hold slack at slow and fast, 5% derate | 0 ns | 0.20 ns | | | met |
+| Route and antenna violations | 0 | 0 | | | met |
 
-At fast, CODE 2 gives 258 mV of ripple in the same run. It is not judged, because its 13 enabled cycles
-in the 2 us window are 8% above the 12 of CODE 3, but it is over the ripple limit, and a calibration that
-settles on CODE 2 at fast would miss the row. The bench log lists every code.
+Rows of the project's own, from the design review:
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Clock generator self-check failures | 0 | 0 | 0 | 0 | met |
+| Tap error after a 0.2 V step, worst TRIM | 0.5 mV | 0.17 mV | 0.19 mV | 0.09 mV | met |
+| Comparator resolution, 0.1 mV input | 15 ns | 3.85 ns | 6.06 ns | 2.54 ns | met |
+| Transfer-switch gate at start-up | -0.3 V | -0.72 V | -0.81 V | -0.40 V | missed, pending |
+| Leak nodes at start-up | -0.3 V | -0.70 V | -0.80 V | -0.45 V | missed, pending |
+| Node 1 high level | 3.3 V | 3.39 V | | | met |
+| Reset code's charge per cycle at 7.0 V | 5.3 pC | 13.72 pC | 9.18 pC | 14.81 pC | met |
+| Leak node, one cycle on and three off | -0.3 V | -0.12 V | | | met |
+| Isolated pulse over a continuous one | 0.9 to 1.1 | 1.012 to 1.017 | | | met |
+| Rating margin, EN low for 20 us and high again | 0 V | 1.08 V | | | met |
+| Calibration sink, OUT 5 to 8 V | 80 to 120 uA | 102.4 to 105.4 uA | 89.8 to 101.8 uA | 108.7 to 109.0 uA | met |
+| Calibration sink off, OUT up to 10.9 V | 1000 nA | 0.63 nA | 0.67 nA | 18.6 nA | met |
+| Calibration sink's bias current | 20 uA | 12.3 uA | 10.4 uA | 13.3 uA | met |
+| Calibration sink, CAL_LOAD edge to 10% | 1000 ns | 1.5 ns | 3.5 ns | 5.4 ns | met |
+| Calibration sink's rating margin | 0 V | 0.86 V | 0.55 V | 0.98 V | met |
+| Calibration sink from any state, error after 1 us | 1% | 0.013% | 0.014% | 0.012% | met |
+| Mean output at 100 uA (model) | 7.00 V +/-2% | 7.020 V | | | met |
+
+The three planted faults are caught: the divider's trim bus reversed (`function_tt`), a short unit in
+the divider's lower leg (the model's mean output at 100 uA, 8.01 V) and the calibration keeping the code
+with the most cycles (`cal_logic`, 7 of 8 cases fail). The layout fault of the drawn pump, a via
+missing from a C_LK bank, is caught by its LVS.
 
 The pump core is 659.1 x 386.7 um (254,866 um2), with zero DRC errors in the kit's KLayout deck and in
 Magic's rules and an LVS match. The drawn pump's own row (unregulated output at slow) is met with the
-extracted pump, 8.86 V, but `signoff` holds it to the schematic because the clock generator and divider
-around it have no layout, so it stands in `signoff/pending` with a reason that starts with 'tool:'. The
-model, the calibration logic and the calibration load are not built yet. `signoff/pending` lists every
-open row with its figure.
+extracted pump, 8.85 V, but `signoff` holds it to the schematic because the clock generator and divider
+around it have no layout, so it stands in `signoff/pending` with a reason that starts with 'tool:'.
+`signoff/pending` lists every open item with its figure: the two start-up rows, which three recorded
+attempts have not met, that tool row, and the clock generator's windows at two crossings of the ranges
+that `make crossings` runs outside CI.
 
 ![Start-up and regulation at the typical corner, extracted pump](doc/startup_ripple.png)
 
@@ -97,32 +134,35 @@ open row with its figure.
 
 ## CPU time of the sign-off
 
-One core each, on this machine, from the CI run at commit a66f25b. The command benches log the ngspice
-time of each run. The deck benches were timed by running each of that run's decks again with one
-ngspice thread. The whole `.ci/run` is held to 150 core-minutes, because a later machine may have two
-cores and CI stops at 120 minutes.
+One core each, on this machine, from the CI run at commit bb35b40. The command benches log the ngspice
+time of each run. The deck benches, the flow and the logic bench were timed by running each of that
+run's decks or scripts again alone. The whole `.ci/run` is held to 150 core-minutes, because a later
+machine may have two cores and CI stops at 120 minutes.
 
 | Bench | Points | Core-minutes |
 |---|---|---|
-| `regulation` | tt, slow, fast, and 8 mismatch samples at each | 66.6 |
-| `unregulated` | slow at -40 and 125 C, four codes | 13.8 |
-| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 6.8 |
-| `startup_gates` | tt, slow, fast, four codes | 8.7 |
-| `gated` | tt, four codes | 6.1 |
-| `enable_cycle` | tt | 6.5 |
-| `stage_onestage` | tt, slow, fast, four codes | 6.5 |
-| `dickson` | tt | 6.2 |
-| `function`, and its run under the planted divider fault | tt | 7.3 |
-| `clkgen_timing` | tt, slow, fast | 2.5 |
+| `regulation` | tt, slow, fast, and 8 mismatch samples at each | 50.6 |
+| `unregulated` | slow at -40 and 125 C, four codes | 9.9 |
+| `model_agreement` | tt, slow, fast: block runs and two transistor runs each | 9.3 |
+| `calibration` | tt, slow, fast: block runs, sink and model | 7.4 |
+| `function`, and its run under the planted trim fault | tt | 6.7 |
+| `dickson` | tt | 6.5 |
+| `stage_onestage` | tt, slow, fast, four codes | 6.4 |
+| `enable_cycle` | tt | 6.2 |
+| `startup_gates` | tt, slow, fast, four codes | 5.9 |
+| `gated` | tt, four codes | 5.3 |
+| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 4.9 |
+| `cal_flow` | stock flow and two timing runs | 2.9 |
+| `clkgen_timing` | tt, slow, fast | 2.7 |
 | `divider_step` | tt, slow, fast | 1.4 |
-| `comparator_resolve` | tt, slow, fast | 0.3 |
+| `model_regulation`, and its run under the planted divider fault | tt | 1.2 |
+| `comparator_resolve`, `calload`, `calload_start`, `cal_logic` and its fault | | 0.6 |
 | tests, layout, DRC, LVS and extraction | | about 2 |
-| whole `.ci/run` | | 134.3 (user and system, 26.8 minutes on 8 cores) |
+| whole `.ci/run` | | 125.3 (user and system, 24.7 minutes on 8 cores) |
 
-The budget was met by ending the runs from zero once OUT has held in its 2% band for 0.5 us, by
-predicting the production trim from one run away from the production point, by a 2 ns print step
-(the regulated mean moved by 0.7 mV), by a 20 ps step in the divider bench (1 uV of tap error), by
-shorter windows in the unregulated bench and by starting the gated run near its level.
+The command benches hold ngspice's time step to 1 ns, because longer steps let the comparator resolve
+the wrong way in quiet cycles (see the failure notes). That costs about 11% of their time, which
+shorter windows in the unregulated bench and the mean runs, and a shorter function deck, paid for.
 
 ## Running
 

@@ -11,6 +11,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "filkor_cal.sv"
 MODEL = ROOT / "model" / "filkor_model.sv"
+CLOCK = ROOT / "model" / "bench_clock.sv"
 TESTBENCH = ROOT / "tests" / "cal" / "tb_filkor_cal.sv"
 RESET_TEST = ROOT / "tests" / "cal" / "tb_filkor_cal_reset.sv"
 PARAMETERS = ROOT / "tests" / "cases"
@@ -94,14 +95,14 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    for source in (RTL, MODEL, TESTBENCH, RESET_TEST, *(PARAMETERS / file for _, file in CASES)):
+    for source in (RTL, MODEL, CLOCK, TESTBENCH, RESET_TEST, *(PARAMETERS / file for _, file in CASES)):
         if not source.exists():
             raise BenchError(f"{source} is missing")
 
     testbench = folder / "cal_testbench.vvp"
     reset_test = folder / "cal_reset.vvp"
-    compile_sources([MODEL, RTL, TESTBENCH], testbench, folder)
-    compile_sources([RTL, RESET_TEST], reset_test, folder)
+    compile_sources([MODEL, CLOCK, RTL, TESTBENCH], testbench, folder)
+    compile_sources([CLOCK, RTL, RESET_TEST], reset_test, folder)
 
     failures = 0
     for name, parameters in CASES:

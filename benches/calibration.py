@@ -8,8 +8,8 @@ import modelruns
 import pumpbench as bench
 from pumpbench import BenchError
 
-SOURCES = [bench.ROOT / "model" / "filkor_model.sv", bench.ROOT / "rtl" / "filkor_cal.sv",
-           bench.ROOT / "model" / "tb_calibration.sv"]
+SOURCES = [bench.ROOT / "model" / "filkor_model.sv", bench.ROOT / "model" / "bench_clock.sv",
+           bench.ROOT / "rtl" / "filkor_cal.sv", bench.ROOT / "model" / "tb_calibration.sv"]
 # 100 us for OUT to reach its limit cycle, then 1 ms counted
 SETTLE_CYCLES = 2000
 WINDOW_CYCLES = 20000

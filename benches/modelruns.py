@@ -11,7 +11,7 @@ from pumpbench import BenchError
 from measure import waves
 
 ROOT = bench.ROOT
-MODEL_SOURCES = [ROOT / "model" / "filkor_model.sv", ROOT / "model" / "tb_model.sv"]
+MODEL_SOURCES = [ROOT / "model" / name for name in ("filkor_model.sv", "bench_clock.sv", "tb_model.sv")]
 CODES = range(4)
 TRIM_NOMINAL = 8
 STAGES = 6

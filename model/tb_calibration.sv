@@ -3,7 +3,7 @@
 // Calibration on the model: the logic's choice, and the enabled cycles of one code in a long run.
 module tb_calibration;
 
-    logic       CLK = 0;
+    logic       CLK;
     logic       RST_N = 0;
     logic       EN = 0;
     logic       ABOVE, PUMP_ON;
@@ -22,16 +22,7 @@ module tb_calibration;
     int  code, settle_cycles, window_cycles, limit_cycles, cycles;
     real host_load_a, calibration_host_load_a;
 
-    // 20 MHz, first rising edge at 10 ns as in the transistor benches
-    initial begin
-        #10;
-        forever begin
-            CLK = 1;
-            #25;
-            CLK = 0;
-            #25;
-        end
-    end
+    bench_clock clock (.CLK);
 
     initial begin
         if (!$value$plusargs("settle_cycles=%d", settle_cycles) || !$value$plusargs("window_cycles=%d", window_cycles))

@@ -3,7 +3,7 @@
 // Model runs for the benches: unregulated, regulated, or OUT held for the charge of a pulse.
 module tb_model;
 
-    logic       CLK = 0;
+    logic       CLK;
     logic       EN = 0;
     logic [1:0] CODE = 0;
     logic       CAL_LOAD = 0;
@@ -17,16 +17,7 @@ module tb_model;
     int    pulses_at_window, cycles_in_window;
     real   continuous_c, first_c, delivered_before;
 
-    // 20 MHz, first rising edge at 10 ns as in the transistor benches
-    initial begin
-        #10;
-        forever begin
-            CLK = 1;
-            #25;
-            CLK = 0;
-            #25;
-        end
-    end
+    bench_clock clock (.CLK);
 
     initial begin
         if (!$value$plusargs("code=%d", code))

@@ -68,7 +68,7 @@ def test_case_on_the_wrong_parameters_is_a_failure(tmp_path):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
     image = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(cal_logic.MODEL), str(cal_logic.RTL),
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(cal_logic.MODEL), str(cal_logic.CLOCK), str(cal_logic.RTL),
                     str(cal_logic.TESTBENCH)], check=True)
     result = subprocess.run(["vvp", "-n", str(image), "+case=tie", f"+model_params={CASES / 'cal_margin.params'}"],
                             cwd=tmp_path, capture_output=True, text=True)

@@ -12,7 +12,7 @@ module tb_filkor_cal;
     // four codes of at most 1024 + 64 + 1024 cycles, with room to spare
     localparam int CALIBRATION_LIMIT = 9000;
 
-    logic       CLK = 0;
+    logic       CLK;
     logic       RST_N = 0;
     logic       EN = 0;
     logic       ABOVE, PUMP_ON;
@@ -22,16 +22,7 @@ module tb_filkor_cal;
     filkor_model model (.CLK, .EN, .CODE, .CAL_LOAD, .ABOVE, .PUMP_ON);
     filkor_cal dut (.CLK, .RST_N, .EN, .PUMP_ON, .ABOVE, .CODE, .CAL_LOAD, .DONE, .CAL_OK);
 
-    // 20 MHz, first rising edge at 10 ns
-    initial begin
-        #10;
-        forever begin
-            CLK = 1;
-            #25;
-            CLK = 0;
-            #25;
-        end
-    end
+    bench_clock clock (.CLK);
 
     // scoreboard
     // It follows the codes from the outputs alone and times each code's wait, settle and window

@@ -5,7 +5,7 @@ module tb_filkor_cal_reset;
 
     localparam int AFTER_RELEASE = 40;
 
-    logic       CLK = 0;
+    logic       CLK;
     logic       RST_N;
     logic       EN, PUMP_ON, ABOVE;
     logic [1:0] CODE;
@@ -13,15 +13,7 @@ module tb_filkor_cal_reset;
 
     filkor_cal dut (.CLK, .RST_N, .EN, .PUMP_ON, .ABOVE, .CODE, .CAL_LOAD, .DONE, .CAL_OK);
 
-    initial begin
-        #10;
-        forever begin
-            CLK = 1;
-            #25;
-            CLK = 0;
-            #25;
-        end
-    end
+    bench_clock clock (.CLK);
 
     int unknown_outputs = 0;
     int checks = 0;

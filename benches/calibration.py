@@ -2,7 +2,6 @@
 """Filkor calibration bench: the logic on the model at one corner, against every code in a long run."""
 
 import concurrent.futures
-import subprocess
 
 import modelruns
 import pumpbench as bench
@@ -40,35 +39,20 @@ def calibration_sink(env):
     return modelruns.printed(text, ["calibration_sink_a"], "the calibration sink's operating point")["calibration_sink_a"]
 
 
-def simulate(binary, params_path, plusargs):
-    command = ["vvp", "-n", str(binary), f"+model_params={params_path}", f"+settle_cycles={SETTLE_CYCLES}",
-               f"+window_cycles={WINDOW_CYCLES}"] + plusargs
-    result = subprocess.run(command, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    # Icarus can report a fatal error and still exit 0
-    if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
-        raise BenchError(f"the calibration run {' '.join(plusargs)} failed: {text.strip()}")
-    return text
-
-
 def model(env):
     """Block runs at this corner with the sink the logic switches on, and the compiled testbench."""
     params, _, _ = modelruns.block_runs(env)
     params["calibration_sink_a"] = calibration_sink(env)
-    binary = env["folder"] / "tb_calibration.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in SOURCES],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
-    return params, binary
+    return params, modelruns.compile_sources(env["folder"] / "tb_calibration.vvp", SOURCES)
 
 
 def calibrate(env, binary, params_path, calibration_host_load_a=0.0):
     """Enabled cycles of every code held, and the code the logic keeps with its own count, in a long run."""
-    runs = [[f"+code={code}"] for code in modelruns.CODES]
-    runs.append(["+calibrate", f"+limit_cycles={LIMIT_CYCLES}", f"+calibration_host_load_a={calibration_host_load_a:g}"])
+    window = [f"+settle_cycles={SETTLE_CYCLES}", f"+window_cycles={WINDOW_CYCLES}"]
+    runs = [window + [f"+code={code}"] for code in modelruns.CODES]
+    runs.append(window + ["+calibrate", f"+limit_cycles={LIMIT_CYCLES}", f"+calibration_host_load_a={calibration_host_load_a:g}"])
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        texts = list(pool.map(lambda plusargs: simulate(binary, params_path, plusargs), runs))
+        texts = list(pool.map(lambda plusargs: modelruns.run_vvp(binary, params_path, plusargs), runs))
     counts = {}
     for code, text in zip(modelruns.CODES, texts):
         figures = modelruns.printed(text, ["enabled_cycles", "vout_v"], f"the run at CODE {code}")

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Filkor model agreement: unregulated output of the model against the transistors at one corner."""
 
-import resource
-
 import modelruns
 import pumpbench as bench
 import unregulated
@@ -17,17 +15,12 @@ TRANSISTOR_SETTLE_S = 0.3e-6
 TRANSISTOR_WINDOW_S = 0.6e-6
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     env = bench.environment()
 
     # block runs and the model
     params, charges, levels = modelruns.block_runs(env)
-    block_cpu = cpu_seconds()
+    block_cpu = bench.cpu_seconds()
     params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
                                              f"Filkor model parameters at {env['corner']}")
     binary = modelruns.compile_model(env["folder"])
@@ -52,7 +45,7 @@ def main():
     tables = {code: dict(charges[code, levels[1]]["chain"]) for code in judged}
     results = unregulated.rounds(env, devices, judged, {code: model_v[code] for code in judged}, tables,
                                  TRANSISTOR_SETTLE_S, TRANSISTOR_WINDOW_S)
-    bench.log(env, f"CPU time in ngspice: {block_cpu:.1f} s block runs, {cpu_seconds() - block_cpu:.1f} s transistor runs")
+    bench.log(env, f"CPU time in ngspice: {block_cpu:.1f} s block runs, {bench.cpu_seconds() - block_cpu:.1f} s transistor runs")
     drifting = [code for code in judged if abs(results[code]["drift"]) > unregulated.DRIFT_LIMIT]
     if drifting:
         raise BenchError("the transistors' OUT still drifts at CODE " + ", ".join(map(str, drifting)))

@@ -319,24 +319,34 @@ def read_parameters(path):
 
 
 # Icarus
-def compile_model(folder):
-    binary = folder / "tb_model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in MODEL_SOURCES],
+def compile_sources(binary, sources):
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
     return binary
 
 
-def run_model(binary, params_path, code, mode, figures, **plusargs):
-    """One model run; MODE is unregulated, regulated or hold. Returns the printed FIGURES."""
-    command = ["vvp", "-n", str(binary), f"+model_params={params_path}", f"+code={code}", f"+{mode}"]
-    command += [f"+{name}={value:.9g}" for name, value in plusargs.items()]
+def compile_model(folder):
+    return compile_sources(folder / "tb_model.vvp", MODEL_SOURCES)
+
+
+def run_vvp(binary, params_path, plusargs):
+    """The output of one run of a testbench around the model, which must end without an error."""
+    command = ["vvp", "-n", str(binary), f"+model_params={params_path}"] + plusargs
     result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
+    # Icarus can report a fatal error and still exit 0
     if result.returncode != 0 or re.search(r"FATAL|ERROR", text):
-        raise BenchError(f"the model run {' '.join(command[3:])} failed: {text.strip()}")
-    return printed(text, figures, f"the model run {' '.join(command[3:])}")
+        raise BenchError(f"the model run {' '.join(plusargs)} failed: {text.strip()}")
+    return text
+
+
+def run_model(binary, params_path, code, mode, figures, **plusargs):
+    """One model run; MODE is unregulated, regulated or hold. Returns the printed FIGURES."""
+    arguments = [f"+code={code}", f"+{mode}"] + [f"+{name}={value:.9g}" for name, value in plusargs.items()]
+    text = run_vvp(binary, params_path, arguments)
+    return printed(text, figures, f"the model run {' '.join(arguments)}")
 
 
 def code_order(values):

@@ -4,6 +4,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -225,6 +226,12 @@ def voltage(plot, node):
     if key not in plot:
         raise BenchError(f"the run lacks {key}")
     return plot[key]
+
+
+def cpu_seconds():
+    """CPU time of every ngspice run this bench has finished so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def log(env, text):

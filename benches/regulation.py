@@ -2,7 +2,6 @@
 """Filkor regulation bench: production trim at 27 C and 1.8 V, then the corner with that code."""
 
 import re
-import resource
 import sys
 
 import pumpbench as bench
@@ -240,8 +239,7 @@ def run_all_cold(env, devices, trim, codes):
 
 
 def log_cpu(env):
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench.log(env, f"CPU time of this point: {usage.ru_utime + usage.ru_stime:.1f} s in ngspice")
+    bench.log(env, f"CPU time of this point: {bench.cpu_seconds():.1f} s in ngspice")
 
 
 if __name__ == "__main__":

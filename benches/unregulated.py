@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Filkor unregulated bench: clock generator, pump and divider with the clock gate held open."""
 
-import resource
-
 import pumpbench as bench
 from pumpbench import BenchError
 from measure import waves
@@ -91,8 +89,7 @@ def main():
 
     for code in CODES:
         print(f"drift_code{code}_mv_per_us = {results[code]['drift'] * 1e-3:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench.log(env, f"CPU time of this point: {usage.ru_utime + usage.ru_stime:.1f} s in ngspice")
+    bench.log(env, f"CPU time of this point: {bench.cpu_seconds():.1f} s in ngspice")
     drifting = [code for code in CODES if abs(results[code]["drift"]) > DRIFT_LIMIT]
     if drifting:
         raise BenchError(f"OUT still drifts by more than {DRIFT_LIMIT * 1e-3:g} mV/us over the window at CODE "

@@ -1,5 +1,5 @@
 * Filkor clock generator
-.subckt filkor_clkgen VDD VSS CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON
+.subckt filkor_clkgen VDD VSS CLK EN ABOVE PHA PHB DPHA DPHB DRIVE1 DRIVE2 DRIVE3 DRIVE4 DRIVE5 DRIVE6 STROBE PUMP_ON
 
 * input buffers
 XMP1 clock_in_b CLK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -79,73 +79,41 @@ XMN28 a_drive a_start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 a
 XMP29 b_drive b_start_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMN29 b_drive b_start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* P2 driver
-XMP30 p2_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ taper of about 3.7 per stage
+* P2 predriver
+XMP30 p2_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ taper of about 3.7 per stage, into the pump's driver
 XMN30 p2_stage1 a_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP31 p2_stage2 p2_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
-XMN31 p2_stage2 p2_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMP32 p2_stage3 p2_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XMN32 p2_stage3 p2_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP33 P2 p2_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58 $ about 2 ns edges into 21 pF, pMOS 3.8x to even the edges
-XMN33 P2 p2_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
+XMP31 DRIVE2 p2_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XMN31 DRIVE2 p2_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* P4 driver
+* P4 predriver
 XMP34 p4_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN34 p4_stage1 a_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP35 p4_stage2 p4_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
-XMN35 p4_stage2 p4_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMP36 p4_stage3 p4_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XMN36 p4_stage3 p4_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP37 P4 p4_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58
-XMN37 P4 p4_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
+XMP35 DRIVE4 p4_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XMN35 DRIVE4 p4_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* P6 driver
+* P6 predriver
 XMP38 p6_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN38 p6_stage1 a_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP39 p6_stage2 p6_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
-XMN39 p6_stage2 p6_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMP40 p6_stage3 p6_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XMN40 p6_stage3 p6_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP41 P6 p6_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58
-XMN41 P6 p6_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
+XMP39 DRIVE6 p6_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XMN39 DRIVE6 p6_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* P1 driver, three of the others in parallel from stage 3, since node 1 has 60 pF
+* P1 predriver, twice the others, since the pump drives node 1 with three final drivers
 XMP42 p1_stage1 b_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMN42 p1_stage1 b_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP43 p1_stage2 p1_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=76 l=0.5 ad=22.04 as=22.04 pd=152.6 ps=152.6
-XMN43 p1_stage2 p1_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XMP44A p1_stage3 p1_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.6 ps=280.6
-XMP44B p1_stage3 p1_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.6 ps=280.6
-XMP44C p1_stage3 p1_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.6 ps=280.6
-XMN44A p1_stage3 p1_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMN44B p1_stage3 p1_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMN44C p1_stage3 p1_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP45A P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1321 ps=1321
-XMP45B P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1321 ps=1321
-XMP45C P1 p1_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1321 ps=1321
-XMN45A P1 p1_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.6 ps=350.6
-XMN45B P1 p1_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.6 ps=350.6
-XMN45C P1 p1_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.6 ps=350.6
+XMP43 DRIVE1 p1_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=76 l=0.5 ad=22.04 as=22.04 pd=152.6 ps=152.6
+XMN43 DRIVE1 p1_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
-* P3 driver
+* P3 predriver
 XMP46 p3_stage1 b_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN46 p3_stage1 b_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP47 p3_stage2 p3_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
-XMN47 p3_stage2 p3_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMP48 p3_stage3 p3_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XMN48 p3_stage3 p3_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP49 P3 p3_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58
-XMN49 P3 p3_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
+XMP47 DRIVE3 p3_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XMN47 DRIVE3 p3_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
-* P5 driver
+* P5 predriver
 XMP50 p5_stage1 b_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN50 p5_stage1 b_drive VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP51 p5_stage2 p5_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
-XMN51 p5_stage2 p5_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-XMP52 p5_stage3 p5_stage2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
-XMN52 p5_stage3 p5_stage2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP53 P5 p5_stage3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58
-XMN53 P5 p5_stage3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
+XMP51 DRIVE5 p5_stage1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XMN51 DRIVE5 p5_stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * PHA buffer
 XMP54 pha_stage1 a_drive VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

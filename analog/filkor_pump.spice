@@ -76,7 +76,42 @@ XMNA Y A mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 XMNB mid B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends filkor_pump_nand
 
-.subckt filkor_pump VDD VSS PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 CODE0 CODE1 OUT
+* Final two stages of a plate driver, beside its plate, so that no net carrying a 20 pF edge
+* leaves the pump. IN comes from the clock generator's predriver and OUT has its polarity.
+.subckt filkor_pump_driver IN OUT VDD VSS
+XMP1 mid IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=140 l=0.5 ad=40.6 as=40.6 pd=280.58 ps=280.58
+XMN1 mid IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* about 2 ns edges into 21 pF, pMOS 3.8 times the nMOS to even the edges
+XMP2 OUT mid VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=660 l=0.5 ad=191.4 as=191.4 pd=1320.58 ps=1320.58
+XMN2 OUT mid VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=175 l=0.5 ad=50.75 as=50.75 pd=350.58 ps=350.58
+.ends filkor_pump_driver
+
+* Midpoint resistor of a series pair, as drawn: twenty 250 um res_high_po_0p35 segments, about
+* 5.0 MOhm at tt.
+.subckt filkor_pump_midres A B VSS
+XR1 A s1 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR2 s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR3 s2 s3 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR4 s3 s4 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR5 s4 s5 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR6 s5 s6 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR7 s6 s7 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR8 s7 s8 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR9 s8 s9 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR10 s9 s10 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR11 s10 s11 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR12 s11 s12 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR13 s12 s13 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR14 s13 s14 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR15 s14 s15 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR16 s15 s16 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR17 s16 s17 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR18 s17 s18 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR19 s18 s19 VSS sky130_fd_pr__res_high_po_0p35 l=250
+XR20 s19 B VSS sky130_fd_pr__res_high_po_0p35 l=250
+.ends filkor_pump_midres
+
+.subckt filkor_pump VDD VSS PHA PHB DPHA DPHB DRIVE1 DRIVE2 DRIVE3 DRIVE4 DRIVE5 DRIVE6 CODE0 CODE1 OUT
 
 * leak gates, phase AND code
 XNA0 PHA CODE0 na0 VDD VSS filkor_pump_nand
@@ -123,14 +158,23 @@ XC5B m5 P5 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 XC6A n6 m6 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 XC6B m6 P6 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 
-* Midpoints held halfway, about 4.6 MOhm each. In regulation the three pairs draw
-* about 1.7 uA from the chain.
-XR4A n4 m4 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-XR4B m4 P4 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-XR5A n5 m5 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-XR5B m5 P5 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-XR6A n6 m6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
-XR6B m6 P6 VSS sky130_fd_pr__res_high_po w=0.35 l=5000
+* Midpoints held halfway. In regulation the three pairs draw about 1.6 uA from the chain.
+XR4A n4 m4 VSS filkor_pump_midres
+XR4B m4 P4 VSS filkor_pump_midres
+XR5A n5 m5 VSS filkor_pump_midres
+XR5B m5 P5 VSS filkor_pump_midres
+XR6A n6 m6 VSS filkor_pump_midres
+XR6B m6 P6 VSS filkor_pump_midres
+
+* plate drivers; node 1 has 60 pF, so three in parallel
+XD1A DRIVE1 P1 VDD VSS filkor_pump_driver
+XD1B DRIVE1 P1 VDD VSS filkor_pump_driver
+XD1C DRIVE1 P1 VDD VSS filkor_pump_driver
+XD2 DRIVE2 P2 VDD VSS filkor_pump_driver
+XD3 DRIVE3 P3 VDD VSS filkor_pump_driver
+XD4 DRIVE4 P4 VDD VSS filkor_pump_driver
+XD5 DRIVE5 P5 VDD VSS filkor_pump_driver
+XD6 DRIVE6 P6 VDD VSS filkor_pump_driver
 
 * No capacitor on OUT. 40 pF there held 28% of the start-up charge, and start-up at slow took
 * 10.25 us with it, while the 100 pF load alone keeps the ripple under 250 mV.

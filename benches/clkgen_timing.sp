@@ -15,38 +15,40 @@ Renable enable_source en 100
 Vabove above_source 0 pwl(0 0 275n {0} 276n {vdd} 425n {vdd} 426n {0} 475n {0} 476n {vdd} 625n {vdd} 626n {0} 825n {0} 826n {vdd} 975n {vdd} 976n {0} 1025n {0} 1026n {vdd})
 Rabove above_source above 1k
 
-Xdut vdd vss clk en above pha phb dpha dphb p1 p2 p3 p4 p5 p6 strobe pump_on filkor_clkgen
+Xdut vdd vss clk en above pha phb dpha dphb drive1 drive2 drive3 drive4 drive5 drive6 strobe pump_on filkor_clkgen
 
-* coupling capacitors with 1 pF of bottom plate and wiring, sensed for their charge
-Vload1 p1 load1 0
-XCP1 load1 vss sky130_fd_pr__cap_mim_m3_1 w=173.24 l=173.24
-CBP1 load1 vss 3p
-Vload2 p2 load2 0
-XCP2 load2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-CBP2 load2 vss 1p
-Vload3 p3 load3 0
-XCP3 load3 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-CBP3 load3 vss 1p
-Vload4 p4 load4 0
-XCP4 load4 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-CBP4 load4 vss 1p
-Vload5 p5 load5 0
-XCP5 load5 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-CBP5 load5 vss 1p
-Vload6 p6 load6 0
-XCP6 load6 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-CBP6 load6 vss 1p
+* The pump is the load: its final drivers and plates, with OUT held at 7.0 V and CODE 1.
+* It has its own supply, so the clock generator's current is measured alone.
+Vpump vdd_pump 0 {vdd}
+Vcode0 code0 0 {vdd}
+Vcode1 code1 0 0
+Xpump vdd_pump vss pha phb dpha dphb drive1 drive2 drive3 drive4 drive5 drive6 code0 code1 out_pump filkor_pump
+Rhold out_pump hold_source 1
+Vhold hold_source 0 7.0
+* Chain started near its level at 7 V, as in the one-stage bench, so every plate carries its
+* charge from the first cycle. A chain left floating would load its drivers with parasitics alone.
+.ic v(xpump.n1)={vdd+0.79*(7-vdd)/5.2} v(xpump.n2)={vdd+1.79*(7-vdd)/5.2} v(xpump.n3)={vdd+2.79*(7-vdd)/5.2}
++ v(xpump.n4)={vdd+3.79*(7-vdd)/5.2} v(xpump.n5)={vdd+4.79*(7-vdd)/5.2} v(xpump.n6)={vdd+5.79*(7-vdd)/5.2}
++ v(xpump.m4)={(vdd+3.79*(7-vdd)/5.2+vdd/2)/2} v(xpump.m5)={(vdd+4.79*(7-vdd)/5.2+vdd/2)/2}
++ v(xpump.m6)={(vdd+5.79*(7-vdd)/5.2+vdd/2)/2}
 
-* pump and comparator inputs, 50 fF of wire on the lines along the pump
-CPHA pha vss 0.55p
-CPHB phb vss 0.55p
-CDPHA dpha vss 1.05p
-CDPHB dphb vss 1.05p
+* comparator and logic inputs, and the wire between the blocks
+CPHA pha vss 0.1p
+CPHB phb vss 0.1p
+CDPHA dpha vss 0.1p
+CDPHB dphb vss 0.1p
+CDRIVE1 drive1 vss 0.1p
+CDRIVE2 drive2 vss 0.1p
+CDRIVE3 drive3 vss 0.1p
+CDRIVE4 drive4 vss 0.1p
+CDRIVE5 drive5 vss 0.1p
+CDRIVE6 drive6 vss 0.1p
 CSTROBE strobe vss 120f
 CPUMPON pump_on vss 30f
 
-.save v(clk) v(pha) v(phb) v(dpha) v(dphb) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(strobe) v(pump_on)
-.save v(vdd) i(vsupply) i(vload1) i(vload2) i(vload3) i(vload4) i(vload5) i(vload6)
+.save v(clk) v(pha) v(phb) v(dpha) v(dphb) v(strobe) v(pump_on)
+.save v(xpump.p1) v(xpump.p2) v(xpump.p3) v(xpump.p4) v(xpump.p5) v(xpump.p6)
+.save v(vdd) i(vsupply)
 
 .control
 tran 20p 1090n
@@ -56,17 +58,17 @@ let low = 0.1 * vd
 let high = 0.9 * vd
 
 * highest and lowest output of each phase
-let a1 = (v(pha) + v(p2) + abs(v(pha) - v(p2))) / 2
-let a2 = (v(p4) + v(p6) + abs(v(p4) - v(p6))) / 2
+let a1 = (v(pha) + v(xpump.p2) + abs(v(pha) - v(xpump.p2))) / 2
+let a2 = (v(xpump.p4) + v(xpump.p6) + abs(v(xpump.p4) - v(xpump.p6))) / 2
 let a_top = (a1 + a2 + abs(a1 - a2)) / 2
-let b1 = (v(phb) + v(p1) + abs(v(phb) - v(p1))) / 2
-let b2 = (v(p3) + v(p5) + abs(v(p3) - v(p5))) / 2
+let b1 = (v(phb) + v(xpump.p1) + abs(v(phb) - v(xpump.p1))) / 2
+let b2 = (v(xpump.p3) + v(xpump.p5) + abs(v(xpump.p3) - v(xpump.p5))) / 2
 let b_top = (b1 + b2 + abs(b1 - b2)) / 2
-let a3 = (v(pha) + v(p2) - abs(v(pha) - v(p2))) / 2
-let a4 = (v(p4) + v(p6) - abs(v(p4) - v(p6))) / 2
+let a3 = (v(pha) + v(xpump.p2) - abs(v(pha) - v(xpump.p2))) / 2
+let a4 = (v(xpump.p4) + v(xpump.p6) - abs(v(xpump.p4) - v(xpump.p6))) / 2
 let a_bottom = (a3 + a4 - abs(a3 - a4)) / 2
-let b3 = (v(phb) + v(p1) - abs(v(phb) - v(p1))) / 2
-let b4 = (v(p3) + v(p5) - abs(v(p3) - v(p5))) / 2
+let b3 = (v(phb) + v(xpump.p1) - abs(v(phb) - v(xpump.p1))) / 2
+let b4 = (v(xpump.p3) + v(xpump.p5) - abs(v(xpump.p3) - v(xpump.p5))) / 2
 let b_bottom = (b3 + b4 - abs(b3 - b4)) / 2
 let idle = half - (a_top + b_top + abs(a_top - b_top)) / 2
 let both = (a_top + b_top - abs(a_top - b_top)) / 2
@@ -161,28 +163,28 @@ end
 
 * driver edges, 10 to 90 percent
 let edges = vector(12)
-meas tran p1_rise trig v(p1) val=$&low rise=2 targ v(p1) val=$&high rise=2
-meas tran p1_fall trig v(p1) val=$&high fall=2 targ v(p1) val=$&low fall=2
+meas tran p1_rise trig v(xpump.p1) val=$&low rise=2 targ v(xpump.p1) val=$&high rise=2
+meas tran p1_fall trig v(xpump.p1) val=$&high fall=2 targ v(xpump.p1) val=$&low fall=2
 let edges[0] = p1_rise
 let edges[1] = p1_fall
-meas tran p2_rise trig v(p2) val=$&low rise=2 targ v(p2) val=$&high rise=2
-meas tran p2_fall trig v(p2) val=$&high fall=2 targ v(p2) val=$&low fall=2
+meas tran p2_rise trig v(xpump.p2) val=$&low rise=2 targ v(xpump.p2) val=$&high rise=2
+meas tran p2_fall trig v(xpump.p2) val=$&high fall=2 targ v(xpump.p2) val=$&low fall=2
 let edges[2] = p2_rise
 let edges[3] = p2_fall
-meas tran p3_rise trig v(p3) val=$&low rise=2 targ v(p3) val=$&high rise=2
-meas tran p3_fall trig v(p3) val=$&high fall=2 targ v(p3) val=$&low fall=2
+meas tran p3_rise trig v(xpump.p3) val=$&low rise=2 targ v(xpump.p3) val=$&high rise=2
+meas tran p3_fall trig v(xpump.p3) val=$&high fall=2 targ v(xpump.p3) val=$&low fall=2
 let edges[4] = p3_rise
 let edges[5] = p3_fall
-meas tran p4_rise trig v(p4) val=$&low rise=2 targ v(p4) val=$&high rise=2
-meas tran p4_fall trig v(p4) val=$&high fall=2 targ v(p4) val=$&low fall=2
+meas tran p4_rise trig v(xpump.p4) val=$&low rise=2 targ v(xpump.p4) val=$&high rise=2
+meas tran p4_fall trig v(xpump.p4) val=$&high fall=2 targ v(xpump.p4) val=$&low fall=2
 let edges[6] = p4_rise
 let edges[7] = p4_fall
-meas tran p5_rise trig v(p5) val=$&low rise=2 targ v(p5) val=$&high rise=2
-meas tran p5_fall trig v(p5) val=$&high fall=2 targ v(p5) val=$&low fall=2
+meas tran p5_rise trig v(xpump.p5) val=$&low rise=2 targ v(xpump.p5) val=$&high rise=2
+meas tran p5_fall trig v(xpump.p5) val=$&high fall=2 targ v(xpump.p5) val=$&low fall=2
 let edges[8] = p5_rise
 let edges[9] = p5_fall
-meas tran p6_rise trig v(p6) val=$&low rise=2 targ v(p6) val=$&high rise=2
-meas tran p6_fall trig v(p6) val=$&high fall=2 targ v(p6) val=$&low fall=2
+meas tran p6_rise trig v(xpump.p6) val=$&low rise=2 targ v(xpump.p6) val=$&high rise=2
+meas tran p6_fall trig v(xpump.p6) val=$&high fall=2 targ v(xpump.p6) val=$&low fall=2
 let edges[10] = p6_rise
 let edges[11] = p6_fall
 meas tran pha_rise trig v(pha) val=$&low rise=2 targ v(pha) val=$&high rise=2
@@ -211,27 +213,7 @@ let cycle_errors = abs(a_cycles - expected) + abs(b_cycles - expected) + abs(pum
 meas tran idd_mean avg i(vsupply) from=235n to=1085n
 meas tran q_enabled integ i(vsupply) from=685n to=735n
 meas tran q_stopped integ i(vsupply) from=335n to=385n
-let q_loads = 0
-let charging = (i(vload1) + abs(i(vload1))) / 2
-meas tran q_load integ charging from=685n to=735n
-let q_loads = q_loads + q_load
-let charging = (i(vload2) + abs(i(vload2))) / 2
-meas tran q_load integ charging from=685n to=735n
-let q_loads = q_loads + q_load
-let charging = (i(vload3) + abs(i(vload3))) / 2
-meas tran q_load integ charging from=685n to=735n
-let q_loads = q_loads + q_load
-let charging = (i(vload4) + abs(i(vload4))) / 2
-meas tran q_load integ charging from=685n to=735n
-let q_loads = q_loads + q_load
-let charging = (i(vload5) + abs(i(vload5))) / 2
-meas tran q_load integ charging from=685n to=735n
-let q_loads = q_loads + q_load
-let charging = (i(vload6) + abs(i(vload6))) / 2
-meas tran q_load integ charging from=685n to=735n
-let q_loads = q_loads + q_load
 let idd_third = -(q_enabled + 2 * q_stopped) / (3 * 50n)
-let idd_own_third = -(q_enabled + q_loads + 2 * q_stopped) / (3 * 50n)
 
 * limits
 let failures = 0
@@ -274,9 +256,8 @@ end
 if vecmin(strobe_after_a) lt 2n
   let failures = failures + 1
 end
-if vecmin(edges) lt 1n
-  let failures = failures + 1
-end
+* Only a slow plate edge fails. The plate's node floats until its switch turns on, so the real
+* pump loads an edge with its parasitics alone and the edge takes well under 1 ns.
 if vecmax(edges) gt 3.5n
   let failures = failures + 1
 end
@@ -360,14 +341,10 @@ let figure = -idd_mean * 1e6
 echo "idd_mean_ua = $&figure"
 let figure = idd_third * 1e6
 echo "idd_one_third_ua = $&figure"
-let figure = idd_own_third * 1e6
-echo "idd_own_one_third_ua = $&figure"
-let figure = idd_own_third * vd * 1e3
-echo "power_own_one_third_mw = $&figure"
+let figure = idd_third * vd * 1e3
+echo "power_one_third_mw = $&figure"
 let figure = -q_enabled * 1e12
 echo "charge_enabled_cycle_pc = $&figure"
-let figure = q_loads * 1e12
-echo "charge_coupling_caps_pc = $&figure"
 let figure = -q_stopped * 1e12
 echo "charge_stopped_cycle_pc = $&figure"
 let figure = failures

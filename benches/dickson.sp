@@ -3,15 +3,15 @@ Filkor L-type pump against a pMOS Dickson pump, unregulated
 .param code=2 trim=8 enable_time=0.5u disable_time=1 reenable_time=2
 
 * L-type pump with its clock generator, gate held open
-Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON filkor_clkgen
-Xpump VDD 0 PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 CODE0 CODE1 OUT filkor_pump
+Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB DRIVE1 DRIVE2 DRIVE3 DRIVE4 DRIVE5 DRIVE6 STROBE PUMP_ON filkor_clkgen
+Xpump VDD 0 PHA PHB DPHA DPHB DRIVE1 DRIVE2 DRIVE3 DRIVE4 DRIVE5 DRIVE6 CODE0 CODE1 OUT filkor_pump
 Xdivider OUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 filkor_divider
 Rabove ABOVE 0 1k
 Cstrobe STROBE 0 100f
 
 * Dickson pump with its own clock generator, same capacitors, drive and load
-Xclkgen_dickson VDD 0 CLK EN ABOVE PHA_D PHB_D DPHA_D DPHB_D D1 D2 D3 D4 D5 D6 STROBE_D PUMP_ON_D filkor_clkgen
-Xdickson VDD 0 D1 D2 D3 D4 D5 D6 OUT_D filkor_dickson
+Xclkgen_dickson VDD 0 CLK EN ABOVE PHA_D PHB_D DPHA_D DPHB_D DRIVE1_D DRIVE2_D DRIVE3_D DRIVE4_D DRIVE5_D DRIVE6_D STROBE_D PUMP_ON_D filkor_clkgen
+Xdickson VDD 0 DRIVE1_D DRIVE2_D DRIVE3_D DRIVE4_D DRIVE5_D DRIVE6_D OUT_D filkor_dickson
 Xdivider_dickson OUT_D FB_D TRIM0 TRIM1 TRIM2 TRIM3 0 filkor_divider
 Cstrobe_d STROBE_D 0 100f
 Cpump_on_d PUMP_ON_D 0 20f

@@ -46,8 +46,8 @@ STOPPED_CYCLES = 2
 STAGE_MIM = "w=100 l=100"
 
 PULSE_CIRCUIT = """\
-Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 STROBE PUMP_ON filkor_clkgen
-Xpump VDD 0 PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 CODE0 CODE1 OUT_PUMP filkor_pump
+Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB DRIVE1 DRIVE2 DRIVE3 DRIVE4 DRIVE5 DRIVE6 STROBE PUMP_ON filkor_clkgen
+Xpump VDD 0 PHA PHB DPHA DPHB DRIVE1 DRIVE2 DRIVE3 DRIVE4 DRIVE5 DRIVE6 CODE0 CODE1 OUT_PUMP filkor_pump
 Cstrobe STROBE 0 100f
 * output held, the probe measures the charge of each pulse
 Vprobe OUT_PUMP OUT 0
@@ -88,7 +88,7 @@ def pulse_charges(time, probe, settle, isolated=True):
 def pulse_decks(env, codes, levels):
     devices = bench.rated_devices(env, PULSE_CIRCUIT)
     # the chain and phases, for the start of the transistors' free-running runs
-    saves = ["i(vprobe)", "v(OUT)"] + [f"v(P{k})" for k in range(1, STAGES + 1)]
+    saves = ["i(vprobe)", "v(OUT)"] + [f"v(xpump.P{k})" for k in range(1, STAGES + 1)]
     saves += [f"v(xpump.{node})" for node in bench.UNREGULATED_START]
     decks = {}
     for code in codes:

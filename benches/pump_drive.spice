@@ -1,4 +1,4 @@
-* filkor_pump bench drive and load: phases from sources, drivers through 10 Ohm, 100 uA sink
+* filkor_pump bench drive and load: phases and predrivers from sources, 100 uA sink
 .param code=3
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)}
@@ -19,17 +19,17 @@ RPHB phb_s PHB 100
 RDPHA dpha_s DPHA 100
 RDPHB dphb_s DPHB 100
 
-* capacitor drivers through 10 Ohm
-VPA pa_s 0 PULSE(0 {vdd} {t0+0.75n} 1.5n 1.5n 20.5n 50n)
-VPB pb_s 0 PULSE(0 {vdd} {t0+25.75n} 1.5n 1.5n 20.5n 50n)
-RP1 pb_s P1 10
-RP2 pa_s P2 10
-RP3 pb_s P3 10
-RP4 pa_s P4 10
-RP5 pb_s P5 10
-RP6 pa_s P6 10
+* predrivers through 100 Ohm, early by the pump's own two driver stages
+VPA pa_s 0 PULSE(0 {vdd} {t0} 1n 1n 21n 50n)
+VPB pb_s 0 PULSE(0 {vdd} {t0+25n} 1n 1n 21n 50n)
+RP1 pb_s DRIVE1 100
+RP2 pa_s DRIVE2 100
+RP3 pb_s DRIVE3 100
+RP4 pa_s DRIVE4 100
+RP5 pb_s DRIVE5 100
+RP6 pa_s DRIVE6 100
 
-Xdut VDD 0 PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 CODE0 CODE1 OUT filkor_pump
+Xdut VDD 0 PHA PHB DPHA DPHB DRIVE1 DRIVE2 DRIVE3 DRIVE4 DRIVE5 DRIVE6 CODE0 CODE1 OUT filkor_pump
 
 * 100 uA cascoded mirror sink, which stops at 0 V, plus the divider and 100 pF
 CL OUT 0 100p

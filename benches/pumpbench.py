@@ -95,7 +95,7 @@ def start_near(prefix, table, vdd, out):
 def chain_fractions(plot, prefix, table, vdd):
     """The start table's fractions as they stand in a run, at its last whole-cycle end (every P low, P1 last)."""
     time = plot["time"]
-    phases = [voltage(plot, f"{prefix}P{k}") for k in range(1, 7)]
+    phases = [voltage(plot, f"{prefix}xpump.P{k}") for k in range(1, 7)]
     low = np.all([phase < 0.1 * vdd for phase in phases], axis=0)
     ends = np.flatnonzero(low[1:] & ~low[:-1] & (phases[0][:-1] > phases[1][:-1])) + 1
     if not len(ends) or time[ends[-1]] < time[-1] / 2:

@@ -27,7 +27,6 @@ let qbest = 0
 let qreset = 0
 let vsgworst = 0
 let n1worst = 100
-let qrevworst = 0
 let code = 0
 while code < 4
   alterparam code = $&code
@@ -60,15 +59,10 @@ while code < 4
   let clk = (3 + codebit0 + 2 * codebit1) * 20.5e-15
   let eq1 = clk * (2 * vsup - vtn) / 0.2e-12
 
-  * Node 1 high level while PHB is high and node 1 hands its charge on, and the charge pushed
-  * back into VDD through the input switch. A sourcing supply reads negative, so the positive
-  * part is reverse charge.
+  * node 1 high level while PHB is high and node 1 hands its charge on
   let tn1 = tc + 30n
   let tn2 = tc + 45n
   meas tran n1high avg v(xdut.n1) from=$&tn1 to=$&tn2
-  let back = i(VDD) * (i(VDD) gt 0) * (time ge tlast)
-  let charge = integ(back)
-  let qrev = vecmax(charge) / 20 * 1e12
 
   * largest source-gate voltage of any transfer switch over the settled run
   let settled = time ge 1u
@@ -107,12 +101,8 @@ while code < 4
   echo "drop_eq1_v_code$&code = $&eq1"
   echo "vsg_max_v_code$&code = $&vsgmax"
   echo "node1_high_v_code$&code = $&n1high"
-  echo "reverse_charge_pc_code$&code = $&qrev"
   if n1high < n1worst
     let n1worst = n1high
-  end
-  if qrev > qrevworst
-    let qrevworst = qrev
   end
   * CODE 1 is the reset code, the best at slow
   if code = 1
@@ -132,6 +122,5 @@ echo "best_code = $&best"
 echo "charge_best_pc = $&qbest"
 echo "vsg_max_v = $&vsgworst"
 echo "node1_high_v = $&n1worst"
-echo "reverse_charge_pc = $&qrevworst"
 .endc
 .end

@@ -1,89 +1,0 @@
-filkor_pump against the pMOS Dickson pump, same drive and load
-
-.param code=3
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)}
-.param t0=100n
-
-* supply and code pins
-VDD VDD 0 {vdd}
-VC0 CODE0 0 {vdd*bit0}
-VC1 CODE1 0 {vdd*bit1}
-
-* logic phases through 100 Ohm, clock stopped until t0
-VPHA pha_s 0 PULSE(0 {vdd} {t0+1n} 1n 1n 21n 50n)
-VPHB phb_s 0 PULSE(0 {vdd} {t0+26n} 1n 1n 21n 50n)
-VDPHA dpha_s 0 PULSE({vdd} 0 {t0+28.5n} 1n 1n 18.5n 50n)
-VDPHB dphb_s 0 PULSE({vdd} 0 {t0+3.5n} 1n 1n 18.5n 50n)
-RPHA pha_s PHA 100
-RPHB phb_s PHB 100
-RDPHA dpha_s DPHA 100
-RDPHB dphb_s DPHB 100
-
-* capacitor drivers through 10 Ohm
-VPA pa_s 0 PULSE(0 {vdd} {t0+0.75n} 1.5n 1.5n 20.5n 50n)
-VPB pb_s 0 PULSE(0 {vdd} {t0+25.75n} 1.5n 1.5n 20.5n 50n)
-RP1 pb_s P1 10
-RP2 pa_s P2 10
-RP3 pb_s P3 10
-RP4 pa_s P4 10
-RP5 pb_s P5 10
-RP6 pa_s P6 10
-
-XPUMP VDD 0 PHA PHB DPHA DPHB P1 P2 P3 P4 P5 P6 CODE0 CODE1 OUT filkor_pump
-* the Dickson pump has its own 10 Ohm drivers from the same sources
-RPD1 pb_s PD1 10
-RPD2 pa_s PD2 10
-RPD3 pb_s PD3 10
-RPD4 pa_s PD4 10
-RPD5 pb_s PD5 10
-RPD6 pa_s PD6 10
-XDICKSON VDD 0 PD1 PD2 PD3 PD4 PD5 PD6 OUTD filkor_dickson
-
-* 100 uA cascoded mirror sink, which stops at 0 V, plus the divider and 100 pF
-CL OUT 0 100p
-RDIV OUT 0 2Meg
-VBIAS bias 0 5
-IREF bias ref 100u
-XMREF ref ref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMSINK sink ref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Bench sink only. The cascodes sit on their own sources, so no drain current leaks to the substrate.
-VCAS cas 0 2.5
-VCAS2 cas2 0 4.5
-VCAS3 cas3 0 6.5
-XMCAS stack cas sink sink sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCAS2 stack2 cas2 stack stack sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCAS3 load cas3 stack2 stack2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-VLOAD OUT load 0
-CLD OUTD 0 100p
-RDIVD OUTD 0 2Meg
-IREFD bias refd 100u
-XMREFD refd refd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMSINKD sinkd refd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCASD stackd cas sinkd sinkd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCASD2 stack2d cas2 stackd stackd sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCASD3 loadd cas3 stack2d stack2d sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-VLOADD OUTD loadd 0
-
-.save v(OUT) v(OUTD) i(VLOAD) i(VLOADD)
-
-.control
-tran 0.5n 20u
-let vout = 0
-let voutd = 0
-let iload = 0
-let iloadd = 0
-meas tran vout avg v(OUT) from=19u to=20u
-meas tran voutd avg v(OUTD) from=19u to=20u
-meas tran iload avg i(VLOAD) from=19u to=20u
-meas tran iloadd avg i(VLOADD) from=19u to=20u
-let advantage = vout - voutd
-let iua = iload*1e6
-let iuad = iloadd*1e6
-echo "vout_lpump_v = $&vout"
-echo "vout_dickson_v = $&voutd"
-echo "iload_lpump_ua = $&iua"
-echo "iload_dickson_ua = $&iuad"
-echo "advantage_v = $&advantage"
-.endc
-.end

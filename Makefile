@@ -4,7 +4,7 @@ CONFIG := signoff/filkor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REVIEW_BENCHES := stage_onestage startup_gates gated enable_cycle divider_step comparator_resolve clkgen_timing
 
-.PHONY: run test signoff review plots crossings model-sweeps
+.PHONY: run test signoff review plots crossings model-sweeps bank-sweep
 
 # whole circuit at the typical corner
 run: layout
@@ -42,3 +42,10 @@ crossings: layout
 model-sweeps: layout
 	signoff sim benches/model_sweeps.toml model_load_sweep calibration_sweep --corner tt,slow,fast --out build/model_sweeps -j 3
 	$(PYTHON) scripts/model_sweeps.py collect build/model_sweeps
+
+# charge per cycle against C_LK at each corner, outside CI; BANK_SWEEP_FLAGS=--schematic runs the schematic.
+# One corner at a time, since the bench runs its points side by side on every core.
+BANK_SWEEP_FLAGS ?=
+bank-sweep: layout
+	signoff sim benches/bank_sweep.toml bank_sweep --corner tt,slow_cold,slow_hot,fast $(BANK_SWEEP_FLAGS) --out build/bank_sweep -j 1
+	$(PYTHON) scripts/bank_sweep.py collect build/bank_sweep

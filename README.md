@@ -176,10 +176,12 @@ make test
 
 `make run` draws the pump first (`make layout`), since the sign-off configuration simulates it extracted.
 `make test` installs pytest and NumPy when they are missing. `make signoff` runs the whole sign-off,
-which is what CI does after the tests. Two more targets run records too long for CI and leave their
+which is what CI does after the tests. Three more targets run records too long for CI and leave their
 results under `build/`: `make crossings` runs each block's shortest bench at the crossings of the
-ranges, and `make model-sweeps` runs the model against load and the calibration against its sink and
-host load at every corner, and redraws `doc/model_load.png`.
+ranges, `make model-sweeps` runs the model against load and the calibration against its sink and
+host load at every corner, and redraws `doc/model_load.png`, and `make bank-sweep` runs the charge per
+cycle at 7.0 V against the size of the always-on C_LK segment at four corners, and redraws
+`doc/bank_sweep.png` (`BANK_SWEEP_FLAGS=--schematic` runs it on the pump's schematic).
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs the benches at
 every corner and judges every row), ngspice 45, Magic, Netgen and KLayout (`$PYTHON_EXE` with the

@@ -130,3 +130,43 @@ def farthest(values, target):
     if not values:
         raise MeasureError("nothing to choose from")
     return max(values, key=lambda value: abs(value - target))
+
+
+def forward_charge(time, values, start, stop):
+    """Charge of the positive part of a current over [start, stop], its peak and the time of the peak.
+
+    The current is linear between samples, so a segment that crosses zero counts only its positive
+    part. A current that never goes positive has no charge and a peak of 0.
+    """
+    time, values = _check(time, values)
+    _check_window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    time = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+
+    # a segment that changes sign is forward over the share of it on the positive side
+    first, last = values[:-1], values[1:]
+    forward = np.maximum(first, 0) + np.maximum(last, 0)
+    crossing = first * last < 0
+    share = np.where(crossing, forward / np.where(crossing, np.abs(last - first), 1), 1.0)
+    charge = float(np.sum(np.diff(time) * forward * share / 2))
+
+    index = int(np.argmax(values))
+    return charge, max(float(values[index]), 0.0), float(time[index])
+
+
+def dip_end(time, values, level, start):
+    """End of the last dip below level at or after start: the first sample back at or above it.
+
+    Returns start if nothing dips, and None if the signal is still below level at the end of the run.
+    """
+    time, values = _check(time, values)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    below = np.flatnonzero((values < level) & (time >= start))
+    if not len(below):
+        return float(start)
+    if below[-1] == len(time) - 1:
+        return None
+    return float(time[below[-1] + 1])

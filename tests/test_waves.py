@@ -59,3 +59,73 @@ def test_garbled_inputs_fail():
         waves.window_mean([0, 2, 1], [1, 2, 3], 0, 1)
     with pytest.raises(waves.MeasureError):
         waves.window_mean([0, 1, 2], [1, 2, 3], 0, 5)
+
+
+def test_forward_charge_of_a_triangle():
+    # 0 to 10 uA in 1 ns and back to 0 at 3 ns: 15 fC, peak at 1 ns
+    charge, peak, when = waves.forward_charge([0, 1e-9, 3e-9], [0, 10e-6, 0], 0, 3e-9)
+    assert charge == pytest.approx(15e-15, rel=1e-9)
+    assert peak == pytest.approx(10e-6, rel=1e-9)
+    assert when == pytest.approx(1e-9)
+
+
+def test_reverse_current_does_not_count():
+    # 1 uA forward for 1 ns, then 3 uA reverse for 2 ns
+    time = np.array([0, 1e-9, 1e-9 + 1e-15, 3e-9])
+    current = np.array([1e-6, 1e-6, -3e-6, -3e-6])
+    assert waves.forward_charge(time, current, 0, 3e-9)[0] == pytest.approx(1e-15, rel=1e-6)
+    assert waves.forward_charge(time, -current, 0, 3e-9)[0] == pytest.approx(6e-15, rel=1e-6)
+    assert waves.forward_charge(time, -current, 0, 3e-9)[1] == pytest.approx(3e-6)
+
+
+def test_segment_across_zero_counts_its_forward_part():
+    # -1 to +3 over 1 s is forward for its last 0.75 s: 0.75 x 3 / 2
+    assert waves.forward_charge([0, 1], [-1, 3], 0, 1)[0] == pytest.approx(1.125, rel=1e-12)
+    assert waves.forward_charge([0, 1], [3, -1], 0, 1)[0] == pytest.approx(1.125, rel=1e-12)
+
+
+def test_forward_charge_of_a_sine_within_a_window():
+    # 5 uA at 10 MHz: each positive half-cycle holds 2 x 5 uA / (2 pi 10 MHz); the window takes three
+    time = np.linspace(0, 1e-6, 100001)
+    current = 5e-6 * np.sin(2 * np.pi * 10e6 * time)
+    charge, peak, when = waves.forward_charge(time, current, 0.2e-6, 0.5e-6)
+    assert charge == pytest.approx(3 * 2 * 5e-6 / (2 * np.pi * 10e6), rel=1e-6)
+    assert peak == pytest.approx(5e-6, rel=1e-6)
+    assert when == pytest.approx(0.225e-6, abs=1e-11)
+
+
+def test_no_forward_current_has_no_charge():
+    assert waves.forward_charge([0, 1e-9, 2e-9], [-1e-12, -2e-6, 0], 0, 2e-9)[:2] == (0.0, 0.0)
+
+
+def test_garbled_currents_fail():
+    with pytest.raises(waves.MeasureError):
+        waves.forward_charge([0, 1e-9, 2e-9], [0, float("nan"), 0], 0, 2e-9)
+    with pytest.raises(waves.MeasureError):
+        waves.forward_charge([0, 1e-9], [0, 1e-6, 0], 0, 1e-9)
+    with pytest.raises(waves.MeasureError):
+        waves.forward_charge([0, 2e-9, 1e-9], [0, 1e-6, 0], 0, 1e-9)
+    with pytest.raises(waves.MeasureError):
+        waves.forward_charge([0, 1e-9, 2e-9], [0, 1e-6, 0], 0, 3e-9)
+
+
+def test_dip_end_takes_the_last_dip():
+    time = np.arange(10.0)
+    values = np.array([0, -0.5, 0, 0, -0.8, -0.4, 0, -0.1, 0, 0])
+    assert waves.dip_end(time, values, -0.3, 0) == 6
+    assert waves.dip_end(time, values, -0.6, 0) == 5
+    # dips before start do not count
+    assert waves.dip_end(time, values, -0.6, 5) == 5
+    assert waves.dip_end(time, values, -0.3, 7) == 7
+
+
+def test_dip_end_none_while_still_below():
+    time = np.arange(5.0)
+    assert waves.dip_end(time, [0, -0.5, 0, -0.4, -0.4], -0.3, 0) is None
+
+
+def test_dip_end_garbled_fails():
+    with pytest.raises(waves.MeasureError):
+        waves.dip_end([0, 1, 2], [0, -1], -0.3, 0)
+    with pytest.raises(waves.MeasureError):
+        waves.dip_end([0, 1, 2], [0, -1, 0], -0.3, 5)

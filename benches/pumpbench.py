@@ -147,6 +147,48 @@ class Hold:
                 "end"]
 
 
+class Dips:
+    """Ends a run once its dips are over: no NODE has gone below LEVEL in any of the last COUNT
+    windows, each STEP_S long and ending at a pause. Pauses are STEP_S apart from FIRST_S on, so
+    the shortest run is FIRST_S + (COUNT - 1) STEP_S. Simulated times, as for Hold.
+    """
+
+    def __init__(self, nodes, level, first_s, step_s=0.1e-6, count=3):
+        if not nodes:
+            raise BenchError("no node to watch for dips")
+        self.nodes, self.level = list(nodes), level
+        self.first_s, self.step_s, self.count = first_s, step_s, count
+
+    def control(self, tran, stop_s):
+        """Control lines that run TRAN in steps and stop it once the dips are over."""
+        lines = [f"let next = {self.first_s:g}", "let clear = 0",
+                 f"stop when time > {self.first_s:g}",
+                 tran,
+                 f"while next < {stop_s:g}",
+                 f"  let from = next - {self.step_s:g}",
+                 "  let dipped = 0"]
+        for index, node in enumerate(self.nodes):
+            lines += [f"  meas tran low{index} min v({node}) from=$&from to=$&next",
+                      f"  if low{index} < {self.level:g}",
+                      "    let dipped = 1",
+                      "  end"]
+        lines += ["  if dipped > 0",
+                  "    let clear = 0",
+                  "  else",
+                  "    let clear = clear + 1",
+                  "  end",
+                  f"  if clear >= {self.count}",
+                  '    echo "dips: over at $&next"',
+                  "    break",
+                  "  end",
+                  "  delete all",
+                  f"  let next = next + {self.step_s:g}",
+                  "  stop when time > $&next",
+                  "  resume",
+                  "end"]
+        return lines
+
+
 def write_deck(env, name, header, circuit, params, stop_s, saves, start=None, hold=None):
     """Write a deck that runs one transient and writes every saved vector to NAME.raw.
 

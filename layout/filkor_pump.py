@@ -25,7 +25,7 @@ SIZES = {
     "coupling_unit": 33.34,                     # large MIM unit side
     "coupling_rows": 9,
     "driver_p_w": 660, "driver_p_fingers": 7,   # final plate driver, fingers under the kit's 100 um bin
-    "driver_n_w": 175, "driver_n_fingers": 2,
+    "driver_n_w": 175, "driver_n_fingers": 4,
     "predriver_p_w": 140, "predriver_p_fingers": 2,
     "predriver_n_w": 40, "predriver_n_fingers": 1,
     "resistor_w": 0.35, "resistor_l": 5000, "resistor_segments": 20,
@@ -121,21 +121,6 @@ def wire(cell, layer, x1, y1, x2, y2, width):
     """A straight wire from (x1, y1) to (x2, y2), with square ends half its width past them."""
     half = width / 2
     rect(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-# strap table: the path of each net that carries edge or output current, from its plate or pin
-STRAPS = {}
-
-
-def strap(net, layer, length, width, count=1):
-    """One element of NET's worst path: a metal run of LENGTH by WIDTH, or COUNT cuts in parallel."""
-    if layer in CUT_OHM:
-        ohm = CUT_OHM[layer] / count
-        text = f"{count} {layer}"
-    else:
-        ohm = SHEET_OHM[layer] * length / width / count
-        text = f"{layer} {length:.0f} x {width:g} um" + (f" x{count}" if count > 1 else "")
-    STRAPS.setdefault(net, []).append((text, ohm))
 
 
 # transistors
@@ -546,9 +531,12 @@ def driver_cell():
     # OUT: the final drains up to a met3 bus over the top
     out_bus = (fin_p[1][0] - 0.3, top + 0.8, fin_n[1][-1] + 0.3, height)
     rect(cell, "met3", *out_bus)
+    # met3 stripes over the drains as well, since the whole plate current runs along them
     for device in (fin_p, fin_n):
         for column in device[1]:
             rect(cell, "met2", column - 0.16, device[4] - 0.5, column + 0.16, height - 0.5)
+            rect(cell, "met3", column - 0.17, y0 + 0.2, column + 0.17, top + 1.0)
+            via_array(cell, "via2", column - 0.16, y0 + 0.2, column + 0.16, device[4] - 0.2, pitch=1.0)
     for column in fin_p[1] + fin_n[1]:
         via_array(cell, "via2", column - 0.16, top + 0.9, column + 0.16, height - 0.5, pitch=0.5)
 
@@ -612,7 +600,7 @@ stage = Block(
      n("ML0", "GT", "XG0", "d0", leak * units["code0"]), n("MR0", "d0", "Y", "VSS", switch),
      n("ML1", "GT", "XG1", "d1", leak * units["code1"]), n("MR1", "d1", "Y", "VSS", switch)],
     "well", STAGE_TRACKS, ["X", "Y", "XG0", "XG1", "VSS", "DY", "DY0", "DY1"],
-    lifts=[("LO", 1.0, 3.4), ("HI", 4.2, 6.6)],
+    lifts=[("LO", 1.0, 4.0), ("HI", 4.8, 7.8)],
     segments=[("d", "DY", SIZES["bank_columns"]["base"]), ("d0", "DY0", SIZES["bank_columns"]["code0"]),
               ("d1", "DY1", SIZES["bank_columns"]["code1"])])
 
@@ -668,7 +656,7 @@ for net, width in GLOBAL_TRACKS:
     G[net], GW[net] = cursor + width / 2, width
     cursor += width + 0.8
 CHANNEL_TOP = cursor
-LANE_W = 8.0
+LANE_W = 10.0
 LANE_Y = CHANNEL_TOP + 2.0 + LANE_W / 2
 VSS_STRAP = (LANE_Y + LANE_W / 2 + 2.0, LANE_Y + LANE_W / 2 + 14.0)
 VDD_STRAP = (VSS_STRAP[1] + 2.0, VSS_STRAP[1] + 14.0)
@@ -721,10 +709,7 @@ for k in (4, 5, 6):
     a_right, b_left = sheet[f"C{k}A"][1], sheet[f"C{k}B"][0]
     rect(top, "met3", a_right, ARRAY_BOTTOM - 0.14, a_right + 1.74, ARRAY_TOP + 0.14)
     rect(top, "met4", a_right + 0.6, ARRAY_BOTTOM + 0.15, b_left + 0.15, ARRAY_TOP - 0.15)
-    cuts = via_array(top, "via3", a_right + 0.7, ARRAY_BOTTOM, a_right + 1.3, ARRAY_TOP, pitch=0.5)
-    strap(f"m{k}", "via3", 0, 0, cuts)
-    strap(f"m{k}", "met3", unit, ARRAY_TOP - ARRAY_BOTTOM)
-    strap(f"m{k}", "met4", unit, ARRAY_TOP - ARRAY_BOTTOM)
+    JOIN_CUTS = via_array(top, "via3", a_right + 0.7, ARRAY_BOTTOM, a_right + 1.3, ARRAY_TOP, pitch=0.5)
 
 
 def centre(name):
@@ -778,15 +763,15 @@ for name, _, _ in DRIVERS:
 # node lane: each chain node is one met4 segment from the stage below its lower end to the stage
 # above it, fed from its plate by a riser; OUT runs on to the right edge
 LANE = (LANE_Y - LANE_W / 2, LANE_Y + LANE_W / 2)
-RISER_W = 10.0
+RISER_W = 16.0
 TOP_PLATE = {1: "C1", 2: "C2", 3: "C3", 4: "C4A", 5: "C5A", 6: "C6A"}
-lane_span = {}
+lane_span, riser_x, lane_cuts = {}, {}, {}
 for net, pieces in lifts.items():
     if net == "VDD":
         continue
     for x1, x2, y, count in pieces:
         rect(top, "met3", x1, y, x2, LANE[1])
-        cuts = via_array(top, "via3", x1, LANE[0], x2, LANE[1])
+        lane_cuts[net, x1] = via_array(top, "via3", x1, LANE[0], x2, LANE[1])
         verticals.append((net, "met3", (x1 + x2) / 2, y, LANE[1], x2 - x1))
         lane_span.setdefault(net, []).extend([x1, x2])
 for k, plate in TOP_PLATE.items():
@@ -798,6 +783,7 @@ for k, plate in TOP_PLATE.items():
     x1 = max(x1, left + 1.0)
     rect(top, "met4", x1, LANE[0], x1 + RISER_W, ARRAY_BOTTOM + 1.0)
     lane_span[net].extend([x1, x1 + RISER_W])
+    riser_x[k] = x1
 OUT_RIGHT = ARRAY_RIGHT + 2.0
 lane_span["OUT"].append(OUT_RIGHT)
 for net, xs in lane_span.items():
@@ -855,6 +841,7 @@ for k, (name, plate, _) in enumerate(DRIVERS):
     rect(top, "met2", x + s1, VSS_STRAP[0] + 0.5, x + s2, DRIVER_Y + 2.6)
     via_array(top, "via2", x + s1, VSS_STRAP[0] + 0.5, x + s2, VSS_STRAP[1] - 0.5)
 
+plate_neck = {}
 # plates down to their drivers on met3, over the width that the plate and the drivers share; the
 # neck keeps other met3 1.34 um from the neighbouring plates' capm
 for plate, names in (("C1", ["P1a", "P1b", "P1c"]), ("C2", ["P2"]), ("C3", ["P3"]), ("C4B", ["P4"]),
@@ -866,17 +853,14 @@ for plate, names in (("C1", ["P1a", "P1b", "P1c"]), ("C2", ["P2"]), ("C3", ["P3"
     rect(top, "met3", left + 0.5, neck, right - 0.5, ARRAY_BOTTOM)
     x1, x2 = max(o1, left + 0.5), min(o2, right - 0.5)
     rect(top, "met3", x1, DRIVER_Y + DRIVER_H - 0.5, x2, neck)
-    net = plate[:2].replace("C", "P")
-    strap(net, "met3", ARRAY_BOTTOM - DRIVER_Y - DRIVER_H + 0.5, x2 - x1)
+    plate_neck[plate] = (x1, x2)
 
 # midpoint resistors under the series pairs, at the bottom row of the array
 ends_y = ARRAY_BOTTOM + 3.0 + midres_ends[0][1]
 for k in (4, 5, 6):
     a_left, a_right = sheet[f"C{k}A"]
     b_left, b_right = sheet[f"C{k}B"]
-    riser = [x for x, in [(x,) for x in [min(lane_span[f"n{k}"])]]][0]
-    a_x = max(min(lane_span[f"n{k}"]), a_left + 1.0) + 1.0
-    a_x = [x1 for x1 in [min(max(min(lane_span[f"n{k}"]), a_left + 1.0), a_right - 1.0 - RISER_W)]][0] + 1.0
+    a_x = riser_x[k] + 1.0
     b_x = b_left + 2.0
     for x in (a_x, b_x):
         top.insert(db.CellInstArray(midres.cell_index(), db.Trans(nm(x), nm(ARRAY_BOTTOM + 3.0))))
@@ -916,8 +900,80 @@ clashes = [(a, b) for i, a in enumerate(verticals) for b in verticals[i + 1:]
 for a, b in clashes:
     print("clash:", a, b, file=sys.stderr)
 
+
+# Wiring resistance of the nets that carry edge or output current, from the drawn squares along
+# each net's worst path and the cuts at its changes of layer. Extraction takes capacitance only,
+# so this table is the record that the wiring resistance is negligible.
+def cut_count(x1, y1, x2, y2, pitch):
+    return max(1, int((x2 - x1 - 0.4) / pitch) + 1) * max(1, int((y2 - y1 - 0.4) / pitch) + 1)
+
+
+def stripes(length, count, layers):
+    """COUNT stripes of 0.32 um over a finger of LENGTH, fed all along: a third of the end-to-end figure."""
+    sheet = 1 / sum(1 / SHEET_OHM[layer] for layer in layers)
+    return sheet * length / 0.32 / 3 / count
+
+
+def metal(layer, length, width):
+    return SHEET_OHM[layer] * length / width
+
+
+def cuts(kind, count):
+    return CUT_OHM[kind] / count
+
+
+def driver_path(drain):
+    """OUT bus to the far drain, through the drain stripes of the weaker half (the nMOS)."""
+    fingers, width = SIZES["driver_n_fingers"], SIZES["driver_n_w"]
+    columns = fingers // 2
+    out1, out2, _ = DRIVER_PINS["OUT"]
+    return (metal("met3", (out2 - out1) / 2, 2.7) + cuts("via2", 4 * columns)
+            + stripes(width / fingers, columns, ["met1", "met2", "met3"]) if drain else 0)
+
+
+def node_path(net):
+    """Plate, riser, lane, lift, the cell's wide track and the landing of its transfer switch."""
+    k = int(net[1:]) if net != "OUT" else None
+    worst = 0.0
+    for x1, x2, y, count in lifts[net] + lifts.get({1: "n1"}.get(k, ""), []):
+        if k:
+            middle = riser_x[k] + RISER_W / 2
+            ohm = metal("met4", ARRAY_BOTTOM - LANE_Y, RISER_W) + metal("met4", abs((x1 + x2) / 2 - middle) + (x2 - x1) / 2, LANE_W)
+        else:
+            ohm = metal("met4", OUT_RIGHT - x1, LANE_W)
+        ohm += cuts("via3", lane_cuts[net, x1]) + metal("met3", LANE_Y - y + 12.0, x2 - x1) + cuts("via2", count)
+        # the stage's 2 um track to the far column of M1, and that column's landing and via1 rows
+        ohm += metal("met2", 10.0, 2.0) + metal("met1", 3.0, 0.32) + cuts("via1", 5)
+        worst = max(worst, ohm)
+    return worst
+
+
+WIRING = {}
+for k in range(1, 7):
+    plate = {4: "C4B", 5: "C5B", 6: "C6B"}.get(k, f"C{k}")
+    x1, x2 = plate_neck[plate]
+    drivers = 3 if k == 1 else 1
+    WIRING[f"P{k}"] = metal("met3", ARRAY_BOTTOM - DRIVER_Y - DRIVER_H + 0.5, x2 - x1) + driver_path(True) / drivers
+    WIRING[f"n{k}"] = node_path(f"n{k}")
+WIRING["OUT"] = node_path("OUT")
+for k in (4, 5, 6):
+    WIRING[f"m{k}"] = cuts("via3", JOIN_CUTS) + metal("met3", 2 * step, ARRAY_TOP - ARRAY_BOTTOM)
+far = max(driver_x.values()) + DRIVER_W
+WIRING["VDD"] = (metal("met3", far - STRAP_LEFT, VDD_STRAP[1] - VDD_STRAP[0]) + metal("met3", 4.0, 10.0)
+                 + cuts("via2", 4 * 4) + stripes(SIZES["driver_p_w"] / SIZES["driver_p_fingers"], 4, ["met1", "met2"]))
+s1, s2, _ = DRIVER_PINS["VSS"]
+WIRING["VSS"] = (metal("met3", far - STRAP_LEFT, VSS_STRAP[1] - VSS_STRAP[0])
+                 + cuts("via2", cut_count(s1, VSS_STRAP[0] + 0.5, s2, VSS_STRAP[1] - 0.5, 0.41))
+                 + metal("met2", DRIVER_Y - VSS_STRAP[0], s2 - s1) + cuts("via2", 3 * 5)
+                 + stripes(SIZES["driver_n_w"] / SIZES["driver_n_fingers"], 3, ["met1", "met2"]))
+
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/filkor_pump.gds"
 os.makedirs(os.path.dirname(out), exist_ok=True)
 layout.write(out)
 print(f"{out}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+with open(os.path.splitext(out)[0] + "_wiring.txt", "w") as handle:
+    handle.write("# wiring resistance of each strapped net, worst path, Ohm (written by layout/filkor_pump.py)\n")
+    for net, ohm in WIRING.items():
+        handle.write(f"{net} {ohm:.3f}\n")
+print("wiring, Ohm: " + ", ".join(f"{net} {ohm:.2f}" for net, ohm in WIRING.items()))
 sys.exit(1 if clashes else 0)

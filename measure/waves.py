@@ -1,4 +1,5 @@
-"""Output figures from a transient: settled mean, ripple, start-up, drift, mean power and pulse counts."""
+"""Output figures from a transient: settled mean, ripple, start-up, drift, mean power, pulse counts and
+comparator decisions."""
 
 import numpy as np
 
@@ -111,6 +112,65 @@ def rising_edges(time, values, low, high, start, stop):
         if start <= edge < stop:
             edges.append(edge)
     return edges
+
+
+def falling_edges(time, values, low, high, start, stop):
+    """Times of the falling edges in [start, stop) of a logic signal, as rising_edges takes them."""
+    time, values = _check(time, values)
+    if not np.any(values > high):
+        raise MeasureError(f"the signal never rises above {high:g}")
+    return rising_edges(time, -values, -high, -low, start, stop)
+
+
+def comparator_decisions(time, plus, minus, strobe, clock, output, low, high, start, stop):
+    """Input and decision of every strobe of a clocked comparator that rises in [start, stop).
+
+    The input, plus less minus, is taken where the strobe rises through halfway. The decision is the
+    output at the next falling edge of clock, where the clock gate takes it: 1 above high, 0 below
+    low, and None between. A strobe whose read falls at or after stop is left out.
+    """
+    time, plus = _check(time, plus)
+    minus, strobe, clock, output = (_check(time, values)[1] for values in (minus, strobe, clock, output))
+    strobes = rising_edges(time, strobe, low, high, start, stop)
+    reads = falling_edges(time, clock, low, high, start, stop)
+    if not strobes:
+        raise MeasureError(f"no strobe rises between {start:g} and {stop:g} s")
+
+    decisions = []
+    for edge, following in zip(strobes, strobes[1:] + [None]):
+        later = [read for read in reads if read > edge]
+        if not later and following is None:
+            break
+        if not later or following is not None and later[0] >= following:
+            raise MeasureError(f"the clock does not fall after the strobe at {edge:g} s before the next strobe")
+        level = float(np.interp(later[0], time, output))
+        difference = float(np.interp(edge, time, plus) - np.interp(edge, time, minus))
+        decisions.append({"strobe_s": edge, "read_s": later[0], "input_v": difference,
+                          "decision": 1 if level > high else 0 if level < low else None})
+    if not decisions:
+        raise MeasureError(f"no strobe between {start:g} and {stop:g} s is read before the window ends")
+    return decisions
+
+
+def wrong_decisions(decisions, offset, margin):
+    """Decisions against the sign of the input less offset, where that exceeds margin.
+
+    A read that finds no logic level counts as wrong. Returns the count and the input less offset of
+    the wrong decision farthest from zero, or None if there is none.
+    """
+    if not decisions:
+        raise MeasureError("no decision to judge")
+    if not (np.isfinite(offset) and np.isfinite(margin) and margin >= 0):
+        raise MeasureError(f"offset {offset!r} and margin {margin!r} must be finite, the margin not negative")
+    wrong = []
+    for decision in decisions:
+        if decision["decision"] not in (0, 1, None) or not np.isfinite(decision["input_v"]):
+            raise MeasureError(f"garbled decision {decision!r}")
+        difference = decision["input_v"] - offset
+        if abs(difference) > margin and decision["decision"] != (1 if difference > 0 else 0):
+            wrong.append(difference)
+    worst = max(wrong, key=abs) if wrong else None
+    return len(wrong), worst
 
 
 def fewest_cycles(counts, reset, share=0.05):

@@ -29,6 +29,12 @@ COLD_HOLD = bench.Hold("OUT", bench.TARGET_V, bench.BAND_V, bench.WINDOW_S, benc
 CIRCUIT = bench.top_instance(bench.TOP_PORTS)
 PREFIX = "xfilkor."
 
+# Full runs check every comparator decision in their window against the sign of FB - REF less the
+# comparator's offset at the corner, where that exceeds the margin at the strobe. The probes are the
+# comparator's own inputs, past the 10 Ohm wire on FB. All five are rated nodes, so they add no vector.
+DECISION_MARGIN_V = 1e-3
+DECISION_NODES = [PREFIX + "fb_comparator", "ref", PREFIX + "strobe_comparator", "clk", "above"]
+
 
 def divider_taps(env):
     """FB over OUT for every TRIM code, from the divider alone at 27 C and 1.8 V without mismatch."""
@@ -70,6 +76,7 @@ class Run:
         saves = ["v(OUT)"]
         if full:
             saves += ["v(VDD)", "i(vsupply)", "v(PUMP_ON)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]
+            saves += [f"v({node})" for node in DECISION_NODES]
         params = {"code": code, "trim": trim, "enable_time": WARM_ENABLE_S}
         self.deck = bench.write_deck(env, name, header, CIRCUIT, params, self.stop, sorted(set(saves)), start)
 
@@ -94,6 +101,9 @@ class Run:
             edges = waves.rising_edges(time, bench.voltage(plot, "PUMP_ON"), 0.3 * self.vdd, 0.7 * self.vdd,
                                        start, self.stop)
             power = waves.supply_power(time, bench.voltage(plot, "VDD"), bench.current(plot, "vsupply"), start, self.stop)
+            fb, ref, strobe, clock, above = (bench.voltage(plot, node) for node in DECISION_NODES)
+            self.decisions = waves.comparator_decisions(time, fb, ref, strobe, clock, above, 0.3 * self.vdd,
+                                                        0.7 * self.vdd, start, self.stop)
             self.figures.update({
                 "ripple_mv": 1e3 * waves.window_peak_to_peak(time, out, start, self.stop),
                 "supply_power_mw": 1e3 * power,
@@ -101,6 +111,7 @@ class Run:
                 "cycles": len(edges),
             })
             text += (f", ripple {self.figures['ripple_mv']:.1f} mV, {len(edges)} enabled cycles, "
+                     f"{len(self.decisions)} comparator decisions, "
                      f"supply {self.figures['supply_power_mw']:.3f} mW, least margin {margin:.3f} V at "
                      f"{worst['device']} {worst['pair']} ({worst['peak_v']:.3f} V of {worst['rating_v']} V)")
         bench.log(self.env, text)
@@ -112,6 +123,25 @@ class Run:
             raise BenchError(f"{self.name}: OUT never settled within 2% of 7.00 V before the window "
                              f"(mean {self.figures['vout_mean_v']:.4f} V), so the run gives no figure")
         return self.figures
+
+
+def comparator_offset(env):
+    """Offset of the comparator at the corner, from its own bench under the run's header."""
+    body = (bench.ROOT / "benches" / "comparator_offset.sp").read_text().splitlines()
+    folder = env["folder"] / "comparator_offset"
+    folder.mkdir(exist_ok=True)
+    deck = folder / "comparator_offset.sp"
+    deck.write_text("\n".join(["Filkor comparator offset", f".include {env['header']}", f".include {env['netlist']}"]
+                              + body[1:]) + "\n")
+    found = re.findall(r"^offset_mv = (\S+)$", bench.run_ngspice(env, deck), re.M)
+    try:
+        (offset_mv,) = [float(value) for value in found]
+    except ValueError:
+        raise BenchError(f"the comparator offset bench printed offset_mv {found}") from None
+    # the bisection spans +/-30 mV, so a value at its end is no measurement
+    if not abs(offset_mv) < 29.9:
+        raise BenchError(f"the comparator offset bench printed offset_mv = {offset_mv}")
+    return offset_mv * 1e-3
 
 
 def run_all(env, runs):
@@ -200,12 +230,21 @@ def main():
               f"; judged CODE {', '.join(str(code) for code in judged)}")
     figures = {code: done[code].judged() for code in judged}
 
+    offset = comparator_offset(env)
+    wrong = {code: waves.wrong_decisions(done[code].decisions, offset, DECISION_MARGIN_V) for code in codes}
+    bench.log(env, f"comparator decisions against FB - REF less the offset of {offset * 1e3:.3f} mV, where that exceeds "
+                   f"{DECISION_MARGIN_V * 1e3:g} mV: " +
+              ", ".join(f"CODE {code} {count} of {len(done[code].decisions)}"
+                        f"{'' if worst is None else f' (worst at {worst * 1e3:+.2f} mV)'}"
+                        for code, (count, worst) in wrong.items()))
+
     cold = run_all_cold(env, devices, trim, judged)
     margins = [done[code].figures["rating_margin_v"] for code in codes] + [run["rating_margin_v"] for run in cold.values()]
     print(f"vout_mean_v = {waves.farthest([figures[code]['vout_mean_v'] for code in judged], bench.TARGET_V):.6g}")
     print(f"ripple_mv = {max(figures[code]['ripple_mv'] for code in judged):.6g}")
     print(f"supply_power_mw = {max(done[code].figures['supply_power_mw'] for code in codes):.6g}")
     print(f"rating_margin_v = {min(margins):.6g}")
+    print(f"wrong_decisions = {sum(count for count, _ in wrong.values())}")
     log_cpu(env)
     startups = [cold[code]["startup_us"] for code in judged]
     if None in startups:

@@ -89,7 +89,18 @@ is still near 0 V, because node 6 pulls the output switch's gate down through M1
 shares the gate with a freshly reset leak node. Three attempts are in the failure notes, and this is
 open.
 
-Noise has not been estimated.
+Noise is an estimate from `comparator_noise`. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the comparator's noise comes from `.noise` around a state held like its first
+phase, and the divider's from `.noise` at its operating point with TRIM 8. Both are integrated from 1 Hz
+to 1/(2 T), where T is the comparator's first phase, from the strobe until OP and ON leave VDD. The
+latch phase after it is left out. Figures are rms, for one decision.
+
+| | tt | slow | fast |
+|---|---|---|---|
+| First phase T | 0.53 ns | 0.70 ns | 0.42 ns |
+| Divider and FB wire, at the comparator's input | 29.7 uV | 27.0 uV | 33.5 uV |
+| Comparator, referred to its input | 349 uV | 273 uV | 472 uV |
+| Both, referred to OUT | 2.04 mV (0.029%) | 1.60 mV (0.023%) | 2.76 mV (0.039%) |
 
 ## C_LK bank
 

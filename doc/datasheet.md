@@ -89,11 +89,12 @@ is still near 0 V, because node 6 pulls the output switch's gate down through M1
 shares the gate with a freshly reset leak node. Three attempts are in the failure notes, and this is
 open.
 
-Noise is an estimate from `comparator_noise`. ngspice has no periodic noise analysis and its devices are
-silent in transient, so the comparator's noise comes from `.noise` around a state held like its first
-phase, and the divider's from `.noise` at its operating point with TRIM 8. Both are integrated from 1 Hz
-to 1/(2 T), where T is the comparator's first phase, from the strobe until OP and ON leave VDD. The
-latch phase after it is left out. Figures are rms, for one decision.
+Noise is an estimate from `comparator_noise`, run by `signoff sim` at the three corners, since the CI
+run at bb35b40 predates that bench. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the comparator's noise comes from `.noise` around a state held like its first phase, and
+the divider's from `.noise` at its operating point with TRIM 8. Both are integrated from 1 Hz to 1/(2
+T), where T is the comparator's first phase, from the strobe until OP and ON leave VDD. The latch phase
+after it is left out. Figures are rms, for one decision.
 
 | | tt | slow | fast |
 |---|---|---|---|

@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Trim search read 7.12 V for a code that gives 7.01 V.** Stepping TRIM within one run upset FB for about 2 us because the compensation capacitors hold the old ratio until the 2 MOhm string recharges them. Each trim code is now a run of its own from EN, and the search predicts the other codes from the divider's tap ratios.
 - **Pump bench sink drew 150 to 180 uA above 8 V.** Drain-to-substrate current of the cascode. The whole-circuit benches use a behavioural 100 uA sink that stops at 0 V.
 - **CI took 156 to 161 core-minutes against its budget of 150.** The runs from zero ran to 11 us whatever the start-up took, every corner and sample ran a check of its predicted trim code, and the 1 ns print step held ngspice to small steps between edges. The runs from zero now end once OUT has held in its band for 0.5 us, the trim is checked by a run only at the production point, the print step is 2 ns, the unregulated windows are shorter and the gated run starts near its level. CI then took 134.3 core-minutes.
-- **Ripple over the limit at fast, 258 mV at an unjudged code and then 294 mV at a judged one.** The time step was allowed to grow to the 2 ns print step, and in a quiet cycle the simulator then took the strobe in so few steps that the StrongARM resolved the wrong way with up to 12 mV at FB. The comparator alone, fed the same FB, REF, supply and strobe waveforms with fine steps, decided right every time. Steps are now held to 1 ns, which gives 172 mV at that point for 11% more CPU.
+- **Ripple over the limit at fast, 258 mV at an unjudged code and then 294 mV at a judged one.** The time step was allowed to grow to the 2 ns print step, and in a quiet cycle the simulator then took the strobe in so few steps that the StrongARM resolved the wrong way with up to 12 mV at FB. The comparator alone, fed the same FB, REF, supply and strobe waveforms with fine steps, decided right every time. Steps are now held to 1 ns, which gives 172 mV at that point for 11% more CPU. The regulation bench now counts every decision of its full runs against FB - REF less the comparator's offset at the corner (`review_comparator_decisions`): at fast with TRIM 8 it counts none with 1 ns steps, and 4 of 160, the worst at 8.3 mV, when the steps are allowed 2 ns.
 
 ## Calibration sink
 

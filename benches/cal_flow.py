@@ -14,8 +14,10 @@ from measure import flowreport  # noqa: E402
 
 DESIGN = "filkor_cal"
 LIBRARY = "sky130_fd_sc_hd"
-# nearest Liberty views to the slow (1.62 V, -40 C) and fast (1.98 V, 125 C) corners
-CORNER_LIBS = {"slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
+# nearest Liberty views to the slow (1.62 V, -40 C) and fast (1.98 V, 125 C) corners; the flow
+# routes with the first two, and hold is timed at fast and cold as well, where the cells are fastest
+CORNER_LIBS = {"slow": "ss_n40C_1v60", "fast": "ff_100C_1v95", "fast_cold": "ff_n40C_1v95"}
+FLOW_CORNERS = ("slow", "fast")
 CORES = 2
 
 CONFIG = """\
@@ -78,7 +80,7 @@ def main():
             raise FlowError(f"{path} is missing")
 
     config = folder / "config.mk"
-    config.write_text(CONFIG.format(design=DESIGN, root=ROOT, **{corner: str(path) for corner, path in libs.items()}))
+    config.write_text(CONFIG.format(design=DESIGN, root=ROOT, **{corner: str(libs[corner]) for corner in FLOW_CORNERS}))
     env = dict(os.environ, DESIGN_CONFIG=str(config), WORK_HOME=str(folder / "flow"), FLOW_VARIANT="base",
                NUM_CORES=str(CORES))
     run(["make", "-C", str(flow_home), "finish"], folder / "flow.log", folder, env)

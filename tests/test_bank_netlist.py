@@ -9,7 +9,7 @@ import bank_netlist  # noqa: E402
 import bank_sweep  # noqa: E402
 from bank_netlist import NetlistError  # noqa: E402
 
-SCHEMATIC = (ROOT / "analog" / "filkor_pump.spice").read_text()
+SCHEMATIC = (CASES / "bank_schematic.spice").read_text()
 EXTRACTED = (CASES / "bank_extracted.spice").read_text()
 # the Cw lines on xs3_d in the case, added up
 XS3_PARASITIC_FF = 12.29749

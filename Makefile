@@ -4,7 +4,7 @@ CONFIG := signoff/filkor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REVIEW_BENCHES := stage_onestage startup_gates gated enable_cycle divider_step comparator_resolve clkgen_timing
 
-.PHONY: run test signoff review plots crossings model-sweeps bank-sweep
+.PHONY: run test signoff review plots crossings model-sweeps bank-sweep wiring-check
 
 # whole circuit at the typical corner
 run: layout
@@ -49,3 +49,7 @@ BANK_SWEEP_FLAGS ?=
 bank-sweep: layout
 	signoff sim benches/bank_sweep.toml bank_sweep --corner tt,slow_cold,slow_hot,fast $(BANK_SWEEP_FLAGS) --out build/bank_sweep -j 1
 	$(PYTHON) scripts/bank_sweep.py collect build/bank_sweep
+
+# one-stage charge with the drawn wiring's resistance added to the pump schematic, outside CI
+wiring-check: layout
+	signoff sim benches/wiring.toml stage_wiring --corner tt,slow,fast --schematic --out build/wiring -j 3

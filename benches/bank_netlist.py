@@ -31,7 +31,8 @@ def form(text):
 
 
 def resize(text, units):
-    """TEXT with each always-on segment at UNITS unit MIMs, its switches and parasitics scaled alike.
+    """TEXT with each always-on segment at UNITS unit MIMs, its leak switch and parasitics scaled alike
+    and its reset switch scaled up only.
 
     Returns the text and a list of (segment, drawn units), one entry for each segment in the circuit.
     """
@@ -147,12 +148,15 @@ def _resize_segment(body, net, units):
 
     ratio = units / drawn
     replaced = {}
-    for index, tokens, _ in switches:
+    for index, tokens, role in switches:
+        # a reset switch is never drawn narrower: the kit has no model under 0.42 um, and a
+        # stronger reset for a smaller segment changes nothing
+        scale = ratio if role == "leak" else max(ratio, 1.0)
         parameters = _parameters(tokens)
         missing = [key for key in SCALED if key not in parameters]
         if missing:
             raise NetlistError(f"the switch {tokens[0]} on {net} has no {', '.join(missing)}")
-        parameters.update({key: _format(number(parameters[key]) * ratio) for key in SCALED})
+        parameters.update({key: _format(number(parameters[key]) * scale) for key in SCALED})
         replaced[index] = " ".join(_with_parameters(tokens, parameters))
     for index, tokens in capacitors:
         replaced[index] = " ".join(tokens[:3] + [_format(number(tokens[3]) * ratio)] + tokens[4:])

@@ -84,6 +84,14 @@ def test_extracted_input_and_code_nets_kept():
     assert parasitic_ff(text, "xsin_d") == pytest.approx(parasitic_ff(EXTRACTED, "xsin_d"))
 
 
+def test_smaller_segment_keeps_its_reset_switch():
+    text, _ = bank_netlist.resize(EXTRACTED, 1)
+    found = elements(text)
+    assert parameter(found["X86"], "w") == pytest.approx(1)
+    assert parameter(found["X267"], "w") == pytest.approx(1)
+    assert parasitic_ff(text, "xs3_d") == pytest.approx(XS3_PARASITIC_FF / 3, rel=1e-5)
+
+
 def test_drawn_size_unchanged():
     text, _ = bank_netlist.resize(EXTRACTED, 3)
     for net in ("xs1_d", "xs3_d", "xsout_d"):

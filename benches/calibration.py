@@ -14,6 +14,9 @@ SETTLE_CYCLES = 2000
 WINDOW_CYCLES = 20000
 # four codes of at most 1024 + 64 + 1024 cycles, with start-up to spare
 LIMIT_CYCLES = 12000
+# the logic's own window, opened at start phases one cycle apart, under the calibration sink
+LOGIC_WINDOW_CYCLES = 1024
+START_PHASES = 8
 
 CALLOAD_DECK = """\
 Filkor calibration sink at 7.0 V
@@ -67,7 +70,21 @@ def calibrate(env, binary, params_path, calibration_host_load_a=0.0):
     bench.log(env, f"the logic kept CODE {code} (CAL_OK {chosen['cal_ok']:.0f}) after {chosen['calibration_cycles']:.0f} "
                    f"cycles with {calibration_host_load_a * 1e6:g} uA of host load, then counted "
                    f"{chosen['enabled_cycles']:.0f} enabled cycles under the host load; {excess:.2f}% over the best")
-    return code, chosen["cal_ok"] == 1, excess
+    fixed = {each: 100 * (counts[each] - best) / best for each in modelruns.CODES}
+    return code, chosen["cal_ok"] == 1, excess, fixed
+
+
+def window_spread(binary, params_path):
+    """Each code's count in the logic's window under the sink, over START_PHASES start phases."""
+    runs = [(code, phase) for code in modelruns.CODES for phase in range(START_PHASES)]
+    arguments = [[f"+code={code}", "+sink", f"+settle_cycles={SETTLE_CYCLES + phase}",
+                  f"+window_cycles={LOGIC_WINDOW_CYCLES}"] for code, phase in runs]
+    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+        texts = list(pool.map(lambda plusargs: modelruns.run_vvp(binary, params_path, plusargs), arguments))
+    counts = {code: [] for code in modelruns.CODES}
+    for (code, _), text in zip(runs, texts):
+        counts[code].append(modelruns.printed(text, ["enabled_cycles"], f"the window run at CODE {code}")["enabled_cycles"])
+    return counts
 
 
 def main():
@@ -76,11 +93,25 @@ def main():
     params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
                                              f"Filkor model parameters at {env['corner']}")
     bench.log(env, f"calibration sink {params['calibration_sink_a'] * 1e6:.1f} uA")
-    code, kept, excess = calibrate(env, binary, params_path)
+    code, kept, excess, fixed = calibrate(env, binary, params_path)
     if not kept:
         raise BenchError("the calibration kept no code")
     print(f"calibrated_code = {code}")
     print(f"count_excess_pct = {excess:.4g}")
+    for each, value in fixed.items():
+        print(f"fixed_code{each}_excess_pct = {value:.4g}")
+    print(f"reset_code_excess_pct = {fixed[bench.RESET_CODE]:.4g}")
+
+    # the count's spread in the logic's window against the gap between codes
+    counts = window_spread(binary, params_path)
+    means = {each: sum(values) / len(values) for each, values in counts.items()}
+    spread = max(max(values) - min(values) for values in counts.values())
+    best = min(means, key=means.get)
+    gap = min(means[each] - means[best] for each in means if each != best)
+    bench.log(env, "counts in the logic's window under the sink, over " + f"{START_PHASES} start phases: "
+                   + "; ".join(f"CODE {each} {min(values):.0f} to {max(values):.0f}" for each, values in counts.items()))
+    print(f"window_spread_counts = {spread:.4g}")
+    print(f"window_gap_counts = {gap:.4g}")
     return 0
 
 

@@ -58,7 +58,7 @@ def wired(text, ohms):
         fields = line.split()
         name = fields[0].upper() if fields else ""
         if name in STAGES or name == "XSIN":
-            positions = {1: "n1", 0: "VDD"} if name == "XSIN" else {1: STAGES[name][0], 2: STAGES[name][1]}
+            positions = {1: "VDD", 2: "n1"} if name == "XSIN" else {1: STAGES[name][0], 2: STAGES[name][1]}
             for position, net in positions.items():
                 if fields[position] != net:
                     raise BenchError(f"{name} has {fields[position]} where {net} was expected")
@@ -79,8 +79,9 @@ def wired(text, ohms):
             added.append(f"Rwire_{midpoint} {midpoint}_b {midpoint} {ohms[midpoint]:.4g}")
             split += 1
         lines.append(" ".join(fields) if name else line)
-    if split != 7 + 6 + 8 + 3:
-        raise BenchError(f"split {split} connections in filkor_pump, not 24")
+    # two nodes of the input switch and six stages, eight drivers, three midpoints
+    if split != 2 * 7 + 8 + 3:
+        raise BenchError(f"split {split} connections in filkor_pump, not 25")
     lines.insert(-1, "* drawn wiring, worst path of each net")
     for resistor in added:
         lines.insert(-1, resistor)

@@ -9,11 +9,11 @@ module tb_calibration;
     logic       ABOVE, PUMP_ON;
     logic [1:0] CODE, CALIBRATED_CODE;
     logic       CAL_LOAD, CALIBRATION_LOAD, DONE, CAL_OK;
-    logic       fixed = 0;
+    logic       fixed = 0, fixed_sink = 0;
     logic [1:0] fixed_code = 0;
 
     assign CODE = fixed ? fixed_code : CALIBRATED_CODE;
-    assign CAL_LOAD = fixed ? 1'b0 : CALIBRATION_LOAD;
+    assign CAL_LOAD = fixed ? fixed_sink : CALIBRATION_LOAD;
 
     filkor_model model (.CLK, .EN, .CODE, .CAL_LOAD, .ABOVE, .PUMP_ON);
     filkor_cal logic_under_test (.CLK, .RST_N, .EN, .PUMP_ON, .ABOVE, .CODE(CALIBRATED_CODE),
@@ -38,6 +38,11 @@ module tb_calibration;
                 $fatal(1, "tb_calibration: CODE %0d is out of range", code);
             fixed = 1;
             fixed_code = code;
+            // +sink: the code under the calibration sink alone, as the logic counts it
+            if ($test$plusargs("sink")) begin
+                fixed_sink = 1;
+                model.load_a = 0.0;
+            end
             model.out_v = 7.0;
             RST_N = 1;
             EN = 1;

@@ -25,8 +25,11 @@ XMW2 well LO HI well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * Forward diode so the chain follows OUT down while the clock is stopped.
 XMD HI HI LO well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* C_LK bank in 20 fF units, each unit's bottom plate on D. The base segment is always on and each
-* CODE bit adds a segment with its own leak and reset switch. Leak switches take 1 um a unit.
+* C_LK bank in 20 fF units: 120, 180, 420 and 480 fF for CODE 0 to 3, each unit's bottom plate on
+* D. At OUT = 7.0 V the charge per cycle peaks near 100 fF at slow -40 C, 200 fF at tt and 340 fF
+* at fast (the leak charge grows with 2 VDD - VTN, the turn-off loss with the gate drop), and it
+* falls off a cliff under 80 fF at slow -40 C, so the reset code CODE 0 stays above it.
+* Leak switches take 1 um a unit; resets stay at 1 um, 3 ns into 300 fF.
 XML GT X d VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMR d Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCA1 DY d sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
@@ -36,19 +39,31 @@ XCA4 DY d sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 XCA5 DY d sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 XCA6 DY d sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 
-* CODE0 segment
-XML0 GT XG0 d0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CODE0 segment, 60 fF
+XML0 GT XG0 d0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMR0 d0 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC0A DY0 d0 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 XC0B DY0 d0 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC0C DY0 d0 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 
-* CODE1 segment
-XML1 GT XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CODE1 segment, 300 fF
+XML1 GT XG1 d1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMR1 d1 Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1A DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 XC1B DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 XC1C DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 XC1D DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1E DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1F DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1G DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1H DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1I DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1J DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1K DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1L DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1M DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1N DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+XC1O DY1 d1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
 .ends filkor_pump_stage
 
 * Input switch from VDD. Its source never falls, so M3 is gated by PHA, and a fixed leak

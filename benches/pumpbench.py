@@ -21,8 +21,8 @@ WINDOW_S = 1e-6
 ENABLE_S = 0.5e-6
 PRODUCTION_TEMP = 27
 PRODUCTION_VDD = 1.8
-# C_LK code before calibration, the best at slow in the one-stage bench
-RESET_CODE = 1
+# C_LK code before calibration, the best at slow -40 C in the bank sweep
+RESET_CODE = 0
 # 2 ns moved the regulated mean by 0.7 mV and the ripple by 0.7 mV against 1 ns, for 15% less CPU
 PRINT_STEP = "2n"
 # Steps of up to 2 ns let the StrongARM resolve the wrong way by up to 12 mV at FB in a quiet cycle

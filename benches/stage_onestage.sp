@@ -104,8 +104,8 @@ while code < 4
   if n1high < n1worst
     let n1worst = n1high
   end
-  * CODE 1 is the reset code, the best at slow
-  if code = 1
+  * CODE 0 is the reset code, the best at slow -40 C
+  if code = 0
     let qreset = qcycle
   end
   if qcycle > qbest

@@ -19,8 +19,8 @@ SIZES = {
     "input_reset_w": 2,                         # input MR
     "gate_p_w": 4, "gate_n_w": 2, "nand_n_w": 4,
     "bank_unit": 3.04,                          # C_LK unit MIM side, 20 fF
-    "bank_rows": 2,                             # each bank column holds this many units
-    "bank_columns": {"base": 3, "code0": 1, "code1": 2},
+    "bank_rows": 3,                             # each bank column holds this many units
+    "bank_columns": {"base": 2, "code0": 1, "code1": 5},
     "input_leak_cap": 9.85,                     # one MIM
     "coupling_unit": 33.34,                     # large MIM unit side
     "coupling_rows": 9,
@@ -598,7 +598,7 @@ stage = Block(
      p("MW1", "well", "HI", "LO", small), p("MW2", "well", "LO", "HI", small), p("MD", "HI", "HI", "LO", small)],
     [n("ML", "GT", "X", "d", leak * units["base"]), n("MR", "d", "Y", "VSS", switch),
      n("ML0", "GT", "XG0", "d0", leak * units["code0"]), n("MR0", "d0", "Y", "VSS", switch),
-     n("ML1", "GT", "XG1", "d1", leak * units["code1"]), n("MR1", "d1", "Y", "VSS", switch)],
+     n("ML1", "GT", "XG1", "d1", leak * units["code1"], 3), n("MR1", "d1", "Y", "VSS", switch)],
     "well", STAGE_TRACKS, ["X", "Y", "XG0", "XG1", "VSS", "DY", "DY0", "DY1"],
     lifts=[("LO", 1.0, 4.0), ("HI", 4.8, 7.8)],
     segments=[("d", "DY", SIZES["bank_columns"]["base"]), ("d0", "DY0", SIZES["bank_columns"]["code0"]),
@@ -860,8 +860,7 @@ ends_y = ARRAY_BOTTOM + 3.0 + midres_ends[0][1]
 for k in (4, 5, 6):
     a_left, a_right = sheet[f"C{k}A"]
     b_left, b_right = sheet[f"C{k}B"]
-    a_x = riser_x[k] + 1.0
-    b_x = b_left + 2.0
+    a_x, b_x = a_left + 2.0, b_left + 2.0
     for x in (a_x, b_x):
         top.insert(db.CellInstArray(midres.cell_index(), db.Trans(nm(x), nm(ARRAY_BOTTOM + 3.0))))
     a_ends = [a_x + dx for dx, _ in midres_ends]
@@ -875,12 +874,13 @@ for k in (4, 5, 6):
     # P: B's far end up into B's bottom plate
     wire(top, "met2", b_ends[1], ends_y, b_gap, ends_y, 0.4)
     via2(top, b_gap, ends_y)
-    # n: A's near end down out of the array onto the node riser
-    island = ARRAY_BOTTOM - 2.5
+    # n: A's near end down out of the array and across onto the node riser
+    island, landing = ARRAY_BOTTOM - 2.5, riser_x[k] + RISER_W / 2
     wire(top, "met2", a_ends[0], ends_y, a_ends[0], island, 0.4)
-    rect(top, "met3", a_ends[0] - 0.4, island - 0.4, a_ends[0] + 0.4, island + 0.4)
-    square(top, "via2", a_ends[0], island, 0.2)
-    square(top, "via3", a_ends[0], island, 0.2)
+    wire(top, "met2", a_ends[0], island, landing, island, 0.4)
+    rect(top, "met3", landing - 0.4, island - 0.4, landing + 0.4, island + 0.4)
+    square(top, "via2", landing, island, 0.2)
+    square(top, "via3", landing, island, 0.2)
 
 # global channel; ports reach the left edge, with their labels there
 for net, width in GLOBAL_TRACKS:

@@ -15,7 +15,7 @@ module filkor_cal (
     output logic       CAL_OK
 );
 
-    localparam logic [1:0] RESET_CODE = 2'd1;
+    localparam logic [1:0] RESET_CODE = 2'd0;
     localparam int FIRST_TIMEOUT = 1024;
     localparam int SETTLE = 64;
     localparam int WINDOW = 1024;

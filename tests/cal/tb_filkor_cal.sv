@@ -3,7 +3,7 @@
 // Self-checking testbench of filkor_cal on the Filkor model, one case a run (+case=NAME).
 module tb_filkor_cal;
 
-    localparam logic [1:0] RESET_CODE = 2'd1;
+    localparam logic [1:0] RESET_CODE = 2'd0;
     localparam int FIRST_TIMEOUT = 1024;
     localparam int SETTLE = 64;
     localparam int WINDOW = 1024;

@@ -263,15 +263,16 @@ module tb_filkor_cal;
                {tied ? "" : "codes 2 and 3 did not tie, ", result_text()});
     endtask
 
-    // OUT starts charged above 7 V, as after a short EN low, so the weak code 1 sees ABOVE at once
-    // and is dropped on its window rather than on the time-out.
+    // OUT starts charged above 7 V, as after a short EN low, so the weak reset code sees ABOVE at
+    // once and is dropped on its window rather than on the time-out.
     task automatic never_case();
         bit finished;
         leave_reset();
         model.out_v = 7.8;
         EN = 1;
         wait_done(finished);
-        report(finished && result_agrees() && counts[1] == WINDOW && CODE === 2'd3 && CAL_OK === 1'b1, result_text());
+        report(finished && result_agrees() && counts[RESET_CODE] == WINDOW && CODE === 2'd3 && CAL_OK === 1'b1,
+               result_text());
     endtask
 
     task automatic all_fail_case();
@@ -280,8 +281,9 @@ module tb_filkor_cal;
         model.out_v = 7.8;
         EN = 1;
         wait_done(finished);
-        report(finished && result_agrees() && counts[1] == WINDOW && counts[2] == TIMED_OUT
-               && counts[3] == TIMED_OUT && counts[0] == TIMED_OUT && CODE === RESET_CODE && CAL_OK === 1'b0,
+        report(finished && result_agrees() && counts[RESET_CODE] == WINDOW
+               && counts[(RESET_CODE + 1) % 4] == TIMED_OUT && counts[(RESET_CODE + 2) % 4] == TIMED_OUT
+               && counts[(RESET_CODE + 3) % 4] == TIMED_OUT && CODE === RESET_CODE && CAL_OK === 1'b0,
                result_text());
     endtask
 

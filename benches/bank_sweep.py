@@ -102,14 +102,20 @@ def main():
         raise BenchError(f"the charge is highest at the sweep's first point, {FIRST_FF} fF")
     if charges[best] <= 0:
         raise BenchError("no C_LK of the sweep moves charge into OUT")
-    unsettled = [f"{capacitance} fF" for capacitance, result in zip(capacitances, results)
-                 if abs(result["continuous_c"] - result["earlier_c"]) > SETTLED_SHARE * charges[best]]
+    # A point whose chain still runs down after the settling cycles is printed apart, as falling:
+    # under about 80 fF at slow and -40 C the gate drop no longer holds the chain.
+    unsettled = {capacitance for capacitance, result in zip(capacitances, results)
+                 if abs(result["continuous_c"] - result["earlier_c"]) > SETTLED_SHARE * charges[best]}
+    if capacitances[best] in unsettled:
+        raise BenchError(f"the optimum, {capacitances[best]} fF, had not settled after {SETTLE_CYCLES} cycles")
     if unsettled:
-        raise BenchError(f"not settled after {SETTLE_CYCLES} cycles: {', '.join(unsettled)}")
+        bench.log(env, f"not settled after {SETTLE_CYCLES} cycles: {', '.join(f'{c} fF' for c in sorted(unsettled))}")
 
     print(f"segments_rewritten = {segments}")
     for capacitance, charge in zip(capacitances, charges):
-        print(f"charge_pc_clk{capacitance} = {charge * 1e12:.6g}")
+        kind = "falling" if capacitance in unsettled else "charge"
+        print(f"{kind}_pc_clk{capacitance} = {charge * 1e12:.6g}")
+    print(f"falling_points = {len(unsettled)}")
     print(f"best_clk_ff = {capacitances[best]}")
     print(f"best_charge_pc = {charges[best] * 1e12:.6g}")
     return 0

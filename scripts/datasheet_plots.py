@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Make the datasheet's plots from a whole-circuit run at the typical corner, with the pump extracted."""
+"""Generates doc/startup_ripple.png, the datasheet's start-up plot, from a whole-circuit run at tt with the pump extracted."""
 
 import pathlib
 import subprocess
@@ -63,7 +63,7 @@ def main():
     raw = BUILD / "waveform.raw"
     cells = "".join(f'[[cell]]\nname = "{name}"\nschematic = "analog/{name}.spice"\n'
                     + ('layout = "build/gds/filkor_pump.gds"\n' if name == "filkor_pump" else "") + "\n"
-                    for name in ("filkor_clkgen", "filkor_pump", "filkor_divider", "filkor_comparator"))
+                    for name in ("filkor_clkgen", "filkor_pump", "filkor_divider", "filkor_comparator", "filkor_calload"))
     (BUILD / "plots.toml").write_text(CONFIG.format(cells=cells))
     (BUILD / "waveform.sp").write_text(DECK.format(trim=trim, code=CODE, raw=raw))
     subprocess.run(["signoff", "sim", str(BUILD / "plots.toml"), "waveform", "--corner", "tt"], cwd=ROOT, check=True)

@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. A fix that a later
+change removed is marked superseded, with what replaced it.
 
 ## Clock generator
 
@@ -21,17 +22,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Pump
 
-- **Chain stuck at 2.2 to 2.5 V with 100/0.5 um transfer switches.** Reverse current as X fell held nodes k and k+1 together, so M3 never reset the gate. The switch went to 35/0.5 um with a 0.14 pF gate MIM to node k+1.
-- **Output-switch gate collapsed at start-up.** OUT is static, so nothing pulled node 6 away from it, and the gate fell to D and latched the switch on (Vsg 6.6 V, slow corner stuck at 6.8 V). Two diode-connected pMOS from node k to the gate clamp Vsg near 2.7 V, and the output gate capacitor goes to DPHB so that it lifts the gate as node 6 should part from OUT.
-- **9 V across the DPHB gate capacitor.** It became two MIMs in series with their midpoint held by res_high_po.
+- **Chain stuck at 2.2 to 2.5 V with 100/0.5 um transfer switches.** Reverse current as X fell held nodes k and k+1 together, so M3 never reset the gate. The switch went to 35/0.5 um with a 0.14 pF gate MIM to node k+1. Superseded: the gate capacitor went with the L-type gate (M1 18 um, no gate capacitor), below.
+- **Output-switch gate collapsed at start-up.** OUT is static, so nothing pulled node 6 away from it, and the gate fell to D and latched the switch on (Vsg 6.6 V, slow corner stuck at 6.8 V). Two diode-connected pMOS from node k to the gate clamp Vsg near 2.7 V, and the output gate capacitor goes to DPHB so that it lifts the gate as node 6 should part from OUT. The output gate capacitor to DPHB was superseded with the other gate capacitors; the clamp diodes stay.
+- **9 V across the DPHB gate capacitor.** It became two MIMs in series with their midpoint held by res_high_po. Superseded: that capacitor was removed.
 - **Node 1 refilled only to 1.64 V.** A 35 um input switch was too weak. The input switch has its own subcircuit with two 100/0.5 um devices and a fixed leak.
 - **Input-switch GT and D at -0.4 to -0.57 V at the fast corner.** A 300 fF leak was too large for the 0.4 pF gate. It is 200 fF, and D still dips to -0.35 V at fast.
-- **Slow corner short of 7.6 V at CODE 0 to 2 (2.2 to 7.5 V).** The bank of 40 to 160 fF assumed a 0.2 pF gate node, but the gate node is near 0.38 pF, so CODE 0 gave only 0.3 V of gate drop and the switches lost their charge backwards at every turn-off. The gate capacitor now couples to DY instead of node k+1, so it kicks the gate down with the leak and lifts it as X falls, M1 went to 25/0.5 um, and the bank is 180 fF fixed plus 10 and 20 fF. The slow corner gives 7.72 to 7.80 V at every code.
+- **Slow corner short of 7.6 V at CODE 0 to 2 (2.2 to 7.5 V).** The bank of 40 to 160 fF assumed a 0.2 pF gate node, but the gate node is near 0.38 pF, so CODE 0 gave only 0.3 V of gate drop and the switches lost their charge backwards at every turn-off. The gate capacitor now couples to DY instead of node k+1, so it kicks the gate down with the leak and lifts it as X falls, M1 went to 25/0.5 um, and the bank is 180 fF fixed plus 10 and 20 fF. The slow corner gives 7.72 to 7.80 V at every code. Superseded: the gate capacitor and the 180 fF bank went with the L-type gate, and the bank is now 120 to 480 fF (C_LK sweep, below).
 - **No gate capacitor at all.** M1 conducted backwards by about 3 pC per stage per cycle and the slow output fell to 6.3 to 6.7 V. With a 40 fF bank the chain never started, and with 120 fF the gate sank to VSS and M3 never turned on, locking the chain at 3.0 V.
-- **Wider transfer switches (35 and 60 um) gave less output at slow and -40 C.** They lose more charge backwards at turn-off and add gate capacitance. M1 is 25 um.
-- **A bank of 140 to 170 fF started too slowly at slow and -40 C (5.4 to 7.67 V at 20 us), and 240 fF lost output through reverse current (5.3 V).** The bank sits between 180 and 210 fF.
+- **Wider transfer switches (35 and 60 um) gave less output at slow and -40 C.** They lose more charge backwards at turn-off and add gate capacitance. M1 is 25 um. Superseded: M1 is 18 um since the feasibility study below.
+- **A bank of 140 to 170 fF started too slowly at slow and -40 C (5.4 to 7.67 V at 20 us), and 240 fF lost output through reverse current (5.3 V).** The bank sits between 180 and 210 fF. Superseded: the bank was resized twice since (60 to 120 fF, then 120 to 480 fF).
 - **A resistor from node k+1 to the gate made the output worse (5.6 to 7.0 V).** It was meant to relax the gate before X fell. It was dropped.
-- **OUT capacitor midpoint below halfway.** The 4 pF bottom plate of the upper MIM loaded the midpoint. The upper MIM was flipped so its bottom plate sits on OUT.
+- **OUT capacitor midpoint below halfway.** The 4 pF bottom plate of the upper MIM loaded the midpoint. The upper MIM was flipped so its bottom plate sits on OUT. Superseded: the OUT capacitor was removed.
 
 - **The gate capacitor to DY made the pump a hybrid with the LC type.** The 0.14 pF pair from GT to DY pulled GT down by about 0.65 V at tt as DY fell and lifted it before turn-off, which is a clocked gate drive. It also made up about 40% of the gate node, so the leak's own drop was diluted. With it the slow corner gave 7.51 V (-40 C) and 7.66 V (125 C) unregulated at the worst code. Without it, on the same 180 to 210 fF bank, the unregulated bench at slow gave 6.92, 6.33, 6.23 and 6.15 V at -40 C for CODE 0 to 3 (CODE 0 still rising) and 8.06 to 8.13 V at 125 C, and with 0.14 pF to node k+1 instead it gave 3.4 to 4.6 V at -40 C. The pair was removed, and no capacitor joins a gate node to a clock phase now.
 - **Slow-corner headroom, third attempt (feasibility study without the clocked gate).** The charge per cycle into OUT held at 7 and 8 V was measured at ss, 1.62 V, -40 C with the pump alone and ideal phases through 10 Ohm, 4 us from a chain started near its level. With M1 25 um and M3 30 um the charge peaked at 60 fF of C_LK (7.73 pC at 7 V, 4.64 pC at 8 V), fell to 5.5 pC at 7 V by 180 fF, and collapsed under 45 fF (1.5 pC at 7.5 V with 40 fF). A wider M3 lost charge (3.8 pC at 8 V with 60 um, 3.75 pC with 90 um), because its drain adds to the gate node. A wider M1 lost more (2.4 pC with 35 um), and 14 um gave 5.25 pC at -40 C but only 4.0 to 4.5 pC at 125 C against 5.0 to 5.6 pC with 25 um. A non-overlap gap of 0.3, 1.5, 3 and 5 ns gave 5.20, 5.06, 5.12 and 4.88 pC, so the gap was left as the clock generator makes it. The pump now has M1 18 um, M3 20 um and a bank of 60, 80, 100 and 120 fF, which gives 5.07 pC at 8 V at -40 C (CODE 0) and 5.21 pC at 125 C (CODE 2), against about 5.25 pC of load and divider. The slow unregulated output therefore sits near 7.9 V, above the 7.6 V of the specification and short of the 8.0 V aimed at.
@@ -40,12 +41,21 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Gates and leak nodes below -0.3 V at start-up (third attempt, a hold released by OUT).** With an ideal detector in a study copy, the delayed phases were held high until OUT passed a threshold, and a capacitor from GT to node k+1 (allowed in the L type) diluted the coupling of node k into the gate, with the banks scaled up to keep the gate drop. The hold alone still left -0.70 V at the output gate and -0.54 V at stage 4 at tt, because the falling node k couples the gate down by about 1 V while the leak shares it with a freshly reset D. Opening the leak switches during the hold kept the gates up but OUT reached only 0.10 V in 6 us. 0.2 pF from GT to node k+1 on every stage with the banks 1.8 times larger met -0.3 V at tt (-0.18 V GT, -0.21 V D) but cut the reset code's charge at slow to 5.15 pC, under the 5.3 pC floor. Rebalanced (0.1 pF and banks 2.3 times on stages 1 to 5, 0.2 pF on the output switch) the slow charge came back to 8.19 pC at CODE 0, but the first leak after the release brought the dip back (-0.41 V at tt CODE 3, -0.80 V at slow CODE 3), and the held pump climbs so slowly that a later release costs start-up at slow. No configuration met both the dip and the slow charge, so none was built. A release threshold per stage was not tried. The rows stay open after three attempts.
 - **Node 1 high level 3.04 V against 3.3 V.** Node 1 already refilled to 1.80 V through the input switch, so a wider switch (two 150 um halves, 2.979 V at tt on the schematic) and a faster gate reset (M3 30 um, 2.979 V) changed nothing and added reverse charge. The level is set by the droop of node 1 as it hands on about 15 pC into 20 pF. XC1 went to 60 pF (27 units) with a P1 driver of three times the others, which keeps 2 ns edges. Node 1 now reads 3.39 V at tt, and the slow charge rose from 8.40 to 9.18 pC a cycle (extracted pump, `stage_onestage` in the CI run at a66f25b), and start-up at slow fell from 8.09 to 6.94 us. CODE 1 is now the best code at slow by 0.6%, so it is the reset code.
 
+- **Drawn wiring that no simulation saw.** The pump's global nets ran on 0.5 um met2 tracks with every pin at the left edge: 139 Ohm on P6, 108 Ohm on OUT and 33 Ohm on each midpoint, which cost 18 to 23% of the charge per cycle when added by hand, since extraction takes capacitance only. The final two stages of every plate driver moved into the pump beside their plates, the plates reach their drivers and the nodes their stages on met3 and met4 straps, and the layout script writes each strapped net's worst-path resistance (under 5 Ohm). With those resistances added to the pump schematic the one-stage charge falls by 1.3% (`make wiring-check`).
+- **The drivers made the extracted pump three times slower.** Drawn with 24 um fingers, the eight drivers came out of extraction as 568 transistors, and the one-stage bench took 6.6 minutes at tt against 2.0 minutes before. The final devices are now drawn in fingers of up to 94 um (the kit's bins stop at 100 um) and the stage switches in two fingers, so the pump extracts to 252 transistors. The input switch's fingers are 12.5 um, since Magic's latch-up rule wants every p+ diffusion within 15 um of a well tap.
+- **The final nMOS drains floated in the first tall driver.** The drain stripes were extended to the output bus from the height of the taller pMOS, which left a gap above the shorter nMOS. LVS found it; each stripe now starts at its own device's top.
+- **The C_LK bank did not bracket the optimum.** With the clock generator driving, the charge at 7.0 V still rose from CODE 2 to CODE 3 at tt and fast, and codes 1 to 3 lay within 0.3% at slow, so a fixed CODE 3 passed the calibration row everywhere. The sweep of the strapped and extracted pump (`make bank-sweep`) put the optimum near 100 fF at slow -40 C, 200 fF at tt, 220 fF at slow 125 C and 340 fF at fast, with a cliff under 80 fF at slow -40 C. The bank is now 120, 180, 420 and 480 fF, with CODE 0 as the reset code, and it is drawn as a grid of unit MIMs with a dummy ring.
+- **The sweep's resized bank had no model under 40 fF.** Its reset switches were scaled with the unit count, and one unit of a six-unit segment gave 0.33 um, under the kit's 0.42 um. A reset switch is now only ever scaled up.
+
 ## Benches
 
 - **Regulated mean moved by 0.3 V with the time step.** Trapezoidal integration took the strobe of a quiet cycle in one or two steps and the StrongARM resolved the wrong way by up to 20 mV of input, so the comparator showed 20 mV of false hysteresis only while the pump was idle. The benches use Gear integration, after which the wrong decisions are all under 1 mV, the comparator's own offset.
 - **Trim search read 7.12 V for a code that gives 7.01 V.** Stepping TRIM within one run upset FB for about 2 us because the compensation capacitors hold the old ratio until the 2 MOhm string recharges them. Each trim code is now a run of its own from EN, and the search predicts the other codes from the divider's tap ratios.
 - **Pump bench sink drew 150 to 180 uA above 8 V.** Drain-to-substrate current of the cascode. The whole-circuit benches use a behavioural 100 uA sink that stops at 0 V.
 - **CI took 156 to 161 core-minutes against its budget of 150.** The runs from zero ran to 11 us whatever the start-up took, every corner and sample ran a check of its predicted trim code, and the 1 ns print step held ngspice to small steps between edges. The runs from zero now end once OUT has held in its band for 0.5 us, the trim is checked by a run only at the production point, the print step is 2 ns, the unregulated windows are shorter and the gated run starts near its level. CI then took 134.3 core-minutes.
+- **The clock generator's self-check failed on fast plate edges.** With the pump's own drivers and plates as its load, the plate edges take about 0.2 ns, because a plate's node floats until its switch turns on and the driver sees only the parasitics. The self-check's 1 ns floor on those edges had been set for grounded MIM loads and was dropped; the 3.5 ns ceiling stays, and the bench now starts the chain near its level so every plate carries its charge.
+- **The reverse charge into VDD lost its meaning.** The one-stage bench took it from the supply current, which now also feeds the plate drivers inside the pump. The figure was dropped; node 1's high level still covers the input switch.
+- **Two cases of the calibration testbench assumed the reset code was CODE 1.** They counted on the first code tried being the weak one. They now name RESET_CODE, and the weak code of the never-regulates case is the reset code.
 - **Ripple over the limit at fast, 258 mV at an unjudged code and then 294 mV at a judged one.** The time step was allowed to grow to the 2 ns print step, and in a quiet cycle the simulator then took the strobe in so few steps that the StrongARM resolved the wrong way with up to 12 mV at FB. The comparator alone, fed the same FB, REF, supply and strobe waveforms with fine steps, decided right every time. Steps are now held to 1 ns, which gives 172 mV at that point for 11% more CPU. The regulation bench now counts every decision of its full runs against FB - REF less the comparator's offset at the corner (`review_comparator_decisions`): at fast with TRIM 8 it counts none with 1 ns steps, and 4 of 160, the worst at 8.3 mV, when the steps are allowed 2 ns.
 
 ## Calibration sink

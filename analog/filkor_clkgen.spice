@@ -51,13 +51,13 @@ XMN17 PUMP_ON pump_on_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 a
 * waits for b_done after an enabled cycle, so a gate that drops at that CLK falling edge
 * settles before phase A could start.
 XMP18 a_stop_ramp a_start_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast precharge blocks the other phase at once
-XR1 a_stop_ramp a_stop_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=25 $ RC runs long where the gates run short, which holds the gap over corners
+XR1 a_stop_ramp a_stop_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=18 $ RC runs long where the gates run short, which holds the gap over corners
 XMN18 a_stop_discharge a_start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1 a_stop_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ bottom plate on VSS, so its parasitic is shorted
 XMP19 a_done a_stop_ramp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN19 a_done a_stop_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP20 b_stop_ramp b_start_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2 b_stop_ramp b_stop_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XR2 b_stop_ramp b_stop_discharge VSS sky130_fd_pr__res_high_po w=0.35 l=18
 XMN20 b_stop_discharge b_start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2 b_stop_ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 XMP21 b_done b_stop_ramp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -102,7 +102,7 @@ def devices(texts):
                 if len(nets) != 4:
                     raise NetlistError(f"{path}: a MOS needs four nodes")
                 found.append({"name": path, "kind": "mos", "model": model, "flavour": flavour,
-                              "nodes": dict(zip("dgsb", nets))})
+                              "polarity": "p" if "pfet" in model else "n", "nodes": dict(zip("dgsb", nets))})
             elif kind == "mim":
                 if len(nets) != 2:
                     raise NetlistError(f"{path}: a MIM needs two nodes")
@@ -155,6 +155,10 @@ def stresses(found, plot):
         v = {terminal: _voltage(plot, net) for terminal, net in device["nodes"].items()}
         if device["kind"] == "mos":
             limits = MOS_RATINGS[device["flavour"]]
+            # The kit's MOS are symmetric, and extraction names either diffusion the source. At each
+            # instant the source is the lower diffusion of an nMOS and the higher of a pMOS.
+            lower, higher = np.minimum(v["d"], v["s"]), np.maximum(v["d"], v["s"])
+            v["s"], v["d"] = (lower, higher) if device["polarity"] == "n" else (higher, lower)
             pairs = {"gs": ("g", "s"), "ds": ("d", "s"), "gd": ("g", "d"), "bs": ("b", "s")}
             for pair, (a, b) in pairs.items():
                 rows.append(_row(device["name"], pair, v[a], v[b], limits[pair], plot))

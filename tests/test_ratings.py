@@ -28,9 +28,11 @@ def test_flattened_names():
 def test_known_stresses(run_ngspice):
     found, plot = _run(run_ngspice, 6, 4)
     peaks = _table(ratings.stresses(found, plot))
+    # the source is the lower diffusion of x1.xn1 (d1 below 0.5 V at the ends of the ramp) and the
+    # higher of x1.xin.xp1 (d1, on which its body sits)
     expected = {
-        ("x1.xn1", "ds"): 5.5, ("x1.xn1", "gs"): 0.5, ("x1.xn1", "gd"): 5.0, ("x1.xn1", "bs"): 0.5,
-        ("x1.xin.xp1", "ds"): 6.0, ("x1.xin.xp1", "gs"): 1.0, ("x1.xin.xp1", "gd"): 5.0, ("x1.xin.xp1", "bs"): 6.0,
+        ("x1.xn1", "ds"): 5.5, ("x1.xn1", "gs"): 1.0, ("x1.xn1", "gd"): 5.0, ("x1.xn1", "bs"): 0.5,
+        ("x1.xin.xp1", "ds"): 6.0, ("x1.xin.xp1", "gs"): 5.0, ("x1.xin.xp1", "gd"): 1.0, ("x1.xin.xp1", "bs"): 0.0,
         ("x1.xc1", "c"): 6.0,
         ("x2.xn1", "ds"): 4.0, ("x2.xn1", "gs"): 2.0, ("x2.xn1", "gd"): 2.0, ("x2.xn1", "bs"): 0.0,
         ("x2.xc1", "c"): 4.0,
@@ -45,6 +47,13 @@ def test_worst_in_both_orders(run_ngspice, amp1, amp2, worst):
     least, row, _ = ratings.margin(found, plot)
     assert row["device"] == worst
     assert least == pytest.approx(5.0 - 6.0, abs=0.02)
+
+
+def test_source_named_either_way(run_ngspice):
+    found, plot = _run(run_ngspice, 6, 4)
+    swapped = [dict(device, nodes=dict(device["nodes"], d=device["nodes"]["s"], s=device["nodes"]["d"]))
+               if device["kind"] == "mos" else device for device in found]
+    assert _table(ratings.stresses(swapped, plot)) == pytest.approx(_table(ratings.stresses(found, plot)))
 
 
 def test_missing_node_fails(run_ngspice):

@@ -98,19 +98,20 @@ class Run:
                              f"(mean {mean:.4f} V over the window)")
         if self.full:
             margin, worst, _ = bench.ratings.margin(self.devices, plot)
-            edges = waves.rising_edges(time, bench.voltage(plot, "PUMP_ON"), 0.3 * self.vdd, 0.7 * self.vdd,
-                                       start, self.stop)
-            power = waves.supply_power(time, bench.voltage(plot, "VDD"), bench.current(plot, "vsupply"), start, self.stop)
             fb, ref, strobe, clock, above = (bench.voltage(plot, node) for node in DECISION_NODES)
+            # PUMP_ON at each rising CLK edge, as the calibration logic samples it
+            cycles = waves.enabled_cycles(time, bench.voltage(plot, "PUMP_ON"), clock, 0.3 * self.vdd, 0.7 * self.vdd,
+                                          start, self.stop)
+            power = waves.supply_power(time, bench.voltage(plot, "VDD"), bench.current(plot, "vsupply"), start, self.stop)
             self.decisions = waves.comparator_decisions(time, fb, ref, strobe, clock, above, 0.3 * self.vdd,
                                                         0.7 * self.vdd, start, self.stop)
             self.figures.update({
                 "ripple_mv": 1e3 * waves.window_peak_to_peak(time, out, start, self.stop),
                 "supply_power_mw": 1e3 * power,
                 "rating_margin_v": margin,
-                "cycles": len(edges),
+                "cycles": cycles,
             })
-            text += (f", ripple {self.figures['ripple_mv']:.1f} mV, {len(edges)} enabled cycles, "
+            text += (f", ripple {self.figures['ripple_mv']:.1f} mV, {cycles} enabled cycles, "
                      f"{len(self.decisions)} comparator decisions, "
                      f"supply {self.figures['supply_power_mw']:.3f} mW, least margin {margin:.3f} V at "
                      f"{worst['device']} {worst['pair']} ({worst['peak_v']:.3f} V of {worst['rating_v']} V)")

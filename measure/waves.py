@@ -122,6 +122,21 @@ def falling_edges(time, values, low, high, start, stop):
     return rising_edges(time, -values, -high, -low, start, stop)
 
 
+def enabled_cycles(time, gate, clock, low, high, start, stop):
+    """Number of clock rising edges in [start, stop) at which the gate is high.
+
+    A gate that stays high over consecutive cycles counts every cycle, which its rising edges would
+    not. A gate caught between the thresholds at a clock edge is garbled and fails.
+    """
+    time, gate = _check(time, gate)
+    edges = rising_edges(time, clock, low, high, start, stop)
+    levels = np.interp(edges, time, gate)
+    unknown = [edge for edge, level in zip(edges, levels) if low <= level <= high]
+    if unknown:
+        raise MeasureError(f"the gate is between its thresholds at the clock edge at {unknown[0]:.4g} s")
+    return int(np.sum(levels > high))
+
+
 def comparator_decisions(time, plus, minus, strobe, clock, output, low, high, start, stop):
     """Input and decision of every strobe of a clocked comparator that rises in [start, stop).
 

@@ -110,3 +110,36 @@ def test_drift_outside_run_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(waves.MeasureError):
         waves.drift(time, time, 0.5e-6, 2e-6)
+
+
+# enabled cycles: the gate high over whole clock cycles, sampled at the clock's rising edges
+def _gate_case(cycles, total=12, period=50e-9):
+    time = np.linspace(0, total * period, total * 500 + 1)
+    clock = np.where((time % period) >= period / 2, 0.0, 1.8)
+    clock[time < period / 4] = 0.0
+    gate = np.zeros_like(time)
+    for cycle in cycles:
+        # high from a falling clock edge to the next one, as PUMP_ON is
+        gate[(time >= cycle * period + period / 2) & (time < (cycle + 1) * period + period / 2)] = 1.8
+    return time, gate, clock
+
+
+def test_enabled_cycles_counts_every_cycle_of_a_burst():
+    time, gate, clock = _gate_case([2, 3, 4, 7])
+    assert waves.enabled_cycles(time, gate, clock, LOW, HIGH, 0, 12 * 50e-9) == 4
+    assert len(waves.rising_edges(time, gate, LOW, HIGH, 0, 12 * 50e-9)) == 2
+
+
+def test_enabled_cycles_in_the_window():
+    time, gate, clock = _gate_case([1, 5, 6, 9, 10])
+    assert waves.enabled_cycles(time, gate, clock, LOW, HIGH, 5 * 50e-9, 9 * 50e-9) == 2
+    assert waves.enabled_cycles(time, 1.8 - gate, clock, LOW, HIGH, 5 * 50e-9, 9 * 50e-9) == 2
+
+
+def test_enabled_cycles_gate_caught_between_fails():
+    time, gate, clock = _gate_case([3])
+    gate[(time > 3.9 * 50e-9) & (time < 4.1 * 50e-9)] = 0.9
+    with pytest.raises(waves.MeasureError):
+        waves.enabled_cycles(time, gate, clock, LOW, HIGH, 0, 12 * 50e-9)
+    with pytest.raises(waves.MeasureError):
+        waves.enabled_cycles(time, gate[:-1], clock, LOW, HIGH, 0, 12 * 50e-9)

@@ -54,6 +54,7 @@ change removed is marked superseded, with what replaced it.
 - **Pump bench sink drew 150 to 180 uA above 8 V.** Drain-to-substrate current of the cascode. The whole-circuit benches use a behavioural 100 uA sink that stops at 0 V.
 - **CI took 156 to 161 core-minutes against its budget of 150.** The runs from zero ran to 11 us whatever the start-up took, every corner and sample ran a check of its predicted trim code, and the 1 ns print step held ngspice to small steps between edges. The runs from zero now end once OUT has held in its band for 0.5 us, the trim is checked by a run only at the production point, the print step is 2 ns, the unregulated windows are shorter and the gated run starts near its level. CI then took 134.3 core-minutes.
 - **The clock generator's self-check failed on fast plate edges.** With the pump's own drivers and plates as its load, the plate edges take about 0.2 ns, because a plate's node floats until its switch turns on and the driver sees only the parasitics. The self-check's 1 ns floor on those edges had been set for grounded MIM loads and was dropped; the 3.5 ns ceiling stays, and the bench now starts the chain near its level so every plate carries its charge.
+- **The regulation bench counted bursts, not enabled cycles.** It counted the rising edges of PUMP_ON, which stays high over consecutive enabled cycles, so a weak code that pumps in bursts looked like the best one: at slow CODE 3 showed 12 edges in 2 us against CODE 0's 20, while a 10 us run of CODE 3 needed 6 to 7 bursts every microsecond and the model's long run put CODE 3 31% behind CODE 0. The bench now samples PUMP_ON at every rising CLK edge, as the calibration logic does, and judges the codes on that count.
 - **The reverse charge into VDD lost its meaning.** The one-stage bench took it from the supply current, which now also feeds the plate drivers inside the pump. The figure was dropped; node 1's high level still covers the input switch.
 - **Two cases of the calibration testbench assumed the reset code was CODE 1.** They counted on the first code tried being the weak one. They now name RESET_CODE, and the weak code of the never-regulates case is the reset code.
 - **Ripple over the limit at fast, 258 mV at an unjudged code and then 294 mV at a judged one.** The time step was allowed to grow to the 2 ns print step, and in a quiet cycle the simulator then took the strobe in so few steps that the StrongARM resolved the wrong way with up to 12 mV at FB. The comparator alone, fed the same FB, REF, supply and strobe waveforms with fine steps, decided right every time. Steps are now held to 1 ns, which gives 172 mV at that point for 11% more CPU. The regulation bench now counts every decision of its full runs against FB - REF less the comparator's offset at the corner (`review_comparator_decisions`): at fast with TRIM 8 it counts none with 1 ns steps, and 4 of 160, the worst at 8.3 mV, when the steps are allowed 2 ns.

@@ -62,13 +62,16 @@ def rounds(env, devices, codes, guesses, tables, settle_s=SETTLE_S, window_s=WIN
             time, out = plot["time"], bench.voltage(plot, "OUT")
             mean = waves.window_mean(time, out, settle_s, run_s)
             drift = waves.drift(time, out, settle_s, run_s)
-            margin, worst, _ = bench.ratings.margin(devices, plot)
+            margin, worst, rows = bench.ratings.margin(devices, plot)
+            over = sorted((row for row in rows if row["margin_v"] < 0), key=lambda row: row["margin_v"])
             guesses[code] = final_level(time, out, settle_s, window_s)
             tables[code] = bench.chain_fractions(plot, "", tables[code], env["vdd"])
             bench.log(env, f"CODE {code} from {out[0]:.3f} V: mean {mean:.4f} V over {settle_s * 1e6:g} to "
                            f"{run_s * 1e6:g} us, drift {drift * 1e-3:.2f} mV/us, heading for {guesses[code]:.3f} V, "
                            f"least margin {margin:.3f} V at {worst['device']} {worst['pair']}")
-            results[code] = {"vout_v": mean, "drift": drift, "rating_margin_v": margin}
+            for row in over[:5]:
+                bench.log(env, f"  over its rating: {row['device']} {row['pair']}, {row['peak_v']:.3f} V of {row['rating_v']} V")
+            results[code] = {"vout_v": mean, "drift": drift, "rating_margin_v": margin, "over": len(over)}
         pending = [code for code in pending if abs(results[code]["drift"]) > DRIFT_LIMIT]
         if not pending:
             break
@@ -101,6 +104,7 @@ def main():
     bench.log(env, f"judged CODE {', '.join(str(code) for code in judged)}")
     print(f"vout_v = {min(results[code]['vout_v'] for code in judged):.6g}")
     print(f"rating_margin_v = {min(results[code]['rating_margin_v'] for code in CODES):.6g}")
+    print(f"pairs_over_rating = {max(results[code]['over'] for code in CODES)}")
     return 0
 
 

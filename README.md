@@ -5,14 +5,15 @@ from 1.62 to 1.98 V over -40 to 125 C with a 20 MHz clock and a 1.2 V reference.
 leakage-pulled-gate L-type charge pump (Chung and Shin, New charge pump circuits for high output voltage
 and large current drivability, section 2). Each pMOS transfer switch has its gate pulled down by charge
 dumped into a small capacitor C_LK, so its overdrive holds until turn-off. C_LK is a 2-bit bank of
-60 to 120 fF. A StrongARM comparator compares a divided copy of OUT with the reference at every clock and stops the pump
-clock while OUT is high, so OUT is held by pulse skipping.
+120 to 480 fF, set by a start-up calibration. A StrongARM comparator compares a divided copy of OUT with
+the reference at every clock and stops the pump clock while OUT is high, so OUT is held by pulse
+skipping.
 
 ```
             +-----------+ PHA PHB DPHA DPHB +---------------------+
- CLK ------>|           |  P1..P6 --------->|  filkor_pump        |
+ CLK ------>|           |  DRIVE1..6 ------>|  filkor_pump        |
  EN  ------>|  filkor_  |                   |  6 stages, 7 CTMs,  |----+---------+---- OUT
-            |  clkgen   |   CODE[1:0] ----->|  C_LK banks, caps   |    |         |
+            |  clkgen   |   CODE[1:0] ----->|  banks, drivers     |    |         |
             |           |                   +---------------------+    |   filkor_calload
             |           |<-- ABOVE --+                                  |         ^ CAL_LOAD
             |           |-- STROBE --+--> filkor_comparator <-- FB ----+ filkor_divider
@@ -23,14 +24,17 @@ clock while OUT is high, so OUT is held by pulse skipping.
   filkor_cal (RTL, beside filkor_top): PUMP_ON, ABOVE, EN in; CODE[1:0], CAL_LOAD, DONE, CAL_OK out
 ```
 
-Every transistor is a 5 V g5v0d10v5 device, because the supply reaches 1.98 V and most pump nodes are far
-above it. Capacitors are the kit's cap_mim_m3_1 and resistors its res_high_po. Each block is one
-hand-written SPICE subcircuit in `analog/`, and `filkor_top` only wires them.
+Every transistor of the analog blocks is a 5 V g5v0d10v5 device, because the supply reaches 1.98 V and
+most pump nodes are far above it. Capacitors are the kit's cap_mim_m3_1 and resistors its res_high_po.
+Each block is one hand-written SPICE subcircuit in `analog/`, and `filkor_top` only wires them, with
+estimated resistance and capacitance on the nets between them. The calibration logic is sky130hd
+standard cells, whose 1.8 V devices are rated to 1.95 V; the datasheet says what the 1.98 V end of the
+supply means for it.
 
 | Block | Contents |
 |---|---|
-| `filkor_clkgen` | CLK buffer, clock-gate flip-flop, RC-timed non-overlap, delayed phases DPHA and DPHB, one driver per coupling capacitor, comparator strobe |
-| `filkor_pump` | input switch from VDD, five inner stages, output switch, a C_LK bank at every switch, coupling capacitors; drawn by `layout/filkor_pump.py` |
+| `filkor_clkgen` | CLK buffer, clock-gate flip-flop, RC-timed non-overlap, delayed phases DPHA and DPHB, a predriver for each coupling capacitor, comparator strobe |
+| `filkor_pump` | input switch from VDD, five inner stages, output switch, a C_LK bank at every switch, the final two stages of each plate driver, coupling capacitors; drawn by `layout/filkor_pump.py` |
 | `filkor_divider` | res_high_po string with the fixed tap FB, binary trim at the VSS end, compensation capacitors trimmed with the string |
 | `filkor_comparator` | StrongARM latch with an nMOS input pair and an SR latch |
 | `filkor_dickson` | pMOS Dickson pump with the same capacitors and well bias, for the comparison bench only |
@@ -50,7 +54,7 @@ records too long for ngspice: the calibration in a long run and the output again
 | EN | input | pump enable, active high |
 | REF | input | 1.2 V reference |
 | TRIM[3:0] | input | production trim code, nominal 8 |
-| CODE[1:0] | input | C_LK bank code (60, 80, 100 and 120 fF) |
+| CODE[1:0] | input | C_LK bank code (120, 180, 420 and 480 fF) |
 | OUT | output | program supply |
 | PUMP_ON | output | high for every enabled pump cycle |
 | CAL_LOAD | input | calibration sink on, from `filkor_cal`; pulled down inside, held low in the transistor benches |

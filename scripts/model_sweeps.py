@@ -61,7 +61,7 @@ def calibration_sweep():
         params_path = modelruns.write_parameters(env["folder"] / f"model_sink{scale:g}.params", params,
                                                  f"Filkor model parameters at {env['corner']}, sink x{scale:g}")
         for host_load in CALIBRATION_HOST_LOADS_A:
-            code, kept, excess = calibration.calibrate(env, binary, params_path, host_load)
+            code, kept, excess, _ = calibration.calibrate(env, binary, params_path, host_load)
             rows.append({"corner": env["corner"], "sink_ua": f"{scale * measured * 1e6:.1f}",
                          "host_load_during_ua": f"{host_load * 1e6:g}", "calibrated_code": code,
                          "cal_ok": int(kept), "count_excess_pct": f"{excess:.2f}"})

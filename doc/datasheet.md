@@ -3,194 +3,189 @@
 Filkor supplies 7.00 V at up to 100 uA for programming an embedded NOR flash. It runs from a 1.62 to
 1.98 V supply with a 20 MHz clock and a 1.2 V reference. The pump is a six-stage leakage-pulled-gate
 L-type charge pump. A StrongARM comparator stops the pump clock while a divided copy of OUT is above the
-reference, so OUT is held by pulse skipping. A start-up calibration picks the C_LK bank code that
-carries the most charge per cycle at the part's own corner and load.
+reference, so OUT is held by pulse skipping. A start-up calibration picks the C_LK bank code that needs
+the fewest pump cycles at the part's own corner.
 
-All figures come from ngspice with the SKY130 models, or from the real-number model where the table
-says so, and name the bench that made them. The pump core is drawn and simulated as extracted from its
-layout. The clock generator, divider, comparator and calibration sink are simulated as schematics.
+All figures come from ngspice with the SKY130 models, or from the real-number model where a row says
+so, and name the run that made them. The pump core is drawn and simulated as extracted from its layout
+(capacitance only; its wiring resistance is bounded by construction, below). The clock generator,
+divider, comparator and calibration sink are simulated as schematics with estimated wiring. Figures
+marked ⟨RUN⟩ come from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit
+⟨COMMIT⟩.
 
 ## Operation
 
 When EN rises, the clock generator starts to pass whole pump cycles. A cycle runs from one falling
-edge of CLK to the next. In the first half PHA and the drivers P2, P4 and P6 are high, and node 6 hands
-its charge to OUT. In the second half PHB and P1, P3 and P5 are high. About 10 ns after CLK rises, the
-comparator strobes and compares the divider tap FB with REF. If FB is above REF at the next falling edge
-of CLK, that cycle is skipped with both phases low. OUT therefore rises by one pulse of charge and
-droops under the load until the comparator asks for the next pulse. PUMP_ON is high for every enabled
-cycle.
+edge of CLK to the next. In the first half PHA and the plates of nodes 2, 4 and 6 are high, and node 6
+hands its charge to OUT. In the second half PHB and the plates of nodes 1, 3 and 5 are high. About
+10 ns after CLK rises, the comparator strobes and compares the divider tap FB with REF. If FB is above
+REF at the next falling edge of CLK, that cycle is skipped with both phases low. OUT therefore rises by
+one pulse of charge and droops under the load until the comparator asks for the next pulse. PUMP_ON is
+high for every enabled cycle.
 
 Each transfer switch is a pMOS whose gate is pulled down at turn-on by charge that a small capacitor
-C_LK takes from it (equation 1 of Chung and Shin, section 2):
+C_LK takes from it (Chung and Shin, New charge pump circuits for high output voltage and large current
+drivability, section 2):
 
     delta V_G = (2 VDD - VTN) x C_LK / C_G
 
-The drop, and so the switch's overdrive, holds until the switch turns off. The right C_LK depends on
-load and corner, so it is a 2-bit bank set by CODE[1:0], and `filkor_cal` chooses it once after reset.
+The drop, and so the switch's overdrive, holds until the switch turns off. The right C_LK moves with the
+corner, so it is a 2-bit bank set by CODE[1:0], and `filkor_cal` chooses the code once after reset.
+
+The clock generator makes the phases, the delayed phases DPHA and DPHB, and a predriver for each
+coupling capacitor. The final two stages of each plate driver sit in the pump beside their plate, so no
+net that carries a 20 pF edge leaves the pump.
 
 ## Pins
 
 `filkor_top` holds the analog blocks. `filkor_cal` is standard-cell logic placed beside it on the same
 supply and clock.
 
-| Pin | Block | Direction | Description |
-|---|---|---|---|
-| VDD, VSS | both | supply | 1.62 to 1.98 V |
-| CLK | both | input | 20 MHz clock |
-| EN | both | input | pump enable, active high; the first EN after reset also starts the calibration |
-| REF | `filkor_top` | input | 1.2 V reference |
-| TRIM[3:0] | `filkor_top` | input | production trim code, nominal 8 |
-| CODE[1:0] | `filkor_top` in, `filkor_cal` out | | C_LK bank code (60, 80, 100 and 120 fF) |
-| OUT | `filkor_top` | output | program supply |
-| PUMP_ON | `filkor_top` out, `filkor_cal` in | | high for every enabled pump cycle |
-| ABOVE | `filkor_top` out, `filkor_cal` in | | comparator decision, high while FB is above REF |
-| CAL_LOAD | `filkor_cal` out, `filkor_top` in | | turns on the 100 uA calibration sink on OUT; pulled down inside `filkor_top` |
-| RST_N | `filkor_cal` | input | asynchronous reset, active low, released on CLK |
-| DONE | `filkor_cal` | output | calibration finished |
-| CAL_OK | `filkor_cal` | output | with DONE, a code was kept; low if every code was dropped |
+| Pin | Block | Direction | Range | Description |
+|---|---|---|---|---|
+| VDD, VSS | both | supply | 1.62 to 1.98 V | supply and ground |
+| CLK | both | input | VSS to VDD | 20 MHz clock |
+| EN | both | input | VSS to VDD | pump enable, active high; the first EN after reset starts the calibration |
+| REF | `filkor_top` | input | 1.2 V | reference, into a 4 pF comparator input |
+| TRIM[3:0] | `filkor_top` | input | VSS to VDD | production trim code |
+| CODE[1:0] | `filkor_top` in, `filkor_cal` out | | VSS to VDD | C_LK bank code: 120, 180, 420 and 480 fF |
+| OUT | `filkor_top` | output | 0 to 7.14 V in regulation | program supply |
+| PUMP_ON | `filkor_top` out, `filkor_cal` in | | VSS to VDD | high for every enabled pump cycle |
+| ABOVE | `filkor_top` out, `filkor_cal` in | | VSS to VDD | comparator decision, high while FB is above REF |
+| CAL_LOAD | `filkor_cal` out, `filkor_top` in | | VSS to VDD | turns on the 100 uA calibration sink; pulled down inside `filkor_top` |
+| RST_N | `filkor_cal` | input | VSS to VDD | asynchronous reset, active low, released on CLK |
+| DONE | `filkor_cal` | output | VSS to VDD | calibration finished |
+| CAL_OK | `filkor_cal` | output | VSS to VDD | with DONE, a code was kept; low if every code was dropped |
+
+## Operating conditions
+
+| Condition | Value | Note |
+|---|---|---|
+| Supply VDD | 1.62 to 1.98 V | fed in the benches through 0.2 Ohm; the plate drivers take their charge in 0.2 ns edges, so decouple VDD at the pump |
+| Temperature | -40 to 125 C | |
+| CLK | 20 MHz, 50% duty cycle, edges of 1 ns | the comparator strobes 10 ns after the rising edge and the gate decides at the falling edge |
+| REF | 1.2 V, source impedance up to 1 kOhm with 5 pF to VSS | as in the benches; REF's error scales OUT directly |
+| Load on OUT | 0 to 100 uA | 200 uA holds at tt on the model (below) |
+| Capacitance on OUT | at least 100 pF | the ripple goes as the inverse of it: the ⟨RIPPLE_FAST⟩ mV at fast with 100 pF becomes about ⟨RIPPLE_85⟩ mV at 85 pF, the least for the 250 mV limit (from the ripple at 100 pF) |
+| Host load after calibration | apply after DONE | the calibration ranks the codes under its own sink |
+| TRIM | the production code | set once at 27 C and 1.8 V |
 
 ## Electrical characteristics
 
-From the sign-off run that CI makes of `signoff/filkor.toml` at commit bb35b40, with 100 uA and 100 pF
-on OUT and the production trim. The pump is extracted from its layout, and the clock generator,
-divider, comparator and calibration sink are schematics. Rows marked model come from the real-number
-model with that corner's block runs. Where a figure depends on CODE, the worst of the judged codes is
-given: the reset code CODE 1, the code with the fewest enabled cycles, and any code within 5% of its
-count.
+With 100 uA and 100 pF on OUT, the production trim and the codes the rows judge (the reset code
+CODE 0, the code with the fewest enabled cycles, and any code within 5% of its count), unless a row
+says otherwise. Least and greatest are over the three corners and, where marked, the eight mismatch
+samples at each. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, low R and C) and fast (ff,
+1.98 V, 125 C, high R and C).
 
-| Parameter | Condition | tt | slow | fast | Limit | Bench |
+| Parameter | Condition | Least | Typical (tt) | Greatest | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Mean output | after trim | 7.017 V | 6.989 V | 7.033 V | 7.00 V +/-2% | `regulation` |
-| Mean output, 8 mismatch samples | CODE 1 | 6.949 to 7.020 V over the three corners | | | 7.00 V +/-2% | `regulation` |
-| Error before trim, 8 samples | TRIM 8, 27 C, 1.8 V | -0.41 to +0.58% over the three corners | | | reported | `regulation` |
-| Start-up | EN to mean within 2% | 3.95 us | 6.96 us | 4.05 us | 10 us | `regulation` |
-| Ripple | peak to peak | 174 mV | 125 mV | 184 mV | 250 mV | `regulation` |
-| Supply power | in regulation | 2.17 mW | 2.14 mW | 2.48 mW | 3.4 mW at tt | `regulation` |
-| Least margin to a device rating | whole run, every code | 1.18 V | 1.28 V | 1.18 V | 0 V | `regulation` |
-| Unregulated output | clock never gated | 10.19 to 10.28 V | 8.85 V (-40 C), 8.53 V (125 C) | 11.18 to 11.24 V | 7.6 V at slow | `unregulated`; tt and fast from `model_agreement` |
-| Least rating margin, unregulated | clock never gated | | 0.80 V (-40 C), 0.98 V (125 C) | | 0 V at slow | `unregulated` |
-| Advantage over a Dickson pump | same capacitors, unregulated | 5.98 V | | | 3.0 V | `dickson` |
-| Model against transistors | unregulated, CODE 1 and 3 | 4.9 mV | 6.2 mV | 4.0 mV | 150 mV | `model_agreement` |
-| Calibrated code's enabled cycles over the best code's | 1 ms, model | 0.00% | 0.00% | 0.00% | 5% | `calibration` |
-| Mean output, model | 100 uA, CODE 1 | 7.020 V | | | 7.00 V +/-2% (own row) | `model_regulation` |
-| Mean output, model | 200 uA, CODE 1 | 6.970 V | | | 7.00 V +/-2% (stretch) | `model_regulation` |
-| Calibration sink | OUT 5 to 8 V, CAL_LOAD high | 102.4 to 105.4 uA | 89.8 to 101.8 uA | 108.7 to 109.0 uA | 80 to 120 uA (own row) | `calload` |
-| Calibration sink off | OUT 0 to 10.9 V, CAL_LOAD low or open | 0.63 nA | 0.67 nA | 18.6 nA | 1000 nA (own row) | `calload` |
-| Least gate and leak node | first 0.8 us after EN | -0.72 V | -0.81 V | -0.45 V | -0.3 V (own target, missed) | `startup_gates` |
-| Node 1 high level | OUT held at 7.0 V, worst code | 3.39 V | | | 3.3 V at tt (own target) | `stage_onestage` |
+⟨CHAR_TABLE⟩
 
-The unregulated output at tt and fast comes from the transistor runs of `model_agreement` at the codes
-it judges. There OUT passes what the devices are rated for (the least margin is -0.13 V at tt and -1.12 V at fast), which
-the specification does not ask of the unregulated output away from the slow corner. The Dickson
-comparison uses its own 8 us run at tt, which gives 9.55 V for the L-type pump against 3.57 V.
+Rows marked model come from the real-number model with each corner's own block runs. The unregulated
+output is held at slow only; at tt and fast the transistor runs of `model_agreement` give
+⟨UNREG_TT_FAST⟩.
 
 The gates and leak nodes of the output switch dip below -0.3 V in the first cycles after EN, while OUT
 is still near 0 V, because node 6 pulls the output switch's gate down through M1 and the first leak
-shares the gate with a freshly reset leak node. Three attempts are in the failure notes, and this is
-open.
+shares the gate with a freshly reset leak node. Three attempts are in the failure notes, and the dips
+stay open. They forward-bias the leak switches' n+ diffusions into the substrate for a short time; the
+charge is under Limits.
 
-Noise is an estimate from `comparator_noise`, run by `signoff sim` at the three corners, since the CI
-run at bb35b40 predates that bench. ngspice has no periodic noise analysis and its devices are silent in
-transient, so the comparator's noise comes from `.noise` around a state held like its first phase, and
-the divider's from `.noise` at its operating point with TRIM 8. Both are integrated from 1 Hz to 1/(2
-T), where T is the comparator's first phase, from the strobe until OP and ON leave VDD. The latch phase
-after it is left out. Figures are rms, for one decision.
+## Limits
 
-| | tt | slow | fast |
-|---|---|---|---|
-| First phase T | 0.53 ns | 0.70 ns | 0.42 ns |
-| Divider and FB wire, at the comparator's input | 29.7 uV | 27.0 uV | 33.5 uV |
-| Comparator, referred to its input | 349 uV | 273 uV | 472 uV |
-| Both, referred to OUT | 2.04 mV (0.029%) | 1.60 mV (0.023%) | 2.76 mV (0.039%) |
+| Quantity | Value | Note |
+|---|---|---|
+| Supply | 1.98 V | the 5 V devices of the analog blocks take more, but the calibration logic's 1.8 V cells are rated to 1.95 V (below) |
+| Any device against its rating, in regulation | least margin ⟨MARGIN_REG⟩ V | at fast, ⟨MARGIN_REG_DEVICE⟩ |
+| Loop fault (REF high, divider open or FB shorted), fast | OUT ⟨LF_OUT⟩ | ⟨LF_PAIRS⟩; nothing in the IP bounds OUT yet (from `unregulated` at fast, 1.98 V, outside CI, commit ⟨LF_COMMIT⟩) |
+| Unregulated output at slow | ⟨UNREG_SLOW⟩ | every device within its rating there (least margin ⟨MARGIN_UNREG⟩ V) |
+| Junction charge at start-up, from EN to the end of the dips | ⟨JUNCTION_CHARGE⟩ | n+ to substrate at the leak switches of stages 4, 5 and the output switch; peak ⟨JUNCTION_PEAK⟩ (`startup_gates`, every code) |
+| Calibration time | ⟨DONE_CYCLES⟩ cycles (⟨DONE_US⟩ us) after the first EN | when every code regulates |
+| Supply current with EN low | ⟨EN_LOW⟩ uA at tt | clock generator, strobe and comparator still clocked (`enable_cycle`) |
+| Area | pump core ⟨AREA_PUMP⟩ mm2; calibration logic 3,542 um2 of cells | the clock generator, divider, comparator and calibration sink are not drawn yet |
+
+The calibration logic is sky130hd standard cells of 1.8 V devices rated to 1.95 V. The supply's top
+end of 1.98 V is 30 mV beyond that rating. The logic is timed with the fastest Liberty views the kit
+has (ff at 1.95 V, 100 C and -40 C), so its hold slack at 1.98 V is not proven and stands on the 0.19 ns
+margin at ff 1.95 V. An integrator who runs VDD above 1.95 V should feed the logic from its own rail.
 
 ## C_LK bank
 
-Each bank is built from one 20 fF MIM unit: three units always on, one for CODE0 and two for CODE1, so
-the codes give 60, 80, 100 and 120 fF. The leak's charge grows with 2 VDD - VTN, while the loss at
-turn-off grows with the depth of the gate drop, so the best bank moves with the corner.
+The bank is placed from a sweep of the charge per enabled cycle into OUT held at 7.0 V against C_LK,
+on the strapped and extracted pump with the clock generator driving (`make bank-sweep`, commit
+⟨SWEEP_COMMIT⟩). Each point resizes the always-on segment of every switch, scaling its leak switch and
+the drawn grid's parasitic on D with the unit count.
 
-Charge per enabled cycle into OUT held at 7.0 V, from the CI run at bb35b40, extracted pump. The first
-table is `stage_onestage`, where ideal phases through 10 Ohm drive the pump. The second is the pulse
-runs that `calibration` makes for the model, where the clock generator drives it.
+![Charge per enabled cycle against C_LK at four corners, extracted pump](bank_sweep.png)
 
-| CODE | C_LK | tt | slow | fast |
-|---|---|---|---|---|
-| 0 | 60 fF | 13.00 pC | 9.13 pC | 13.56 pC |
-| 1 | 80 fF | 13.72 pC | 9.18 pC | 14.81 pC |
-| 2 | 100 fF | 14.06 pC | 8.91 pC | 15.73 pC |
-| 3 | 120 fF | 14.26 pC | 8.83 pC | 16.28 pC |
+⟨SWEEP_TABLE⟩
 
-| CODE | tt | slow | fast |
-|---|---|---|---|
-| 0 | 13.96 pC | 9.98 pC | 14.20 pC |
-| 1 | 14.81 pC | 10.58 pC | 15.55 pC |
-| 2 | 15.27 pC | 10.59 pC | 16.61 pC |
-| 3 | 15.47 pC | 10.61 pC | 17.08 pC |
+The optimum moves from 100 fF at slow -40 C to 340 fF at fast, and under 80 fF the chain at slow -40 C
+no longer holds: at 40 fF it was still running down after 16 cycles. The four codes are chosen so that
+the best code at slow -40 C is the reset code and the best code at tt and at fast is an inner one:
 
-With ideal phases CODE 1 is the best at slow, and it is the reset code. With the clock generator the
-slow corner's codes 1 to 3 lie within 0.3% of each other. The load and divider take about 5.2 pC a
-cycle. The gate drop of stage 3 at turn-on is 1.92 to 2.35 V at tt, where equation 1 with a 0.2 pF gate
-node gives 0.82 to 1.64 V. The measured drop also holds the gate's coupling to node k+1 as it falls,
-and the clamp diodes limit the source-gate voltage near 2.7 V, so equation 1 only follows it at fast
-(1.06 to 1.53 V against 0.97 to 1.93 V).
+| CODE | C_LK | Units (base, CODE0, CODE1) | tt | slow -40 C | slow 125 C | fast |
+|---|---|---|---|---|---|---|
+⟨CODE_TABLE⟩
+
+Each unit is a 3.04 um MIM of 20 fF on its own plates at one pitch, with a ring of dummy units round
+the grid, so every unit sees the same surroundings. From the extraction, each unit puts 2.4 fF on its
+leak node D, and each segment adds about 8.7 fF of its own wiring and switch.
 
 ## Calibration
 
 `filkor_cal` calibrates once, on the first EN after reset. It turns on the calibration sink and takes
-the codes in the order 1, 2, 3, 0, so start-up runs under the reset code. For each code it waits for
-the first ABOVE, lets the loop settle for 64 cycles and then counts the cycles with PUMP_ON high over a
-window of 1024 cycles. A code that never brings ABOVE within 1024 cycles, or whose window is full, is
-dropped. The code with strictly the fewest enabled cycles is kept, so a tie keeps the earlier code.
-At the end the sink turns off, CODE holds the kept code until the next reset, and DONE and CAL_OK rise.
+the codes in the order 0, 1, 2, 3, starting with the reset code, so start-up runs under the reset code.
+For each code it waits for the first ABOVE, lets the loop settle for 64 cycles and then counts the
+cycles with PUMP_ON high over a window of 1024 cycles. A code that never brings ABOVE within 1024
+cycles, or whose window is full, is dropped. The code with strictly the fewest enabled cycles is kept,
+so a tie keeps the earlier code. At the end the sink turns off, CODE holds the kept code until the next
+reset, and DONE and CAL_OK rise.
 
 | State | CODE | CAL_LOAD | Leaves when |
 |---|---|---|---|
-| IDLE | 1 | 0 | EN, after its two-flop synchroniser, is high |
+| IDLE | 0 | 0 | EN, after its two-flop synchroniser, is high |
 | WAIT_ABOVE | code under test | 1 | ABOVE is sampled high, or 1024 cycles pass (code dropped) |
 | SETTLING | code under test | 1 | 64 cycles pass |
 | COUNTING | code under test | 1 | 1024 cycles pass; the count is judged and the next code taken |
-| FINISHED | kept code, or 1 | 0 | RST_N only; DONE is high |
+| FINISHED | kept code, or 0 | 0 | RST_N only; DONE is high |
 
-EN low before FINISHED returns the logic to IDLE with CODE 1 and the sink off, and the calibration
+EN low before FINISHED returns the logic to IDLE with CODE 0 and the sink off, and the calibration
 starts again at the next EN. PUMP_ON and ABOVE are sampled on the rising edge of CLK, 25 ns from their
-changes. A calibration takes 4,400 cycles (220 us) when every code regulates.
+changes.
+
+`calibration` runs the logic on the model at each corner (⟨RUN⟩). The logic calibrates without host
+load, and then every code is held in turn and counted over 1 ms (20,000 cycles) under the 100 uA host
+load. The table gives each fixed code's enabled cycles over the best code's:
+
+| Corner | Code kept | Cycles to DONE | CODE 0 | CODE 1 | CODE 2 | CODE 3 | Calibrated |
+|---|---|---|---|---|---|---|---|
+⟨CAL_TABLE⟩
+
+⟨CAL_GAIN⟩
+
+The counts in the logic's own window were repeated over eight start phases, one cycle apart, under
+the sink: ⟨SPREAD⟩.
 
 The host must apply its programming load only after DONE. The calibration ranks the codes under the
 sink, which stands for the programming load, and a load that changes during the windows can rank them
-wrongly. With the host load already on, the slow corner cannot carry the sink as well, and at 1.2 times
-the sink every code is dropped, so DONE rises with CAL_OK low and CODE 1.
-
-`calibration` runs the logic on the model at each corner of the CI run at bb35b40. The logic calibrates
-without host load, and then every code is held in turn and counted over 1 ms (20,000 cycles) under the
-100 uA host load:
-
-| Corner | Sink | Code kept | Cycles to DONE | Enabled cycles of the kept code | Over the best code |
-|---|---|---|---|---|---|
-| tt | 102.7 uA | 3 | 4,396 | 6,484 | 0.00% |
-| slow | 92.9 uA | 1 | 4,409 | 9,539 | 0.00% |
-| fast | 108.8 uA | 3 | 4,398 | 5,814 | 0.00% |
-
-`make model-sweeps` (commit be64e91, model) repeats it with the sink at 0.8, 1 and 1.2 times its level
-and with the 100 uA host load absent or already present during calibration. The kept code is within
-0.15% of the best in all 18 cases. In one case the logic keeps nothing: at slow with 1.2 times the sink
-and the host load present, the pump cannot carry 211 uA, every code is dropped, and DONE rises with
-CAL_OK low and CODE 1 (itself within 0.15% of the best). At tt and fast every case keeps CODE 3.
+wrongly.
 
 The logic's testbench (`cal_logic`, Icarus, on the model) passes its eight cases: a code that wins by
 about 1%, a tie, a code that never regulates, every code failing, a load step during a window, EN
 dropping mid-calibration, a reset in every state and EN pulsing after DONE. The reset test makes 616
 checks across seven resets, four of them with EN, PUMP_ON and ABOVE unknown, and finds no unknown
-output. Through the stock OpenROAD flow on sky130hd the logic has 19.74 ns of setup slack and 0.20 ns
-of hold slack at the slow and fast Liberty corners with a 5% derate, and no route or antenna
-violation.
+output. Through the stock OpenROAD flow on sky130hd the logic has ⟨SETUP⟩ ns of setup slack and
+⟨HOLD⟩ ns of hold slack at the slow (ss, 1.60 V, -40 C), fast (ff, 1.95 V, 100 C) and fast cold (ff,
+1.95 V, -40 C) Liberty views with a 5% derate, and no route or antenna violation.
 
 ## Production trim
 
 TRIM[3:0] shorts binary-weighted segments at the VSS end of the string. The divider is trimmed once, at
-27 C and 1.8 V, with CODE 1 and the 100 uA load. The tester measures the mean of OUT at TRIM 8, predicts
-every other code from the divider's tap ratio and programs the code closest to 7.00 V. The code is then
-held at every supply and temperature. The prediction was within 6 mV of a run at the predicted code in
-the mismatch samples, against a step of 30 to 38 mV. OUT that puts FB at 1.2 V, from the divider's tap
+27 C and 1.8 V, with the reset code and the 100 uA load. The tester measures the mean of OUT at TRIM 8,
+predicts every other code from the divider's tap ratio and programs the code closest to 7.00 V. The
+code is then held at every supply and temperature. OUT that puts FB at 1.2 V, from the divider's tap
 ratio at tt:
 
 | TRIM | OUT | TRIM | OUT |
@@ -207,34 +202,47 @@ ratio at tt:
 The step is 30 to 38 mV (0.45 to 0.52%) and grows toward the high codes because OUT goes as the inverse
 of the lower leg.
 
+## Accuracy
+
+The mean of OUT after trim over the three corners and eight mismatch samples each lies between
+⟨MEAN_LOW⟩ and ⟨MEAN_HIGH⟩ V (⟨RUN⟩). Before trim the error lies within ⟨UNTRIMMED⟩. The budget
+behind it, per source:
+
+| Source | Estimate | From |
+|---|---|---|
+| Trim step | +/-0.25% | half the 0.5% step |
+| Comparator offset after trim, its drift over temperature and supply | about 0.3% | `comparator_offset.sp` across the corners |
+| Ripple against its mean | up to 0.35% | the regulated runs |
+| Resistor ratio | 0.2% | matching of the string |
+| Tap settling at the strobe | under 0.01% | `divider_step`, 0.2 mV worst |
+| Noise of divider and comparator | 0.023 to 0.039% rms a decision | `comparator_noise.sp`: 274, 351 and 473 uV rms at FB at slow, tt and fast, an estimate from `.noise` |
+
+The noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in
+transient, so the deck takes the divider's noise at FB over the comparator's band and the StrongARM's
+input pair held in its integration phase, over a band of one over twice that phase (0.42 to 0.70 ns).
+The comparator's own noise dominates. Averaged over the many decisions that set the mean, it moves the
+mean far less than its rms value.
+
+`regulation` also counts the comparator's decisions against the sign of FB - REF less its offset,
+wherever that exceeds 1 mV at the strobe: none at any corner. With the simulator's steps allowed to
+2 ns the same run at fast counts four, which is why the benches hold the step to 1 ns.
+
 ## Start-up and ripple
 
 ![Start-up and regulation at the typical corner, extracted pump](startup_ripple.png)
 
-The plot is made by `make plots` (`scripts/datasheet_plots.py`) from a whole-circuit run at tt with
-TRIM 8 and CODE 1, extracted pump.
+The plot is made by `make plots` (`scripts/datasheet_plots.py`, commit ⟨PLOT_COMMIT⟩) from a
+whole-circuit run at tt with TRIM 8 and the reset code, extracted pump.
 
 ## Output against load
 
 ![Mean output, ripple and enabled share against load on the model](model_load.png)
 
-From `make model-sweeps` at commit be64e91 (`scripts/model_sweeps.py`, which also draws the plot), on
-the model with nominal TRIM, each corner's parameters from its own block runs and every code held. The
-sweep is on the model only, so it shows the loop's behaviour and not the transistors' stress.
+From `make model-sweeps` at commit ⟨MS_COMMIT⟩ (`scripts/model_sweeps.py`, which also draws the plot),
+on the model with nominal TRIM, each corner's parameters from its own block runs and every code held.
+The sweep is on the model only, so it shows the loop's behaviour and not the transistors' stress.
 
-| Load | tt mean, ripple | slow mean, ripple | fast mean, ripple |
-|---|---|---|---|
-| 0 uA | 7.073 to 7.080 V, 144 to 159 mV | 7.050 to 7.057 V, 103 to 110 mV | 7.077 to 7.084 V, 146 to 175 mV |
-| 100 uA | 7.022 to 7.031 V, 193 to 209 mV | 6.998 to 7.005 V, 150 to 160 mV | 7.022 to 7.038 V, 196 to 219 mV |
-| 150 uA | 6.994 to 7.006 V, 152 to 234 mV | 6.973 to 6.979 V, 173 to 182 mV | 6.993 to 7.013 V, 216 to 250 mV |
-| 200 uA | 6.959 to 6.975 V, 201 to 255 mV | 6.926 to 6.955 V, 100 to 206 mV | 6.964 to 6.984 V, 228 to 266 mV |
-| 250 uA | 6.944 to 6.956 V, 251 to 272 mV | 5.94 to 6.34 V, not regulating | 6.946 to 6.959 V, 261 to 290 mV |
-
-The mean falls by about 0.5 mV per uA of load. The pump runs out of charge at slow between 200 and
-250 uA: at 200 uA CODE 0 is already enabled in every cycle, and at 250 uA no code holds 7 V. From
-150 uA at fast and 200 uA at tt, the ripple of the strongest codes passes 250 mV. Both are outside the
-specification's 100 uA load, where the transistor runs give the ripple row.
-
+⟨LOAD_TABLE⟩
 
 ## Model
 
@@ -254,48 +262,64 @@ falling edge.
 |---|---|
 | C | AC current of one 20 pF stage MIM at 1 MHz, at the corner |
 | Cp | extracted capacitance on stage nodes n2 to n6, without the node's own phase and midpoint |
-| effective step and series loss, per code | charge per cycle into OUT held at 7.0 V and near the corner's unregulated output (10.2, 8.8 and 11.2 V at tt, slow and fast), clock generator driving the extracted pump |
+| effective step and series loss, per code | charge per cycle into OUT held at 7.0 V and at a per-corner upper level (10.2, 8.8 and 11.2 V at tt, slow and fast), clock generator driving the extracted pump |
 | first-pulse ratio, per code | the isolated pulse after two stopped cycles, at 7.0 V |
 | divider ratio and current | operating point at 7.0 V, TRIM 8 |
 | comparator offset | `comparator_offset.sp` at the corner |
 | calibration sink | operating point of `filkor_calload` at 7.0 V with CAL_LOAD high |
 
-Every model bench makes these block runs at its own corner. A first fit through 6.5 and 7.5 V put the
-model 0.2 to 4.4 V above the transistors' unregulated output, because the charge falls faster above
-7.5 V, so the upper level now sits near the unregulated output (see the failure notes).
-
+The upper fit level was typed from an earlier pump's unregulated outputs, so the agreement row is
+close to a fit point at tt and slow and ⟨AGREEMENT_FAST⟩ mV away from the transistors at fast, where
+the new bank's output sits lower. The model's rebuild on per-stage block runs is the next step.
 
 ## Layout
 
-The pump core is drawn by `layout/filkor_pump.py` with klayout.db. It is 659.1 x 386.7 um (254,866 um2),
-with zero DRC errors in the kit's KLayout deck and Magic's rules and an LVS match. The six stages are
-one cell placed in one orientation, every C_LK bank is built from one 3.04 um unit MIM with a dummy
-column at each end, and the coupling capacitors are arrays of 33.34 um units (27 for the 60 pF of node 1,
-9 for each 20 pF, 18 for each 40 pF half) with a dummy column at each end of the array. The extracted
-pump costs about 1.3 times the schematic's CPU time. The calibration logic is routed by the stock
-OpenROAD flow (`cal_flow`) in 3,542 um2 of cells at 43% utilisation. The clock generator, divider, comparator and calibration
-sink are not drawn yet.
+The pump core is drawn by `layout/filkor_pump.py` with klayout.db. It is ⟨LAYOUT_SIZE⟩, with zero DRC
+errors in the kit's KLayout deck and in Magic's rules and an LVS match. From the top: the coupling MIM
+array (unit arrays of 33.34 um, 27 units for the 60 pF of node 1, 9 for each 20 pF, 18 for each 40 pF
+half, a dummy column at each end, the midpoint resistors under the series pairs), the row of plate
+drivers under their plates, the VDD and VSS straps, the met4 lane that joins each chain node to its two
+stages, the signal channel and the row of stages. The extracted pump holds 252 transistors; the
+drivers are drawn in fingers of up to 94 um to keep it so.
+
+Extraction takes capacitance only, so the wiring resistance is held negligible by construction: every
+net that carries edge or output current runs on met3 or met4 straps. The layout script writes the
+worst path of each net from its drawn squares (met3 and met4 0.047, met1 and met2 0.125 Ohm a square)
+and its via cuts (via1 4.5, via2 and via3 3.41 Ohm each):
+
+| Net | Path | Worst resistance |
+|---|---|---|
+⟨WIRING_TABLE⟩
+
+With these resistances added to the pump schematic at every connection (`make wiring-check`,
+commit ⟨WIRING_COMMIT⟩), the one-stage charge per cycle at 7.0 V falls by ⟨WIRING_CHANGE⟩, within the
+3% the wiring is held to. Between the blocks, `filkor_top.spice` carries 4 Ohm and 100 fF on each
+phase and predriver net, 0.3 to 0.6 Ohm on the supplies and 1.2 Ohm on OUT, for an assembly with the
+clock generator beside the pump's driver row.
+
+The calibration logic is routed by the stock OpenROAD flow (`cal_flow`) in 3,542 um2 of cells. The
+clock generator, divider, comparator and calibration sink are not drawn yet.
 
 ![Pump core](filkor_pump_layout.png)
 
 ## Crossings
 
-Each block's shortest bench was run at the crossings of the ranges (`make crossings`). The divider,
-comparator and pump hold their targets at all four. The clock generator's RC-timed windows are missed
-where the passives run against the transistors (gap 3.9 ns and STROBE 16.5 ns after CLK at ss with high
-R and C, gap 1.03 ns at ff with low R and C). The phases never overlap there, but the whole circuit has
-not been run at those crossings. The table is in the design review.
+Each block's shortest bench was run at the crossings of the ranges (`make crossings`, commit
+⟨CROSS_COMMIT⟩, pump extracted). The divider, comparator and pump hold their targets at all four. The
+clock generator's RC-timed windows are missed where the passives run against the transistors: at ss with
+high R and C the gap reaches 3.8 ns, DPHx falls 3.9 ns after its phase and STROBE comes 16.5 ns after
+CLK; at ff with low R and C the gap is 1.39 ns and STROBE 7.7 ns after CLK. The phases never overlap
+there, but the whole circuit has not been run at those crossings. The table is in the design review.
 
 ## Departures from the published design
 
 The published pump was built in a 1 um process with an 18 nm gate oxide and MOS coupling capacitors.
 Filkor differs in three ways:
 
-- Every transistor is a 5 V g5v0d10v5 device. The 1.8 V devices of SKY130 are rated to 1.95 V, below
-  the 1.98 V supply, and most pump nodes are far above the supply anyway.
+- Every transistor of the analog blocks is a 5 V g5v0d10v5 device. The 1.8 V devices of SKY130 are
+  rated to 1.95 V, below the 1.98 V supply, and most pump nodes are far above the supply anyway.
 - The coupling capacitors are cap_mim_m3_1, which are linear and have no threshold, in place of MOS
   capacitors. The MIM is rated to 5.0 V, so every capacitor that could see more (stages 4 to 6)
   is two MIMs in series with a resistor pair holding the midpoint halfway.
-- C_LK is a 2-bit bank instead of a fixed capacitor, because its best value moves with load and
-  corner. The bank is set on pins in the transistor benches and by the start-up calibration in the
-  product.
+- C_LK is a 2-bit bank instead of a fixed capacitor, because its best value moves with the corner. The
+  bank is set on pins in the transistor benches and by the start-up calibration in the product.

@@ -12,11 +12,6 @@ BCLAMP clamp 0 I=0.02*max(v(clamp)-6.98,0)
 + v(xdut.m4)={(vdd+3.79*(7-vdd)/5.2+vdd/2)/2} v(xdut.m5)={(vdd+4.79*(7-vdd)/5.2+vdd/2)/2}
 + v(xdut.m6)={(vdd+5.79*(7-vdd)/5.2+vdd/2)/2}
 
-* Gate node of a stage (M1, M3, the clamp diode and the leak drains), from the slope of the
-* measured drop against C_LK at tt
-.param cgate=0.2p
-.param clk_unit=20.5f
-
 .save v(VDD) i(VDD) v(OUT) i(VLOAD) i(VCLAMP) v(xdut.gate3) v(xdut.xs3.d)
 .save v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6)
 .save v(xdut.xsin.gt) v(xdut.gate1) v(xdut.gate2) v(xdut.gate4) v(xdut.gate5) v(xdut.gate_out)
@@ -56,7 +51,9 @@ while code < 4
   let vtn = vsup - dlevel
   let codebit1 = floor(code / 2)
   let codebit0 = code - 2 * codebit1
-  let clk = (3 + codebit0 + 2 * codebit1) * 20.5e-15
+  * units of the bank: six always on, three for CODE0 and fifteen for CODE1
+  let clk = (6 + 3 * codebit0 + 15 * codebit1) * 20.5e-15
+  * equation 1 with a 0.2 pF gate node (M1, M3, the clamp diode and the leak drains)
   let eq1 = clk * (2 * vsup - vtn) / 0.2e-12
 
   * node 1 high level while PHB is high and node 1 hands its charge on

@@ -4,8 +4,9 @@ Filkor design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the specification
 and the plan. They worked concrete cases by hand and reported the faults they could show. The plan was
 fixed for each finding below and no requirement was eased. The last column gives the run that covers
-each finding and its result so far. Results are from the schematic (no extracted layout yet) and name
-the bench that made them.
+each finding and its result in the sign-off run at 5637e74, with the pump extracted and the other
+blocks as schematics, and names the bench that made it. Where a fix was later replaced, the row says
+what stands now.
 
 Findings on the plan
 --------------------
@@ -18,55 +19,64 @@ Findings on the plan
      - Failing case
      - Severity
      - Fix
-     - Run that covers it, and its result so far
+     - Run that covers it, and its result
    * - 1
      - The C_LK charge comes out of C_G alone, so an oversized bank collapses GT and D toward 0 V
        and gives M1 7 to 8 V of Vsg.
      - high
      - Bank sized by equation 1 for the real C_G, two-diode clamp from node k to GT that holds Vsg
        near 2.7 V.
-     - ``stage_onestage`` at tt and fast, every CODE. The bank is 180 fF plus 10 and 20 fF, sized by equation 1 for a gate node of 0.38 pF (0.2 pF was assumed in the plan). Gate drop 1.89 to 2.09 V at tt against 1.91 to 2.12 V from equation 1, largest Vsg 2.94 V at tt and 3.18 V at fast. Least GT and D reach -0.68 and -0.70 V at tt (-0.51 and -0.57 V at fast) during start-up while OUT is below about 1.6 V, so this is still open; settled they stay above -0.2 V.
+     - ``stage_onestage`` at tt, slow and fast, every CODE (sign-off run at 5637e74, extracted pump): the bank is now 120 to 480 fF
+       (V1), the gate drop of stage 3 at turn-on 2.54 to 3.94 V at tt, and the largest source-gate
+       voltage 3.57 V at tt and 3.98 V at fast, under the 5.5 V rating. The start-up dips are R4's.
    * - 2
      - A stopped clock let the delayed phase fall with the leak switch off, pushing D to -VDD.
      - high
      - DPHA and DPHB fall a fixed delay after the opposite phase rises and rise as it falls, so both
        stay high while the clock is stopped.
-     - ``gated`` at tt, one cycle on and three off, every CODE. Met: least V(D) -0.11 V, an isolated pulse carries 0.979 to 0.986 of a continuous cycle (12.3 pC against 12.55 pC).
+     - ``gated`` at tt, one cycle on and three off, every CODE. Met (sign-off run at 5637e74, extracted pump): least V(D) -0.10 V, an
+       isolated pulse carries 0.996 to 1.007 of a continuous cycle.
    * - 3
      - The input switch never turns off cleanly because its source never falls.
      - high
      - Own input subcircuit, M3 gated by PHA, two 100/0.5 um devices and a fixed leak.
-     - ``pump_unregulated`` at tt, every CODE. Node 1 averages 3.17 V while PHB is high (target 3.3 V), so this is still open. The reverse charge through the input switch is 0.12 to 0.35 pC a cycle, under the 1 pC target.
+     - ``stage_onestage`` at tt, every CODE. Met (sign-off run at 5637e74, extracted pump): node 1's high level 3.33 V against its
+       3.3 V target (R3). The reverse charge into VDD is no longer measured, since VDD now also feeds the
+       plate drivers inside the pump (failure notes).
    * - 4
      - With EN low the chain holds its charge while the load drains OUT, overstressing the output
        switch and the well bias.
      - high
      - Forward diode-connected pMOS across every switch in its own well, and a bench load that stops
        at 0 V.
-     - ``enable_cycle`` at tt: EN high, low for 20 us, high again. Met: least margin 1.22 V (M3 of stage 5, 4.28 V of Vgs), OUT drains to 0 V and the chain follows it.
+     - ``enable_cycle`` at tt: EN high, low for 20 us, high again. Met (sign-off run at 5637e74, extracted pump): least margin
+       0.93 V, OUT drains to 0 V and the chain follows it.
    * - 5
      - A trim multiplexer at 1.2 V has no gate drive, so the tap settles in 20 to 50 ns and the
        kickback dips it.
      - medium
      - One fixed tap, nMOS trim switches at the VSS end, compensated divider (1 pF from OUT, 5 pF to
        VSS, trimmed with the string), strobe 10 ns after CLK rises.
-     - ``divider_step`` at tt, slow and fast, every TRIM code. Met: worst tap error 0.17, 0.19 and 0.10 mV at tt, slow and fast.
+     - ``divider_step`` at tt, slow and fast, every TRIM code. Met (sign-off run at 5637e74, extracted pump): worst tap error
+       0.17, 0.19 and 0.09 mV at tt, slow and fast.
    * - 6
      - Ripple at fast has no margin, and the calibration picks the code with the largest pulse.
      - medium
-     - 40 pF on OUT, output switch as strong as the inner ones, every CODE run at each point without
-       mismatch and the worst printed.
-     - ``regulation`` at every corner and CODE, design target 230 mV. Worst over the codes 111 mV at tt and 135 mV at fast, under the 230 mV target. At slow the run ends before start-up, so its 1282 mV is the ramp and the row stays open.
+     - 40 pF on OUT at review; it was removed later for start-up (R3), and the 100 pF load alone holds
+       the ripple. Every CODE runs at each point without mismatch and the judged codes are printed (F3).
+     - ``regulation`` at every corner and CODE, design target 230 mV. Met (sign-off run at 5637e74, extracted pump): worst over the
+       judged codes 166, 129 and 214 mV at tt, slow and fast.
    * - 7
      - The unregulated budget left out the divider, the low MIM corner and the output switch at 125 C.
      - medium
      - 2 MOhm compensated divider, strong output switch, budget recomputed.
-     - ``unregulated`` at slow, -40 and 125 C, every CODE. 7.51 V at -40 C (CODE 0, still rising at the end of the 20 us run) and 7.66 V at 125 C, so -40 C is still open.
+     - ``unregulated`` at slow, -40 and 125 C, every CODE. Met (sign-off run at 5637e74, extracted pump): 8.70 V at -40 C and 8.51 V
+       at 125 C on the reset code, and 7.93 V or more on every code.
    * - 8
      - The power budget left out about 0.5 mW of C_LK drive, leak charge and well swing.
      - low
      - Budget recomputed.
-     - ``regulation`` supply_power row at tt. Met: 2.66 mW at tt, worst code.
+     - ``regulation`` supply_power row at tt. Met (sign-off run at 5637e74, extracted pump): 2.70 mW at tt, worst of the four codes.
    * - 9
      - A four-run binary trim search can leave a whole 0.5% step.
      - low
@@ -77,13 +87,14 @@ Findings on the plan
      - The CPU budget rested on an untested run time.
      - low
      - None needed at review.
-     - CPU time of one regulation point, in the regulation bench log. A regulation point at tt without mismatch took 1089 s of ngspice time (one trim run and four 13 us corner runs), 1425 s at slow (two trim runs). The whole sign-off took 330 core-minutes and 48 minutes on 8 cores, above the 30 minutes aimed at.
+     - CPU time of every bench, in the README, from the CI run at the same commit.
    * - --
      - At ss and -40 C, VTN + abs(VTP) of the comparator is above the supply, so a small input may
        resolve slowly.
      - (no fault shown)
      - Weak always-on pMOS keepers on the latch outputs.
-     - ``comparator_resolve`` at tt, slow and fast with a 0.1 mV input. Met: 3.8, 6.1 and 2.5 ns at tt, slow and fast.
+     - ``comparator_resolve`` at tt, slow and fast with a 0.1 mV input. Met (sign-off run at 5637e74, extracted pump): 3.85, 6.06
+       and 2.54 ns at tt, slow and fast.
 
 
 Calibration load
@@ -228,11 +239,13 @@ that never reaches ABOVE (its time-out is seven times the slow start-up), ties, 
 counts at fast to 600 at slow), the counter widths, the sampling of PUMP_ON and ABOVE (25 ns of setup
 each), and a calibration time of 205 to 422 us. A load that changes during calibration can pick a
 code 17% worse at fast, so the result holds only when the host applies its load after DONE. The
-datasheet states that rule. The codes are now taken from the reset code on (1, 2, 3, 0), so start-up
+datasheet states that rule. The codes are taken from the reset code on, so start-up
 runs under the reset code, which the start-up row already covers.
 
-In the CI run at bb35b40 ``cal_logic`` passes all eight of its cases and the reset test, and
-``cal_flow`` routes the logic with 19.74 ns of setup slack, 0.20 ns of hold slack and no violation.
+In the sign-off run at 5637e74 ``cal_logic`` passes all eight of its cases and the reset test, and
+``cal_flow`` routes the logic with 19.72 ns of setup slack and 0.19 ns of hold slack over the slow,
+fast and fast-cold Liberty views, and no violation. The reset code is now CODE 0 (V1), so the codes
+are taken as 0, 1, 2, 3.
 
 
 Review of the whole circuit as first landed
@@ -261,16 +274,20 @@ both configurations that CI makes.
      - No capacitor from a gate node to a clock phase. M1 18 um and M3 20 um, bank resized for the
        smaller gate node. The hybrid's figures are in the failure notes.
      - ``stage_onestage`` at tt, slow and fast prints the gate drop of stage 3 at turn-on for each
-       code beside equation 1 with a 0.2 pF gate node (Extracted pump, CODE 0 to 3: 1.92 to 2.35 V at tt against 0.82 to 1.64 V from equation 1, 2.13 to 3.00 V at slow against 0.69 to 1.37 V, and 1.06 to 1.53 V at fast against 0.97 to 1.93 V. The measured drop also holds the gate's coupling to node k+1 falling at turn-on, and the clamp diodes stop it near 2.7 V of Vsg (2.49 to 2.76 V measured), so equation 1 only follows it at fast).
+       code beside equation 1 with a 0.2 pF gate node (sign-off run at 5637e74, extracted pump, CODE 0 to 3): 2.54 to 3.94 V at tt
+       against 1.65 to 6.48 V from equation 1, 2.75 to 3.91 V at slow and 1.87 to 3.58 V at fast. The
+       clamp diodes stop the source-gate voltage near 3 to 4 V, so equation 1 only follows the small
+       codes; the larger codes pull more charge through the clamp instead of a deeper drop.
    * - R2
      - The bank of 180 to 210 fF spanned 8%, so every code gave nearly the same charge and the
        calibration had nothing to choose.
      - high
-     - Bank of 60, 80, 100 and 120 fF in 20 fF units. The best code moves from CODE 1 at slow to
-       CODE 3 at tt and fast, and the end codes lose more than 5% against the best at fast.
-       The reset code is CODE 1, the best at slow since node 1 took 60 pF (CODE 0 before).
+     - Bank of 60, 80, 100 and 120 fF at the time, which still did not bracket the optimum (V1). Now
+       120, 180, 420 and 480 fF from the sweep of the strapped and extracted pump, reset code CODE 0.
      - ``stage_onestage`` at tt, slow and fast, charge per enabled cycle into OUT held at 7.0 V
-       (Extracted pump, CI run at a66f25b: 9.13, 9.18, 8.91 and 8.83 pC at slow (best CODE 1), 13.00, 13.72, 14.06 and 14.26 pC at tt and 13.56, 14.81, 15.73 and 16.28 pC at fast (best CODE 3). CODE 3 loses 3.8% at slow and CODE 0 loses 17% at fast, so the slow end no longer spans 5%). The table is in the datasheet.
+       (sign-off run at 5637e74, extracted pump): 15.12, 15.65, 14.73 and 14.27 pC at tt (best CODE 1), 10.75, 10.28, 8.63 and
+       8.09 pC at slow (best CODE 0, the reset code) and 15.84, 17.51, 18.71 and 18.39 pC at fast (best
+       CODE 2). The datasheet has the sweep and the calibration's figures.
    * - R3
      - The slow corner had no headroom: 7.2 to 7.8 pC a cycle at 7 V, 7.51 V unregulated at -40 C,
        6.86 V first reached 10.8 us after EN.
@@ -278,7 +295,9 @@ both configurations that CI makes.
      - Third recorded attempt (failure notes): bank, M1, M3 and gap studied at slow -40 C with the
        charge at 7 and 8 V. Design targets were start-up at slow within 8 us and the unregulated
        output at slow at least 8.0 V at both temperatures.
-     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow (Met for the rows and the design targets, CI run at a66f25b, extracted pump: unregulated at slow 8.86 V (-40 C) and 8.54 V (125 C), 8.86 V in the drawn pump's own configuration, start-up at slow 6.94 us. The 40 pF output capacitor was removed (10.25 us with it, 8.09 us without), and node 1 took 60 pF, which raised the slow charge from 8.40 to 9.18 pC a cycle. Node 1 now reaches 3.39 V at tt against its 3.3 V target).
+     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow. Met (sign-off run at 5637e74, extracted pump):
+       unregulated at slow 8.70 V (-40 C) and 8.51 V (125 C), 8.70 V in the drawn pump's own
+       configuration, start-up at slow 4.69 us.
    * - R4
      - GT and D of the output switch reach -0.7 V while OUT is below about 1.6 V, which forward-biases
        the leak switches' drains into the substrate.
@@ -288,14 +307,17 @@ both configurations that CI makes.
        The last met -0.3 V at tt but cost the slow corner its charge (5.15 pC against 5.3 pC), and
        once rebalanced for charge the dip came back at the first leak after the release. Still open.
      - ``startup_gates`` at tt, slow and fast, every code, rows ``review_gate_low`` and
-       ``review_leak_node_low`` (Missed, CI run at a66f25b: -0.72 V at tt, -0.81 V at slow and -0.40 V at fast for the gates, -0.69, -0.80 and -0.45 V for the leak nodes, extracted pump, on the pending list).
+       ``review_leak_node_low``. Missed (sign-off run at 5637e74, extracted pump): -0.66, -0.76 and -0.47 V at tt, slow and fast for
+       the gates, -0.67, -0.76 and -0.50 V for the leak nodes; the junction charge is under V5. On the
+       pending list.
    * - R5
      - The 13 us regulation run opened its window at 9 us whatever the start-up took, so the slow
        mean was taken on the ramp.
      - medium
      - Every window opens once the 0.5 us mean of OUT has entered the 2% band and stayed. A run that
        never settles fails with its reason and prints no figure.
-     - ``regulation`` at every corner (Every judged run settled before its window. Means 7.018, 6.989 and 6.995 V at tt, slow and fast, extracted pump, CI run at a66f25b).
+     - ``regulation`` at every corner. Every judged run settled before its window (sign-off run at 5637e74, extracted pump): means
+       7.016, 6.993 and 7.008 V at tt, slow and fast.
    * - R6
      - The unregulated figure was taken while still rising at 97 mV/us.
      - medium
@@ -310,7 +332,7 @@ both configurations that CI makes.
        point. Runs from zero only at the judged codes, and they end once OUT has held in its band for
        0.5 us. Samples, trim runs, code runs and the gated run start near their level from a table of
        node voltages. Only needed nodes saved, a 2 ns print step, shorter unregulated windows.
-     - CPU of each bench in the README (134.3 core-minutes and 26.8 minutes on 8 cores for the whole CI run at a66f25b with the extracted pump, within the 150 budget; 160.9 and 156 core-minutes in the two runs before these cuts).
+     - CPU of each bench in the README, from the CI run at the same commit.
    * - R8
      - ``make test`` stopped with ``No module named pytest`` on a fresh machine.
      - low
@@ -333,32 +355,146 @@ both configurations that CI makes.
        regulates would lock the calibration out.
      - high
      - Rows judged on the reset code, the code with the fewest enabled cycles and codes within 5% of
-       its count. Ratings on every code. Reset code CODE 1, the best at slow.
-     - ``regulation`` and ``unregulated`` logs list every code and the judged ones. ``cal_logic``
-       shows a code that never regulates, or every code, being dropped (CI run at bb35b40).
+       its count, sampled as the logic samples PUMP_ON. Ratings on every code. Reset code CODE 0, the best
+       at slow -40 C.
+     - ``regulation`` and ``unregulated`` logs list every code and the judged ones (CODE 0 and 1 at tt
+       and slow, CODE 0, 2 and 3 at fast in the sign-off run at 5637e74). ``cal_logic`` shows a code
+       that never regulates, or every code, being dropped.
    * - F4
      - The model cannot rank the codes from the leak charge alone.
      - high
      - Charge per code at two output levels from block runs, the effective step and series loss
        fitted to them. The levels are 7.0 V and near each corner's unregulated output, since a fit
        through 6.5 and 7.5 V missed by up to 4.4 V (failure notes).
-     - ``model_agreement`` at tt, slow and fast (Met, CI run at bb35b40: 4.9, 6.2 and 4.0 mV, with
-       the model and the transistors ranking the codes alike at 7.0 V at every corner).
+     - ``model_agreement`` at tt, slow and fast. Met (sign-off run at 5637e74): 11.3, 6.0 and 51.7 mV.
+       The fit's upper level is still typed per corner (V2).
    * - F5
      - 150 core-minutes is not reached by the listed runs.
      - high
      - As R7. The extracted pump costs 22.4 s of one core per simulated us at slow against 17.3 s for
        its schematic without estimated loads.
-     - As R7. With the model, the calibration and its logic, CI took 125.3 core-minutes at bb35b40.
+     - As R7.
 
+
+
+Review of the first release
+---------------------------
+
+Once every row of the specification was met, four fresh reviewers read the netlists, benches, model,
+logic, layout and documents, each with a focus, and reran single benches where a number decided a
+finding. The plan for the work after the first release was then reviewed by one more fresh reviewer
+with the specification, the plan and its steps (P1 to P5). The table gives each serious finding, how
+it was fixed and the run that covers it. Where a finding is built by later work, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it, and its result
+   * - V1
+     - The C_LK bank did not bracket the optimum. With the clock generator driving, the charge at
+       7.0 V still rose from CODE 2 to CODE 3 at tt and fast, and codes 1 to 3 lay within 0.3% at
+       slow, so a fixed CODE 3 passed the calibration row everywhere.
+     - high
+     - The bank was placed from a sweep of the strapped and extracted pump with the clock generator
+       driving: 120, 180, 420 and 480 fF, reset code CODE 0. It is a grid of unit MIMs at one pitch with
+       a dummy ring.
+     - ``make bank-sweep`` at 744f95c (extracted): optimum 100 fF at slow -40 C, 200 fF at tt,
+       200 fF at slow 125 C and 340 fF at fast, with a cliff under 80 fF at slow -40 C. ``calibration``
+       prints every fixed code's excess: CODE 0 to 3 end 3.5, 0, 5.6 and 8.9% over the best at tt, 0, 4.1, 24.1 and 31.2% at slow, and 19.6, 8.1, 0 and 1.8% at fast, so no fixed code holds 5% at every corner (sign-off run at 5637e74).
+   * - V2
+     - The model's agreement was its own fit point, and its code order compared fitted values with
+       themselves.
+     - high
+     - Not built here; the model's rebuild is the next step of the plan. The model benches run on the
+       new pump as they stood.
+     - ``model_agreement``: 11.3, 6.0 and 51.7 mV at tt, slow and fast (sign-off run at 5637e74), with the upper fit level still typed per corner.
+   * - V3
+     - Extracted figures carried no wiring resistance: 0.5 um met2 globals with 139 Ohm on P6 and 108 Ohm
+       on OUT.
+     - high
+     - The final two stages of every plate driver sit in the pump beside their plate; plates, nodes,
+       midpoints, OUT, VDD and VSS run on met3 and met4 straps, each under 5 Ohm on its worst path.
+       ``filkor_top.spice`` carries estimated R and C on every net between the blocks.
+     - ``make layout`` writes the table (worst 4.85 Ohm, on n5); ``make wiring-check`` adds those
+       resistances to the pump schematic: the one-stage charge falls by 1.0 to 1.5% at tt, 1.5 to 2.4% at
+       slow and 1.2 to 1.4% at fast, within the 3% asked.
+   * - V4
+     - Nothing bounds OUT: open loop at fast gave 11.18 V and device pairs over their ratings.
+     - high
+     - Not built here; the over-voltage limiter is a later step. The datasheet states what a loop
+       fault does.
+     - ``unregulated`` at fast outside CI (commit 43478a9: OUT 11.60 V at -40 C and 11.17 V at 125 C, up to 47 device pairs over their ratings).
+   * - V5
+     - Start-up junctions conducted longer than the bench watched, and their charge was not measured.
+     - high
+     - ``startup_gates`` runs until the last dip below -0.3 V has been over for 0.3 us and prints the
+       forward charge and peak current of every drain and source junction, from ngspice's BSIM4
+       junction currents. A fourth attempt at the dips and guard rings come with the drawing of the
+       other blocks.
+     - ``startup_gates``: 1.21, 1.66 and 2.48 pC of forward charge at fast, slow and tt, at most 0.20 pC in one junction, peaks of 41, 5 and 29 uA, the last dip over 0.25, 1.49 and 0.56 us after EN (sign-off run at 5637e74). The dip rows stay pending.
+   * - V6
+     - The record was stale or wrong: a design review without the extracted layout, a 180 fF bank, a
+       40 pF OUT capacitor, crossings of a superseded circuit, a pending reason that blamed signoff for
+       its documented behaviour, "every transistor is 5 V", and ``make plots`` stopping.
+     - high
+     - This review is refilled with the runs at 5637e74 and ``make crossings`` was rerun; the
+       pending reason is the project's; the README and datasheet state the logic's 1.8 V devices; the
+       plot script lists every cell.
+     - README, datasheet, pending list and this review quote the same runs.
+   * - V7
+     - The datasheet lacked operating conditions and limits.
+     - medium
+     - Sections on operating conditions and limits, a pin table with allowed ranges, and figures as
+       least, typical and greatest over the corners and mismatch.
+     - Datasheet.
+   * - V8
+     - The model could not be used in an SoC: no OUT, load, REF or TRIM port, and no parameter files.
+     - medium
+     - Not built here; it comes with the model's rebuild.
+     - None yet.
+   * - V9
+     - The 1 ns time step that keeps the comparator right was not guarded, and noise was not estimated.
+     - low
+     - ``regulation`` counts the decisions against the sign of FB - REF less the comparator's offset
+       where that exceeds 1 mV, as an own row at 0. ``comparator_noise.sp`` estimates the noise of the
+       divider and comparator from ``.noise``.
+     - ``review_comparator_decisions``: 0 at every corner; with 2 ns steps at fast it counts 4. Noise
+       at FB 274 to 473 uV rms a decision (0.023 to 0.039% of OUT), an estimate from ``.noise``.
+   * - P1
+     - CI's CPU budget would break under the new work.
+     - high
+     - The drivers are drawn in tall fingers, so the extracted pump holds 280 transistors against 196
+       before; sweeps and checks are make targets.
+     - The README's CPU table, for every bench and the whole ``.ci/run``.
+   * - P2
+     - Pins beside the plates would only move the resistive run between the blocks.
+     - high
+     - The final driver stages moved into the pump, so only the predriver nets (DRIVE1 to DRIVE6, about
+       0.4 pF each) cross to the clock generator.
+     - ``clkgen_timing`` with the pump as its load: no failure at any corner.
+   * - P3
+     - A stage between held nodes cannot give the model's parameters.
+     - high
+     - Not built here; it comes with the model's rebuild.
+     - None yet.
+   * - P4, P5
+     - C_GC and the limiter.
+     - high
+     - Later steps.
+     - None yet.
 
 
 Crossings of the ranges
 -----------------------
 
-Each block's shortest bench was run once outside CI (``make crossings``, ``benches/crossings.toml``)
-at the four crossings, with the pump extracted. The pump then still had its 40 pF output capacitor,
-which the one-stage bench does not see because it holds OUT at 7.0 V.
+Each block's shortest bench was run once outside CI (``make crossings`` at 3180cf4,
+``benches/crossings.toml``) at the four crossings, with the pump extracted and its own drivers as the
+clock generator's load.
 
 .. list-table::
    :header-rows: 1
@@ -370,24 +506,24 @@ which the one-stage bench does not see because it holds OUT at 7.0 V.
      - ``stage_onestage`` reset-code charge
    * - ss, 1.98 V, -40 C
      - 0
-     - 0.14 mV
+     - 0.17 mV
      - 3.6 ns
-     - 16.7 pC
+     - 21.0 pC
    * - ff, 1.62 V, 125 C
      - 0
      - 0.14 mV
      - 3.7 ns
-     - 7.9 pC
+     - 9.6 pC
    * - ss, 1.62 V, -40 C, high R and C
-     - 5 (gap 3.9 ns, STROBE 16.5 ns after CLK, driver edges 3.6 ns)
+     - 4 (gap 3.6 to 3.8 ns, DPHx 3.9 ns after its phase, STROBE 16.5 ns after CLK and 8.4 ns before it falls)
      - 0.20 mV
      - 6.1 ns
-     - 10.5 pC
+     - 13.1 pC
    * - ff, 1.98 V, 125 C, low R and C
-     - 3 (gap 1.23 ns, DPHx 1.8 ns after its phase, STROBE 7.7 ns after CLK)
+     - 3 (gap 1.39 ns, DPHx 1.67 ns after its phase, STROBE 7.7 ns after CLK)
      - -0.11 mV
      - 2.5 ns
-     - 11.4 pC
+     - 14.0 pC
 
 The clock generator's RC timing follows the resistors and MIMs, so its own windows are missed where
 the passives run against the transistors. The phases never overlap and the comparator keeps 8.4 ns to

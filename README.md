@@ -65,72 +65,80 @@ CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 
 ## Results
 
-Figures from the sign-off run that CI makes of `signoff/filkor.toml` and `signoff/pump.toml` at commit
-bb35b40. The drawn pump is extracted, the other blocks are schematics, and rows marked model come from
-the real-number model with each corner's own block runs. At points without mismatch the regulation bench
-runs every C_LK code and judges the reset code (CODE 1), the code with the fewest enabled cycles and any
-code within 5% of its count. Mismatch samples hold the reset code. Both configurations end in SIGNOFF
-OPEN, with every failing item on the pending list.
+Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit 5637e74, the
+same run that CI makes. The drawn pump is extracted, the other blocks are schematics, and rows marked
+model come from the real-number model with each corner's own block runs. At points without mismatch the
+regulation bench runs every C_LK code and judges the reset code (CODE 0), the code with the fewest
+enabled cycles and any code within 5% of its count. Mismatch samples hold the reset code. Both
+configurations end in SIGNOFF OPEN, with every failing item on the pending list.
 
 Rows of the specification:
 
 | Row | Limit | tt (1.8 V, 27 C) | slow (ss, 1.62 V, -40 C) | fast (ff, 1.98 V, 125 C) | Status |
 |---|---|---|---|---|---|
-| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.014 V | | | met |
-| Mean output after trim, judged codes | 7.00 V +/-2% | 7.017 V | 6.989 V | 7.033 V | met |
-| Mean output after trim, 8 mismatch samples, CODE 1 | 7.00 V +/-2% | 6.949 to 7.020 V over the three corners | | | met |
-| Error before trim, 8 samples | reported | -0.41 to +0.58% over the three corners | | | stretch |
-| Unregulated output | 7.6 V | | 8.85 V (-40 C), 8.53 V (125 C) | | met |
-| Unregulated output, drawn pump's configuration | 7.6 V | | 8.85 V (-40 C) | | pending (tool) |
-| Least rating margin, unregulated | 0 V | | 0.80 V (-40 C), 0.98 V (125 C) | | met |
-| Advantage over a Dickson pump | 3.0 V | 5.98 V | | | met |
-| Start-up, EN to within 2% | 10 us | 3.95 us | 6.96 us | 4.05 us | met |
-| Ripple, peak to peak | 250 mV | 174 mV | 125 mV | 184 mV | met |
-| Supply power in regulation | 3.4 mW | 2.17 mW | | | met |
-| Least margin to a device rating | 0 V | 1.18 V | 1.28 V | 1.18 V | met |
-| Model against transistors, unregulated | 150 mV | 4.9 mV | 6.2 mV | 4.0 mV | met |
+| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.016 V | | | met |
+| Mean output after trim, judged codes | 7.00 V +/-2% | 7.016 V | 6.993 V | 7.008 V | met |
+| Mean output after trim, 8 mismatch samples, CODE 0 | 7.00 V +/-2% | 6.966 to 7.018 V over the three corners | | | met |
+| Error before trim, 8 samples | reported | -0.93 to +0.93% over the three corners | | | stretch |
+| Unregulated output | 7.6 V | | 8.70 V (-40 C), 8.51 V (125 C) | | met |
+| Unregulated output, drawn pump's configuration | 7.6 V | | 8.70 V (-40 C) | | pending, the neighbours are not drawn |
+| Least rating margin, unregulated | 0 V | | 0.81 V (-40 C), 0.99 V (125 C) | | met |
+| Advantage over a Dickson pump | 3.0 V | 5.67 V | | | met |
+| Start-up, EN to within 2% | 10 us | 3.61 us | 4.69 us | 3.65 us | met |
+| Ripple, peak to peak | 250 mV | 166 mV | 129 mV | 214 mV | met |
+| Supply power in regulation, worst code | 3.4 mW | 2.70 mW | | | met |
+| Least margin to a device rating, every code | 0 V | 1.15 V | 1.28 V | 0.56 V | met |
+| Model against transistors, unregulated | 150 mV | 11.3 mV | 6.0 mV | 51.7 mV | met |
 | Calibrated code's enabled cycles over the best code's (model) | 5% | 0.00% | 0.00% | 0.00% | met |
-| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.970 V | | | stretch, met |
+| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.978 V | | | stretch, met |
 | Calibration testbench failures (Icarus) | 0 | 0 | | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| Setup slack at slow and fast, 5% derate | 0 ns | 19.74 ns | | | met |
-| Hold slack at slow and fast, 5% derate | 0 ns | 0.20 ns | | | met |
+| Setup slack at slow and fast, 5% derate | 0 ns | 19.72 ns | | | met |
+| Hold slack at slow, fast and fast cold, 5% derate | 0 ns | 0.19 ns | | | met |
 | Route and antenna violations | 0 | 0 | | | met |
 
 Rows of the project's own, from the design review:
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Clock generator self-check failures | 0 | 0 | 0 | 0 | met |
+| Clock generator self-check failures, the pump as its load | 0 | 0 | 0 | 0 | met |
 | Tap error after a 0.2 V step, worst TRIM | 0.5 mV | 0.17 mV | 0.19 mV | 0.09 mV | met |
 | Comparator resolution, 0.1 mV input | 15 ns | 3.85 ns | 6.06 ns | 2.54 ns | met |
-| Transfer-switch gate at start-up | -0.3 V | -0.72 V | -0.81 V | -0.40 V | missed, pending |
-| Leak nodes at start-up | -0.3 V | -0.70 V | -0.80 V | -0.45 V | missed, pending |
-| Node 1 high level | 3.3 V | 3.39 V | | | met |
-| Reset code's charge per cycle at 7.0 V | 5.3 pC | 13.72 pC | 9.18 pC | 14.81 pC | met |
-| Leak node, one cycle on and three off | -0.3 V | -0.12 V | | | met |
-| Isolated pulse over a continuous one | 0.9 to 1.1 | 1.012 to 1.017 | | | met |
-| Rating margin, EN low for 20 us and high again | 0 V | 1.08 V | | | met |
+| Comparator decisions against FB - REF beyond 1 mV | 0 | 0 | 0 | 0 | met |
+| Transfer-switch gate at start-up | -0.3 V | -0.66 V | -0.76 V | -0.47 V | missed, pending |
+| Leak nodes at start-up | -0.3 V | -0.67 V | -0.76 V | -0.50 V | missed, pending |
+| Node 1 high level | 3.3 V | 3.33 V | | | met |
+| Reset code's charge per cycle at 7.0 V | 5.3 pC | 15.12 pC | 10.75 pC | 15.84 pC | met |
+| Leak node, one cycle on and three off | -0.3 V | -0.10 V | | | met |
+| Isolated pulse over a continuous one | 0.9 to 1.1 | 0.996 to 1.007 | | | met |
+| Rating margin, EN low for 20 us and high again | 0 V | 0.93 V | | | met |
 | Calibration sink, OUT 5 to 8 V | 80 to 120 uA | 102.4 to 105.4 uA | 89.8 to 101.8 uA | 108.7 to 109.0 uA | met |
 | Calibration sink off, OUT up to 10.9 V | 1000 nA | 0.63 nA | 0.67 nA | 18.6 nA | met |
 | Calibration sink's bias current | 20 uA | 12.3 uA | 10.4 uA | 13.3 uA | met |
 | Calibration sink, CAL_LOAD edge to 10% | 1000 ns | 1.5 ns | 3.5 ns | 5.4 ns | met |
 | Calibration sink's rating margin | 0 V | 0.86 V | 0.55 V | 0.98 V | met |
 | Calibration sink from any state, error after 1 us | 1% | 0.013% | 0.014% | 0.012% | met |
-| Mean output at 100 uA (model) | 7.00 V +/-2% | 7.020 V | | | met |
+| Mean output at 100 uA (model) | 7.00 V +/-2% | 7.031 V | | | met |
+
+The calibration keeps CODE 1 at tt, CODE 0 at slow and CODE 2 at fast. No fixed code stays within 5% of
+the best at every corner: CODE 1, the best of them, ends 8.1% behind at fast. The bank of 120, 180, 420
+and 480 fF was placed from `make bank-sweep`, whose optimum moves from 100 fF at slow -40 C to 340 fF at
+fast. The start-up junction charge is 1.2 to 2.5 pC over the corners (`startup_gates`).
 
 The three planted faults are caught: the divider's trim bus reversed (`function_tt`), a short unit in
-the divider's lower leg (the model's mean output at 100 uA, 8.01 V) and the calibration keeping the code
-with the most cycles (`cal_logic`, 7 of 8 cases fail). The layout fault of the drawn pump, a via
-missing from a C_LK bank, is caught by its LVS.
+the divider's lower leg (the model's mean output at 100 uA) and the calibration keeping the code with
+the most cycles (`cal_logic`). The layout fault of the drawn pump, the via that joins the bank's top
+plates to their tap left out, is caught by its LVS.
 
-The pump core is 659.1 x 386.7 um (254,866 um2), with zero DRC errors in the kit's KLayout deck and in
-Magic's rules and an LVS match. The drawn pump's own row (unregulated output at slow) is met with the
-extracted pump, 8.85 V, but `signoff` holds it to the schematic because the clock generator and divider
-around it have no layout, so it stands in `signoff/pending` with a reason that starts with 'tool:'.
-`signoff/pending` lists every open item with its figure: the two start-up rows, which three recorded
-attempts have not met, that tool row, and the clock generator's windows at two crossings of the ranges
-that `make crossings` runs outside CI.
+The pump core, with the final two stages of its plate drivers, is 674.9 x 563.5 um (0.380 mm2), with
+zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match. Every net that carries
+edge or output current runs on met3 or met4 straps of at most 4.85 Ohm on its worst path, from the
+drawn squares; added to the schematic they cost the one-stage charge 1.0 to 2.4% (`make
+wiring-check`). The drawn pump's own row is met with the extracted pump, 8.70 V, but `signoff` holds
+it open while the clock generator and divider around it have no layout, so it stands in
+`signoff/pending`. `signoff/pending` lists every open item with its figure: the two start-up rows, which
+three recorded attempts have not met, that row, and the clock generator's windows at two crossings of
+the ranges that `make crossings` runs outside CI.
 
 ![Start-up and regulation at the typical corner, extracted pump](doc/startup_ripple.png)
 
@@ -180,12 +188,15 @@ make test
 
 `make run` draws the pump first (`make layout`), since the sign-off configuration simulates it extracted.
 `make test` installs pytest and NumPy when they are missing. `make signoff` runs the whole sign-off,
-which is what CI does after the tests. Three more targets run records too long for CI and leave their
-results under `build/`: `make crossings` runs each block's shortest bench at the crossings of the
+which is what CI does after the tests. `make layout` also writes the worst-path resistance of every
+strapped net of the pump next to its GDS, and `make plots` redraws the start-up plot and the layout
+picture. Four more targets run records too long for CI and leave their results under `build/`: `make crossings` runs each block's shortest bench at the crossings of the
 ranges, `make model-sweeps` runs the model against load and the calibration against its sink and
 host load at every corner, and redraws `doc/model_load.png`, and `make bank-sweep` runs the charge per
 cycle at 7.0 V against the size of the always-on C_LK segment at four corners, and redraws
-`doc/bank_sweep.png` (`BANK_SWEEP_FLAGS=--schematic` runs it on the pump's schematic).
+`doc/bank_sweep.png` (`BANK_SWEEP_FLAGS=--schematic` runs it on the pump's schematic), and
+`make wiring-check` runs the one-stage bench on the pump's schematic with and without the drawn
+wiring's resistance.
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs the benches at
 every corner and judges every row), ngspice 45, Magic, Netgen and KLayout (`$PYTHON_EXE` with the

@@ -125,26 +125,31 @@ class Hold:
     def control(self, tran, stop_s):
         """Control lines that run TRAN in steps and stop it once held."""
         low, high = self.target - self.tolerance, self.target + self.tolerance
-        return [f"let next = {self.first_s:g}", "let inband = 0",
-                f"stop when time > {self.first_s:g}",
-                tran,
-                f"while next < {stop_s:g}",
-                f"  let from = next - {self.width_s:g}",
-                f"  meas tran trailing avg v({self.node}) from=$&from to=$&next",
-                f"  if trailing > {low:g} and trailing < {high:g}",
-                "    let inband = inband + 1",
-                "  else",
-                "    let inband = 0",
-                "  end",
-                f"  if inband >= {self.count}",
-                '    echo "hold: held at $&next"',
-                "    break",
-                "  end",
-                "  delete all",
-                f"  let next = next + {self.step_s:g}",
-                "  stop when time > $&next",
-                "  resume",
-                "end"]
+        check = [f"  let from = next - {self.width_s:g}",
+                 f"  meas tran trailing avg v({self.node}) from=$&from to=$&next",
+                 f"  if trailing > {low:g} and trailing < {high:g}",
+                 "    let inband = inband + 1",
+                 "  else",
+                 "    let inband = 0",
+                 "  end"]
+        return paused(tran, stop_s, self.first_s, self.step_s, "inband", self.count, check, "hold: held at")
+
+
+def paused(tran, stop_s, first_s, step_s, counter, count, check, message):
+    """Control lines that run TRAN in pauses STEP_S apart from FIRST_S, run CHECK at each pause,
+    and end the run once COUNTER has reached COUNT, echoing MESSAGE and the time."""
+    return ([f"let next = {first_s:g}", f"let {counter} = 0", f"stop when time > {first_s:g}", tran,
+             f"while next < {stop_s:g}"]
+            + check
+            + [f"  if {counter} >= {count}",
+               f'    echo "{message} $&next"',
+               "    break",
+               "  end",
+               "  delete all",
+               f"  let next = next + {step_s:g}",
+               "  stop when time > $&next",
+               "  resume",
+               "end"])
 
 
 class Dips:
@@ -161,32 +166,18 @@ class Dips:
 
     def control(self, tran, stop_s):
         """Control lines that run TRAN in steps and stop it once the dips are over."""
-        lines = [f"let next = {self.first_s:g}", "let clear = 0",
-                 f"stop when time > {self.first_s:g}",
-                 tran,
-                 f"while next < {stop_s:g}",
-                 f"  let from = next - {self.step_s:g}",
-                 "  let dipped = 0"]
+        check = [f"  let from = next - {self.step_s:g}", "  let dipped = 0"]
         for index, node in enumerate(self.nodes):
-            lines += [f"  meas tran low{index} min v({node}) from=$&from to=$&next",
+            check += [f"  meas tran low{index} min v({node}) from=$&from to=$&next",
                       f"  if low{index} < {self.level:g}",
                       "    let dipped = 1",
                       "  end"]
-        lines += ["  if dipped > 0",
+        check += ["  if dipped > 0",
                   "    let clear = 0",
                   "  else",
                   "    let clear = clear + 1",
-                  "  end",
-                  f"  if clear >= {self.count}",
-                  '    echo "dips: over at $&next"',
-                  "    break",
-                  "  end",
-                  "  delete all",
-                  f"  let next = next + {self.step_s:g}",
-                  "  stop when time > $&next",
-                  "  resume",
-                  "end"]
-        return lines
+                  "  end"]
+        return paused(tran, stop_s, self.first_s, self.step_s, "clear", self.count, check, "dips: over at")
 
 
 def write_deck(env, name, header, circuit, params, stop_s, saves, start=None, hold=None):

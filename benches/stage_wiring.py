@@ -19,17 +19,7 @@ def read_wiring(path=WIRING):
     """Each strapped net's resistance in Ohm, as the layout script wrote it."""
     if not path.exists():
         raise BenchError(f"{path} is missing; run make layout")
-    ohms = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if len(fields) != 2:
-            raise BenchError(f"{path} line {number} is not a net and a resistance")
-        try:
-            ohms[fields[0]] = float(fields[1])
-        except ValueError as error:
-            raise BenchError(f"{path} line {number}: {fields[1]} is not a number") from error
+    ohms = modelruns.read_parameters(path)
     missing = [net for net in NETS if net not in ohms]
     if missing:
         raise BenchError(f"{path} lacks {', '.join(missing)}")

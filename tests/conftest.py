@@ -27,3 +27,19 @@ def run_ngspice(tmp_path):
         return tmp_path
 
     return run
+
+
+def run_paused(tmp_path, case, pauses, stop_s, vectors):
+    """Run a case with a bench's pause lines (a Hold or Dips) as the benches run their decks, and
+    return the time at which the run ended."""
+    from benches import pumpbench
+    from measure import rawfile
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    body = (CASES / case).read_text().replace("\n.end\n", "\n")
+    control = ["set filetype=binary"] + pauses.control(f"tran 10n {stop_s:g}", stop_s) + [f"write case.raw {vectors}"]
+    deck = tmp_path / "case.sp"
+    deck.write_text(body + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    pumpbench.run_ngspice({"folder": tmp_path}, deck)
+    return rawfile.last_plot(tmp_path / "case.raw")["time"][-1]

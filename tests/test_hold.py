@@ -1,22 +1,11 @@
-import shutil
-
 import pytest
 
-from conftest import CASES
+from conftest import run_paused
 from benches import pumpbench
-from measure import rawfile
 
 
 def _run(tmp_path, hold, stop_s=20e-6):
-    """The case run as the benches run their decks, through pumpbench.run_ngspice."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    body = (CASES / "hold_rc.sp").read_text().replace("\n.end\n", "\n")
-    control = ["set filetype=binary"] + hold.control(f"tran 10n {stop_s:g}", stop_s) + ["write case.raw v(out)"]
-    deck = tmp_path / "case.sp"
-    deck.write_text(body + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    pumpbench.run_ngspice({"folder": tmp_path}, deck)
-    return rawfile.last_plot(tmp_path / "case.raw")["time"][-1]
+    return run_paused(tmp_path, "hold_rc.sp", hold, stop_s, "v(out)")
 
 
 def test_run_ends_once_held(tmp_path):

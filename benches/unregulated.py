@@ -8,7 +8,7 @@ from measure import waves
 CODES = range(4)
 TRIM_NOMINAL = 8
 # near the slow corner's output, between its two temperatures
-FIRST_GUESS_V = 8.4
+FIRST_GUESS_V = 8.6
 # EN rises before the first falling CLK edge at 35 ns. OUT droops under the load until that
 # cycle pumps, so it starts higher by that much; a deficit here is refilled through the whole
 # chain, which takes microseconds.

@@ -25,7 +25,7 @@ SIZES = {
     "coupling_unit": 33.34,                     # large MIM unit side
     "coupling_rows": 9,
     "driver_p_w": 660, "driver_p_fingers": 7,   # final plate driver, fingers under the kit's 100 um bin
-    "driver_n_w": 175, "driver_n_fingers": 4,
+    "driver_n_w": 175, "driver_n_fingers": 2,
     "predriver_p_w": 140, "predriver_p_fingers": 2,
     "predriver_n_w": 40, "predriver_n_fingers": 1,
     "resistor_w": 0.35, "resistor_l": 5000, "resistor_segments": 20,
@@ -598,7 +598,7 @@ stage = Block(
      p("MW1", "well", "HI", "LO", small), p("MW2", "well", "LO", "HI", small), p("MD", "HI", "HI", "LO", small)],
     [n("ML", "GT", "X", "d", leak * units["base"]), n("MR", "d", "Y", "VSS", switch),
      n("ML0", "GT", "XG0", "d0", leak * units["code0"]), n("MR0", "d0", "Y", "VSS", switch),
-     n("ML1", "GT", "XG1", "d1", leak * units["code1"], 3), n("MR1", "d1", "Y", "VSS", switch)],
+     n("ML1", "GT", "XG1", "d1", leak * units["code1"], 2), n("MR1", "d1", "Y", "VSS", switch)],
     "well", STAGE_TRACKS, ["X", "Y", "XG0", "XG1", "VSS", "DY", "DY0", "DY1"],
     lifts=[("LO", 1.0, 4.0), ("HI", 4.8, 7.8)],
     segments=[("d", "DY", SIZES["bank_columns"]["base"]), ("d0", "DY0", SIZES["bank_columns"]["code0"]),
@@ -658,8 +658,8 @@ for net, width in GLOBAL_TRACKS:
 CHANNEL_TOP = cursor
 LANE_W = 10.0
 LANE_Y = CHANNEL_TOP + 2.0 + LANE_W / 2
-VSS_STRAP = (LANE_Y + LANE_W / 2 + 2.0, LANE_Y + LANE_W / 2 + 14.0)
-VDD_STRAP = (VSS_STRAP[1] + 2.0, VSS_STRAP[1] + 14.0)
+VSS_STRAP = (LANE_Y + LANE_W / 2 + 2.0, LANE_Y + LANE_W / 2 + 18.0)
+VDD_STRAP = (VSS_STRAP[1] + 2.0, VSS_STRAP[1] + 18.0)
 DRIVER_Y = VDD_STRAP[1] + 3.0
 ARRAY_BOTTOM = DRIVER_Y + DRIVER_H + 3.5
 

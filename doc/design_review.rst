@@ -4,7 +4,7 @@ Filkor design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the specification
 and the plan. They worked concrete cases by hand and reported the faults they could show. The plan was
 fixed for each finding below and no requirement was eased. The last column gives the run that covers
-each finding and its result in the sign-off run at 5637e74, with the pump extracted and the other
+each finding and its result in the sign-off run at b032074, with the pump extracted and the other
 blocks as schematics, and names the bench that made it. Where a fix was later replaced, the row says
 what stands now.
 
@@ -26,21 +26,21 @@ Findings on the plan
      - high
      - Bank sized by equation 1 for the real C_G, two-diode clamp from node k to GT that holds Vsg
        near 2.7 V.
-     - ``stage_onestage`` at tt, slow and fast, every CODE (sign-off run at 5637e74, extracted pump): the bank is now 120 to 480 fF
-       (V1), the gate drop of stage 3 at turn-on 2.54 to 3.94 V at tt, and the largest source-gate
-       voltage 3.57 V at tt and 3.98 V at fast, under the 5.5 V rating. The start-up dips are R4's.
+     - ``stage_onestage`` at tt, slow and fast, every CODE (sign-off run at b032074, extracted pump): the bank is now 120 to 480 fF
+       (V1), the gate drop of stage 3 at turn-on 2.55 to 3.96 V at tt, and the largest source-gate
+       voltage 3.60 V at tt and 4.01 V at fast, under the 5.5 V rating. The start-up dips are R4's.
    * - 2
      - A stopped clock let the delayed phase fall with the leak switch off, pushing D to -VDD.
      - high
      - DPHA and DPHB fall a fixed delay after the opposite phase rises and rise as it falls, so both
        stay high while the clock is stopped.
-     - ``gated`` at tt, one cycle on and three off, every CODE. Met (sign-off run at 5637e74, extracted pump): least V(D) -0.10 V, an
+     - ``gated`` at tt, one cycle on and three off, every CODE. Met (sign-off run at b032074, extracted pump): least V(D) -0.10 V, an
        isolated pulse carries 0.996 to 1.007 of a continuous cycle.
    * - 3
      - The input switch never turns off cleanly because its source never falls.
      - high
      - Own input subcircuit, M3 gated by PHA, two 100/0.5 um devices and a fixed leak.
-     - ``stage_onestage`` at tt, every CODE. Met (sign-off run at 5637e74, extracted pump): node 1's high level 3.33 V against its
+     - ``stage_onestage`` at tt, every CODE. Met (sign-off run at b032074, extracted pump): node 1's high level 3.32 V against its
        3.3 V target (R3). The reverse charge into VDD is no longer measured, since VDD now also feeds the
        plate drivers inside the pump (failure notes).
    * - 4
@@ -49,34 +49,34 @@ Findings on the plan
      - high
      - Forward diode-connected pMOS across every switch in its own well, and a bench load that stops
        at 0 V.
-     - ``enable_cycle`` at tt: EN high, low for 20 us, high again. Met (sign-off run at 5637e74, extracted pump): least margin
-       0.93 V, OUT drains to 0 V and the chain follows it.
+     - ``enable_cycle`` at tt: EN high, low for 20 us, high again. Met (sign-off run at b032074, extracted pump): least margin
+       0.92 V, OUT drains to 0 V and the chain follows it.
    * - 5
      - A trim multiplexer at 1.2 V has no gate drive, so the tap settles in 20 to 50 ns and the
        kickback dips it.
      - medium
      - One fixed tap, nMOS trim switches at the VSS end, compensated divider (1 pF from OUT, 5 pF to
        VSS, trimmed with the string), strobe 10 ns after CLK rises.
-     - ``divider_step`` at tt, slow and fast, every TRIM code. Met (sign-off run at 5637e74, extracted pump): worst tap error
+     - ``divider_step`` at tt, slow and fast, every TRIM code. Met (sign-off run at b032074, extracted pump): worst tap error
        0.17, 0.19 and 0.09 mV at tt, slow and fast.
    * - 6
      - Ripple at fast has no margin, and the calibration picks the code with the largest pulse.
      - medium
      - 40 pF on OUT at review; it was removed later for start-up (R3), and the 100 pF load alone holds
        the ripple. Every CODE runs at each point without mismatch and the judged codes are printed (F3).
-     - ``regulation`` at every corner and CODE, design target 230 mV. Met (sign-off run at 5637e74, extracted pump): worst over the
-       judged codes 166, 129 and 214 mV at tt, slow and fast.
+     - ``regulation`` at every corner and CODE, design target 230 mV. Met (sign-off run at b032074, extracted pump): worst over the
+       judged codes 166, 128 and 214 mV at tt, slow and fast.
    * - 7
      - The unregulated budget left out the divider, the low MIM corner and the output switch at 125 C.
      - medium
      - 2 MOhm compensated divider, strong output switch, budget recomputed.
-     - ``unregulated`` at slow, -40 and 125 C, every CODE. Met (sign-off run at 5637e74, extracted pump): 8.70 V at -40 C and 8.51 V
+     - ``unregulated`` at slow, -40 and 125 C, every CODE. Met (sign-off run at b032074, extracted pump): 8.70 V at -40 C and 8.52 V
        at 125 C on the reset code, and 7.93 V or more on every code.
    * - 8
      - The power budget left out about 0.5 mW of C_LK drive, leak charge and well swing.
      - low
      - Budget recomputed.
-     - ``regulation`` supply_power row at tt. Met (sign-off run at 5637e74, extracted pump): 2.70 mW at tt, worst of the four codes.
+     - ``regulation`` supply_power row at tt. Met (sign-off run at b032074, extracted pump): 2.70 mW at tt, worst of the four codes.
    * - 9
      - A four-run binary trim search can leave a whole 0.5% step.
      - low
@@ -93,7 +93,7 @@ Findings on the plan
        resolve slowly.
      - (no fault shown)
      - Weak always-on pMOS keepers on the latch outputs.
-     - ``comparator_resolve`` at tt, slow and fast with a 0.1 mV input. Met (sign-off run at 5637e74, extracted pump): 3.85, 6.06
+     - ``comparator_resolve`` at tt, slow and fast with a 0.1 mV input. Met (sign-off run at b032074, extracted pump): 3.85, 6.06
        and 2.54 ns at tt, slow and fast.
 
 
@@ -242,7 +242,7 @@ code 17% worse at fast, so the result holds only when the host applies its load 
 datasheet states that rule. The codes are taken from the reset code on, so start-up
 runs under the reset code, which the start-up row already covers.
 
-In the sign-off run at 5637e74 ``cal_logic`` passes all eight of its cases and the reset test, and
+In the sign-off run at b032074 ``cal_logic`` passes all eight of its cases and the reset test, and
 ``cal_flow`` routes the logic with 19.72 ns of setup slack and 0.19 ns of hold slack over the slow,
 fast and fast-cold Liberty views, and no violation. The reset code is now CODE 0 (V1), so the codes
 are taken as 0, 1, 2, 3.
@@ -274,8 +274,8 @@ both configurations that CI makes.
      - No capacitor from a gate node to a clock phase. M1 18 um and M3 20 um, bank resized for the
        smaller gate node. The hybrid's figures are in the failure notes.
      - ``stage_onestage`` at tt, slow and fast prints the gate drop of stage 3 at turn-on for each
-       code beside equation 1 with a 0.2 pF gate node (sign-off run at 5637e74, extracted pump, CODE 0 to 3): 2.54 to 3.94 V at tt
-       against 1.65 to 6.48 V from equation 1, 2.75 to 3.91 V at slow and 1.87 to 3.58 V at fast. The
+       code beside equation 1 with a 0.2 pF gate node (sign-off run at b032074, extracted pump, CODE 0 to 3): 2.55 to 3.96 V at tt
+       against 1.65 to 6.48 V from equation 1, 2.78 to 3.94 V at slow and 1.88 to 3.60 V at fast. The
        clamp diodes stop the source-gate voltage near 3 to 4 V, so equation 1 only follows the small
        codes; the larger codes pull more charge through the clamp instead of a deeper drop.
    * - R2
@@ -285,8 +285,8 @@ both configurations that CI makes.
      - Bank of 60, 80, 100 and 120 fF at the time, which still did not bracket the optimum (V1). Now
        120, 180, 420 and 480 fF from the sweep of the strapped and extracted pump, reset code CODE 0.
      - ``stage_onestage`` at tt, slow and fast, charge per enabled cycle into OUT held at 7.0 V
-       (sign-off run at 5637e74, extracted pump): 15.12, 15.65, 14.73 and 14.27 pC at tt (best CODE 1), 10.75, 10.28, 8.63 and
-       8.09 pC at slow (best CODE 0, the reset code) and 15.84, 17.51, 18.71 and 18.39 pC at fast (best
+       (sign-off run at b032074, extracted pump): 15.15, 15.67, 14.74 and 14.28 pC at tt (best CODE 1), 10.76, 10.29, 8.65 and
+       8.09 pC at slow (best CODE 0, the reset code) and 15.83, 17.51, 18.72 and 18.40 pC at fast (best
        CODE 2). The datasheet has the sweep and the calibration's figures.
    * - R3
      - The slow corner had no headroom: 7.2 to 7.8 pC a cycle at 7 V, 7.51 V unregulated at -40 C,
@@ -295,8 +295,8 @@ both configurations that CI makes.
      - Third recorded attempt (failure notes): bank, M1, M3 and gap studied at slow -40 C with the
        charge at 7 and 8 V. Design targets were start-up at slow within 8 us and the unregulated
        output at slow at least 8.0 V at both temperatures.
-     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow. Met (sign-off run at 5637e74, extracted pump):
-       unregulated at slow 8.70 V (-40 C) and 8.51 V (125 C), 8.70 V in the drawn pump's own
+     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow. Met (sign-off run at b032074, extracted pump):
+       unregulated at slow 8.70 V (-40 C) and 8.52 V (125 C), 8.70 V in the drawn pump's own
        configuration, start-up at slow 4.69 us.
    * - R4
      - GT and D of the output switch reach -0.7 V while OUT is below about 1.6 V, which forward-biases
@@ -307,7 +307,7 @@ both configurations that CI makes.
        The last met -0.3 V at tt but cost the slow corner its charge (5.15 pC against 5.3 pC), and
        once rebalanced for charge the dip came back at the first leak after the release. Still open.
      - ``startup_gates`` at tt, slow and fast, every code, rows ``review_gate_low`` and
-       ``review_leak_node_low``. Missed (sign-off run at 5637e74, extracted pump): -0.66, -0.76 and -0.47 V at tt, slow and fast for
+       ``review_leak_node_low``. Missed (sign-off run at b032074, extracted pump): -0.66, -0.76 and -0.47 V at tt, slow and fast for
        the gates, -0.67, -0.76 and -0.50 V for the leak nodes; the junction charge is under V5. On the
        pending list.
    * - R5
@@ -316,8 +316,8 @@ both configurations that CI makes.
      - medium
      - Every window opens once the 0.5 us mean of OUT has entered the 2% band and stayed. A run that
        never settles fails with its reason and prints no figure.
-     - ``regulation`` at every corner. Every judged run settled before its window (sign-off run at 5637e74, extracted pump): means
-       7.016, 6.993 and 7.008 V at tt, slow and fast.
+     - ``regulation`` at every corner. Every judged run settled before its window (sign-off run at b032074, extracted pump): means
+       7.016, 6.990 and 7.008 V at tt, slow and fast.
    * - R6
      - The unregulated figure was taken while still rising at 97 mV/us.
      - medium
@@ -358,7 +358,7 @@ both configurations that CI makes.
        its count, sampled as the logic samples PUMP_ON. Ratings on every code. Reset code CODE 0, the best
        at slow -40 C.
      - ``regulation`` and ``unregulated`` logs list every code and the judged ones (CODE 0 and 1 at tt
-       and slow, CODE 0, 2 and 3 at fast in the sign-off run at 5637e74). ``cal_logic`` shows a code
+       and slow, CODE 0, 2 and 3 at fast in the sign-off run at b032074). ``cal_logic`` shows a code
        that never regulates, or every code, being dropped.
    * - F4
      - The model cannot rank the codes from the leak charge alone.
@@ -366,7 +366,7 @@ both configurations that CI makes.
      - Charge per code at two output levels from block runs, the effective step and series loss
        fitted to them. The levels are 7.0 V and near each corner's unregulated output, since a fit
        through 6.5 and 7.5 V missed by up to 4.4 V (failure notes).
-     - ``model_agreement`` at tt, slow and fast. Met (sign-off run at 5637e74): 11.3, 6.0 and 51.7 mV.
+     - ``model_agreement`` at tt, slow and fast. Met (sign-off run at b032074): 10.1, 9.8 and 55.9 mV.
        The fit's upper level is still typed per corner (V2).
    * - F5
      - 150 core-minutes is not reached by the listed runs.
@@ -403,16 +403,16 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - The bank was placed from a sweep of the strapped and extracted pump with the clock generator
        driving: 120, 180, 420 and 480 fF, reset code CODE 0. It is a grid of unit MIMs at one pitch with
        a dummy ring.
-     - ``make bank-sweep`` at 744f95c (extracted): optimum 100 fF at slow -40 C, 200 fF at tt,
-       200 fF at slow 125 C and 340 fF at fast, with a cliff under 80 fF at slow -40 C. ``calibration``
-       prints every fixed code's excess: CODE 0 to 3 end 3.5, 0, 5.6 and 8.9% over the best at tt, 0, 4.1, 24.1 and 31.2% at slow, and 19.6, 8.1, 0 and 1.8% at fast, so no fixed code holds 5% at every corner (sign-off run at 5637e74).
+     - ``make bank-sweep`` at b032074 (extracted): optimum 100 fF at slow -40 C, 200 fF at tt,
+       220 fF at slow 125 C and 340 fF at fast, with a cliff under 80 fF at slow -40 C. ``calibration``
+       prints every fixed code's excess: CODE 0 to 3 end 3.4, 0, 5.6 and 8.9% over the best at tt, 0, 3.7, 23.9 and 31.1% at slow, and 19.8, 8.2, 0 and 1.8% at fast, so no fixed code holds 5% at every corner (sign-off run at b032074).
    * - V2
      - The model's agreement was its own fit point, and its code order compared fitted values with
        themselves.
      - high
      - Not built here; the model's rebuild is the next step of the plan. The model benches run on the
        new pump as they stood.
-     - ``model_agreement``: 11.3, 6.0 and 51.7 mV at tt, slow and fast (sign-off run at 5637e74), with the upper fit level still typed per corner.
+     - ``model_agreement``: 10.1, 9.8 and 55.9 mV at tt, slow and fast (sign-off run at b032074), with the upper fit level still typed per corner.
    * - V3
      - Extracted figures carried no wiring resistance: 0.5 um met2 globals with 139 Ohm on P6 and 108 Ohm
        on OUT.
@@ -420,15 +420,16 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - The final two stages of every plate driver sit in the pump beside their plate; plates, nodes,
        midpoints, OUT, VDD and VSS run on met3 and met4 straps, each under 5 Ohm on its worst path.
        ``filkor_top.spice`` carries estimated R and C on every net between the blocks.
-     - ``make layout`` writes the table (worst 4.85 Ohm, on n5); ``make wiring-check`` adds those
-       resistances to the pump schematic: the one-stage charge falls by 1.0 to 1.5% at tt, 1.5 to 2.4% at
-       slow and 1.2 to 1.4% at fast, within the 3% asked.
+     - ``make layout`` writes the table (worst 4.87 Ohm, on n5); ``make wiring-check`` adds those
+       resistances to the pump schematic: the one-stage charge falls by 1.4 to 1.6% at tt, 1.8 to 2.9% at
+       slow and 1.2 to 1.7% at fast, within 3%.
    * - V4
      - Nothing bounds OUT: open loop at fast gave 11.18 V and device pairs over their ratings.
      - high
      - Not built here; the over-voltage limiter is a later step. The datasheet states what a loop
        fault does.
-     - ``unregulated`` at fast outside CI (commit 43478a9: OUT 11.60 V at -40 C and 11.17 V at 125 C, up to 47 device pairs over their ratings).
+     - ``unregulated`` at fast outside CI (commit b032074): OUT 11.60 V at -40 C and 11.17 V at
+       125 C, 43 and 25 device pairs over their ratings, the worst stage 5's leak switches at 11.9 V.
    * - V5
      - Start-up junctions conducted longer than the bench watched, and their charge was not measured.
      - high
@@ -436,13 +437,13 @@ it was fixed and the run that covers it. Where a finding is built by later work,
        forward charge and peak current of every drain and source junction, from ngspice's BSIM4
        junction currents. A fourth attempt at the dips and guard rings come with the drawing of the
        other blocks.
-     - ``startup_gates``: 1.21, 1.66 and 2.48 pC of forward charge at fast, slow and tt, at most 0.20 pC in one junction, peaks of 41, 5 and 29 uA, the last dip over 0.25, 1.49 and 0.56 us after EN (sign-off run at 5637e74). The dip rows stay pending.
+     - ``startup_gates``: 1.23, 1.71 and 2.61 pC of forward charge at fast, slow and tt, at most 0.26 pC in one junction, peaks of 40, 7 and 24 uA, the last dip over 0.25, 1.49 and 0.59 us after EN (sign-off run at b032074). The dip rows stay pending.
    * - V6
      - The record was stale or wrong: a design review without the extracted layout, a 180 fF bank, a
        40 pF OUT capacitor, crossings of a superseded circuit, a pending reason that blamed signoff for
        its documented behaviour, "every transistor is 5 V", and ``make plots`` stopping.
      - high
-     - This review is refilled with the runs at 5637e74 and ``make crossings`` was rerun; the
+     - This review is refilled with the runs at b032074 and ``make crossings`` was rerun; the
        pending reason is the project's; the README and datasheet state the logic's 1.8 V devices; the
        plot script lists every cell.
      - README, datasheet, pending list and this review quote the same runs.
@@ -468,7 +469,7 @@ it was fixed and the run that covers it. Where a finding is built by later work,
    * - P1
      - CI's CPU budget would break under the new work.
      - high
-     - The drivers are drawn in tall fingers, so the extracted pump holds 280 transistors against 196
+     - The drivers are drawn in tall fingers, so the extracted pump holds 258 transistors against 196
        before; sweeps and checks are make targets.
      - The README's CPU table, for every bench and the whole ``.ci/run``.
    * - P2
@@ -492,7 +493,7 @@ it was fixed and the run that covers it. Where a finding is built by later work,
 Crossings of the ranges
 -----------------------
 
-Each block's shortest bench was run once outside CI (``make crossings`` at 3180cf4,
+Each block's shortest bench was run once outside CI (``make crossings`` at b032074,
 ``benches/crossings.toml``) at the four crossings, with the pump extracted and its own drivers as the
 clock generator's load.
 

@@ -65,7 +65,7 @@ CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 
 ## Results
 
-Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit 5637e74, the
+Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit b032074, the
 same run that CI makes. The drawn pump is extracted, the other blocks are schematics, and rows marked
 model come from the real-number model with each corner's own block runs. At points without mismatch the
 regulation bench runs every C_LK code and judges the reset code (CODE 0), the code with the fewest
@@ -76,21 +76,21 @@ Rows of the specification:
 
 | Row | Limit | tt (1.8 V, 27 C) | slow (ss, 1.62 V, -40 C) | fast (ff, 1.98 V, 125 C) | Status |
 |---|---|---|---|---|---|
-| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.016 V | | | met |
-| Mean output after trim, judged codes | 7.00 V +/-2% | 7.016 V | 6.993 V | 7.008 V | met |
-| Mean output after trim, 8 mismatch samples, CODE 0 | 7.00 V +/-2% | 6.966 to 7.018 V over the three corners | | | met |
-| Error before trim, 8 samples | reported | -0.93 to +0.93% over the three corners | | | stretch |
-| Unregulated output | 7.6 V | | 8.70 V (-40 C), 8.51 V (125 C) | | met |
+| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.017 V | | | met |
+| Mean output after trim, judged codes | 7.00 V +/-2% | 7.016 V | 6.990 V | 7.008 V | met |
+| Mean output after trim, 8 mismatch samples, CODE 0 | 7.00 V +/-2% | 6.950 to 7.008 V over the three corners | | | met |
+| Error before trim, 8 samples | reported | -0.41 to +0.93% over the three corners | | | stretch |
+| Unregulated output | 7.6 V | | 8.70 V (-40 C), 8.52 V (125 C) | | met |
 | Unregulated output, drawn pump's configuration | 7.6 V | | 8.70 V (-40 C) | | pending, the neighbours are not drawn |
-| Least rating margin, unregulated | 0 V | | 0.81 V (-40 C), 0.99 V (125 C) | | met |
+| Least rating margin, unregulated | 0 V | | 0.79 V (-40 C), 0.98 V (125 C) | | met |
 | Advantage over a Dickson pump | 3.0 V | 5.67 V | | | met |
 | Start-up, EN to within 2% | 10 us | 3.61 us | 4.69 us | 3.65 us | met |
-| Ripple, peak to peak | 250 mV | 166 mV | 129 mV | 214 mV | met |
+| Ripple, peak to peak | 250 mV | 166 mV | 128 mV | 214 mV | met |
 | Supply power in regulation, worst code | 3.4 mW | 2.70 mW | | | met |
-| Least margin to a device rating, every code | 0 V | 1.15 V | 1.28 V | 0.56 V | met |
-| Model against transistors, unregulated | 150 mV | 11.3 mV | 6.0 mV | 51.7 mV | met |
+| Least margin to a device rating, every code | 0 V | 1.12 V | 1.28 V | 0.53 V | met |
+| Model against transistors, unregulated | 150 mV | 10.1 mV | 9.8 mV | 55.9 mV | met |
 | Calibrated code's enabled cycles over the best code's (model) | 5% | 0.00% | 0.00% | 0.00% | met |
-| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.978 V | | | stretch, met |
+| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.976 V | | | stretch, met |
 | Calibration testbench failures (Icarus) | 0 | 0 | | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | Setup slack at slow and fast, 5% derate | 0 ns | 19.72 ns | | | met |
@@ -107,11 +107,11 @@ Rows of the project's own, from the design review:
 | Comparator decisions against FB - REF beyond 1 mV | 0 | 0 | 0 | 0 | met |
 | Transfer-switch gate at start-up | -0.3 V | -0.66 V | -0.76 V | -0.47 V | missed, pending |
 | Leak nodes at start-up | -0.3 V | -0.67 V | -0.76 V | -0.50 V | missed, pending |
-| Node 1 high level | 3.3 V | 3.33 V | | | met |
-| Reset code's charge per cycle at 7.0 V | 5.3 pC | 15.12 pC | 10.75 pC | 15.84 pC | met |
+| Node 1 high level | 3.3 V | 3.32 V | | | met |
+| Reset code's charge per cycle at 7.0 V | 5.3 pC | 15.15 pC | 10.76 pC | 15.83 pC | met |
 | Leak node, one cycle on and three off | -0.3 V | -0.10 V | | | met |
 | Isolated pulse over a continuous one | 0.9 to 1.1 | 0.996 to 1.007 | | | met |
-| Rating margin, EN low for 20 us and high again | 0 V | 0.93 V | | | met |
+| Rating margin, EN low for 20 us and high again | 0 V | 0.92 V | | | met |
 | Calibration sink, OUT 5 to 8 V | 80 to 120 uA | 102.4 to 105.4 uA | 89.8 to 101.8 uA | 108.7 to 109.0 uA | met |
 | Calibration sink off, OUT up to 10.9 V | 1000 nA | 0.63 nA | 0.67 nA | 18.6 nA | met |
 | Calibration sink's bias current | 20 uA | 12.3 uA | 10.4 uA | 13.3 uA | met |
@@ -121,19 +121,19 @@ Rows of the project's own, from the design review:
 | Mean output at 100 uA (model) | 7.00 V +/-2% | 7.031 V | | | met |
 
 The calibration keeps CODE 1 at tt, CODE 0 at slow and CODE 2 at fast. No fixed code stays within 5% of
-the best at every corner: CODE 1, the best of them, ends 8.1% behind at fast. The bank of 120, 180, 420
+the best at every corner: CODE 1, the best of them, ends 8.2% behind at fast. The bank of 120, 180, 420
 and 480 fF was placed from `make bank-sweep`, whose optimum moves from 100 fF at slow -40 C to 340 fF at
-fast. The start-up junction charge is 1.2 to 2.5 pC over the corners (`startup_gates`).
+fast. The start-up junction charge is 1.2 to 2.6 pC over the corners (`startup_gates`).
 
 The three planted faults are caught: the divider's trim bus reversed (`function_tt`), a short unit in
 the divider's lower leg (the model's mean output at 100 uA) and the calibration keeping the code with
 the most cycles (`cal_logic`). The layout fault of the drawn pump, the via that joins the bank's top
 plates to their tap left out, is caught by its LVS.
 
-The pump core, with the final two stages of its plate drivers, is 674.9 x 563.5 um (0.380 mm2), with
+The pump core, with the final two stages of its plate drivers, is 674.9 x 571.5 um (0.386 mm2), with
 zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match. Every net that carries
-edge or output current runs on met3 or met4 straps of at most 4.85 Ohm on its worst path, from the
-drawn squares; added to the schematic they cost the one-stage charge 1.0 to 2.4% (`make
+edge or output current runs on met3 or met4 straps of at most 4.87 Ohm on its worst path, from the
+drawn squares; added to the schematic they cost the one-stage charge 1.2 to 2.9% (`make
 wiring-check`). The drawn pump's own row is met with the extracted pump, 8.70 V, but `signoff` holds
 it open while the clock generator and divider around it have no layout, so it stands in
 `signoff/pending`. `signoff/pending` lists every open item with its figure: the two start-up rows, which
@@ -146,35 +146,37 @@ the ranges that `make crossings` runs outside CI.
 
 ## CPU time of the sign-off
 
-One core each, on this machine, from the CI run at commit bb35b40. The command benches log the ngspice
+One core each, on this machine, from the CI run at commit b032074. The command benches log the ngspice
 time of each run. The deck benches, the flow and the logic bench were timed by running each of that
 run's decks or scripts again alone. The whole `.ci/run` is held to 150 core-minutes, because a later
 machine may have two cores and CI stops at 120 minutes.
 
 | Bench | Points | Core-minutes |
 |---|---|---|
-| `regulation` | tt, slow, fast, and 8 mismatch samples at each | 50.6 |
-| `unregulated` | slow at -40 and 125 C, four codes | 9.9 |
-| `model_agreement` | tt, slow, fast: block runs and two transistor runs each | 9.3 |
-| `calibration` | tt, slow, fast: block runs, sink and model | 7.4 |
-| `function`, and its run under the planted trim fault | tt | 6.7 |
-| `dickson` | tt | 6.5 |
-| `stage_onestage` | tt, slow, fast, four codes | 6.4 |
-| `enable_cycle` | tt | 6.2 |
-| `startup_gates` | tt, slow, fast, four codes | 5.9 |
-| `gated` | tt, four codes | 5.3 |
-| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 4.9 |
-| `cal_flow` | stock flow and two timing runs | 2.9 |
-| `clkgen_timing` | tt, slow, fast | 2.7 |
-| `divider_step` | tt, slow, fast | 1.4 |
-| `model_regulation`, and its run under the planted divider fault | tt | 1.2 |
-| `comparator_resolve`, `calload`, `calload_start`, `cal_logic` and its fault | | 0.6 |
-| tests, layout, DRC, LVS and extraction | | about 2 |
-| whole `.ci/run` | | 125.3 (user and system, 24.7 minutes on 8 cores) |
+| `regulation` | tt, slow, fast, and 8 mismatch samples at each | 52.8 |
+| `unregulated` | slow at -40 and 125 C, four codes | 13.2 |
+| `model_agreement` | tt, slow, fast: block runs and two transistor runs each | 11.6 |
+| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 10.1 |
+| `calibration` | tt, slow, fast: block runs, sink and model | 8.2 |
+| `function`, and its run under the planted trim fault | tt | 3.8 |
+| `dickson` | tt | 3.8 |
+| `stage_onestage` | tt, slow, fast, four codes | 5.3 |
+| `enable_cycle` | tt | 5.7 |
+| `gated` | tt, four codes | 5.5 |
+| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 4.1 |
+| `cal_flow` | stock flow and three timing runs | 3.0 |
+| `clkgen_timing` | tt, slow, fast, into the pump | 1.6 |
+| `divider_step` | tt, slow, fast | 0.7 |
+| `model_regulation`, and its run under the planted divider fault | tt | 0.7 |
+| `comparator_resolve`, `calload`, `calload_start`, `cal_logic` and its fault | | 0.3 |
+| the rest: installs, tests, layout, DRC, LVS, extraction and the measurements' Python | | about 11 |
+| whole `.ci/run` | | 141.6 (user and system, 25.3 minutes on 8 cores) |
 
 The command benches hold ngspice's time step to 1 ns, because longer steps let the comparator resolve
-the wrong way in quiet cycles (see the failure notes). That costs about 11% of their time, which
-shorter windows in the unregulated bench and the mean runs, and a shorter function deck, paid for.
+the wrong way in quiet cycles (see the failure notes). The clock generator's bench drives the drawn
+pump's plates and steps up to 0.1 ns. The pump's final driver stages, which now sit in the pump, and
+the start-up bench's run to the last dip raised the total; two-finger final nMOS, which cut the
+extracted pump from 280 to 258 transistors, won part of it back.
 
 ## Running
 

@@ -10,8 +10,8 @@ All figures come from ngspice with the SKY130 models, or from the real-number mo
 so, and name the run that made them. The pump core is drawn and simulated as extracted from its layout
 (capacitance only; its wiring resistance is bounded by construction, below). The clock generator,
 divider, comparator and calibration sink are simulated as schematics with estimated wiring. Figures
-marked the sign-off run at 5637e74 come from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit
-5637e74.
+marked the sign-off run at b032074 come from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit
+b032074.
 
 ## Operation
 
@@ -80,36 +80,36 @@ samples at each. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, low 
 
 | Parameter | Condition | Least | Typical (tt) | Greatest | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Mean output after trim | judged codes, no mismatch | 6.992 V (slow) | 7.016 V | 7.016 V (tt) | 7.00 V +/-2% | `regulation` |
-| Mean output after trim | reset code, 8 mismatch samples at each corner | 6.966 V (fast) | 6.998 to 7.018 V | 7.018 V (tt) | 7.00 V +/-2% | `regulation` |
-| Mean output | TRIM 8, CODE 2, no trim | | 7.016 V | | 7.00 V +/-2% at tt | `function` |
-| Error before trim | TRIM 8, 27 C, 1.8 V, 8 samples at each corner | -0.93% | -0.93 to +0.56% | +0.93% | reported | `regulation` |
+| Mean output after trim | judged codes, no mismatch | 6.990 V (slow) | 7.016 V | 7.016 V (tt) | 7.00 V +/-2% | `regulation` |
+| Mean output after trim | reset code, 8 mismatch samples at each corner | 6.950 V | 6.994 to 7.008 V | 7.008 V | 7.00 V +/-2% | `regulation` |
+| Mean output | TRIM 8, CODE 2, no trim | | 7.017 V | | 7.00 V +/-2% at tt | `function` |
+| Error before trim | TRIM 8, 27 C, 1.8 V, 8 samples at each corner | -0.41% | -0.41 to +0.56% | +0.93% | reported | `regulation` |
 | Start-up, EN to the mean within 2% of 7.00 V | judged codes, from 0 V | 3.61 us (tt) | 3.61 us | 4.69 us (slow) | 10 us | `regulation` |
-| Ripple, peak to peak | judged codes | 129 mV (slow) | 166 mV | 214 mV (fast) | 250 mV | `regulation` |
+| Ripple, peak to peak | judged codes | 128 mV (slow) | 166 mV | 214 mV (fast) | 250 mV | `regulation` |
 | Supply power in regulation | every code | 2.18 mW (tt, CODE 0) | 2.18 to 2.70 mW | 3.20 mW (slow, CODE 3) | 3.4 mW at tt | `regulation` |
-| Least margin to a device rating | every code, start-up included | 0.56 V (fast) | 1.15 V | 1.28 V (slow) | 0 V | `regulation` |
-| Unregulated output | slow, clock never gated, judged codes | 8.51 V (125 C) | | 8.70 V (-40 C) | 7.6 V | `unregulated` |
-| Least rating margin, unregulated | slow, every code | 0.81 V (-40 C) | | 0.99 V (125 C) | 0 V | `unregulated` |
+| Least margin to a device rating | every code, start-up included | 0.53 V (fast) | 1.12 V | 1.28 V (slow) | 0 V | `regulation` |
+| Unregulated output | slow, clock never gated, judged codes | 8.52 V (125 C) | | 8.70 V (-40 C) | 7.6 V | `unregulated` |
+| Least rating margin, unregulated | slow, every code | 0.79 V (-40 C) | | 0.98 V (125 C) | 0 V | `unregulated` |
 | Advantage over a Dickson pump | tt, same capacitors, unregulated | | 5.67 V (9.25 against 3.58 V) | | 3.0 V | `dickson` |
-| Model against transistors, unregulated | reset code and the model's best code | 6.0 mV (slow) | 11.3 mV | 51.7 mV (fast) | 150 mV | `model_agreement` |
+| Model against transistors, unregulated | reset code and the model's best code | 9.8 mV (slow) | 10.1 mV | 55.9 mV (fast) | 150 mV | `model_agreement` |
 | Calibrated code's enabled cycles over the best code's | 1 ms, model | 0.00% | 0.00% | 0.00% | 5% | `calibration` |
 | Mean output at 100 uA | model, reset code | | 7.031 V | | 7.00 V +/-2% (own row) | `model_regulation` |
-| Mean output at 200 uA | model, reset code | | 6.978 V | | 7.00 V +/-2% (stretch) | `model_regulation` |
+| Mean output at 200 uA | model, reset code | | 6.976 V | | 7.00 V +/-2% (stretch) | `model_regulation` |
 | Comparator resolution | 0.1 mV input | 2.54 ns (fast) | 3.85 ns | 6.06 ns (slow) | 15 ns (own row) | `comparator_resolve` |
 | Comparator decisions against the input | more than 1 mV past the offset | 0 | 0 | 0 | 0 (own row) | `regulation` |
 | Tap error at the strobe | 0.2 V step on OUT, worst TRIM | 0.09 mV (fast) | 0.17 mV | 0.19 mV (slow) | 0.5 mV (own row) | `divider_step` |
 | Non-overlap gap | | 1.98 ns (fast) | 2.09 to 2.21 ns | 2.85 ns (slow) | 1.5 to 3 ns (own check) | `clkgen_timing` |
-| Charge per cycle of the reset code | OUT held at 7.0 V | 10.75 pC (slow) | 15.12 pC | 15.84 pC (fast) | 5.3 pC (own row) | `stage_onestage` |
-| Node 1 high level | OUT held at 7.0 V, worst code | 3.02 V (slow) | 3.33 V | 3.64 V (fast) | 3.3 V at tt (own row) | `stage_onestage` |
+| Charge per cycle of the reset code | OUT held at 7.0 V | 10.76 pC (slow) | 15.15 pC | 15.83 pC (fast) | 5.3 pC (own row) | `stage_onestage` |
+| Node 1 high level | OUT held at 7.0 V, worst code | 3.02 V (slow) | 3.32 V | 3.64 V (fast) | 3.3 V at tt (own row) | `stage_onestage` |
 | Isolated pulse over a continuous one | tt, one cycle on and three off | 0.996 | | 1.007 | 0.9 to 1.1 (own row) | `gated` |
-| Least margin to a rating, EN low for 20 us | tt, reset code | | 0.93 V | | 0 V (own row) | `enable_cycle` |
+| Least margin to a rating, EN low for 20 us | tt, reset code | | 0.92 V | | 0 V (own row) | `enable_cycle` |
 | Calibration sink | OUT 5 to 8 V, CAL_LOAD high | 89.8 uA (slow) | 102.4 to 105.4 uA | 109.0 uA (fast) | 80 to 120 uA (own row) | `calload` |
 | Calibration sink off | OUT 0 to 10.9 V, CAL_LOAD low or open | 0.63 nA (tt) | 0.63 nA | 18.6 nA (fast) | 1000 nA (own row) | `calload` |
-| Least gate and leak node | from EN through start-up, every code | -0.76 V (slow) | -0.67 V | -0.47 V (fast) | -0.3 V (own row, missed) | `startup_gates` |
+| Least gate and leak node | from EN through start-up, every code | -0.76 V (slow) | -0.67 V | -0.50 V (fast) | -0.3 V (own row, missed) | `startup_gates` |
 
 Rows marked model come from the real-number model with each corner's own block runs. The unregulated
 output is held at slow only; at tt and fast the transistor runs of `model_agreement` give
-10.04 to 10.18 V at tt (CODE 1 and 0) and 10.51 to 11.14 V at fast (CODE 2 and 0); at fast that passes the devices' ratings, as under Limits.
+10.04 to 10.18 V at tt (CODE 1 and 0) and 10.53 to 11.15 V at fast (CODE 2 and 0); at fast that passes the devices' ratings, as under Limits.
 
 The gates and leak nodes of the output switch dip below -0.3 V in the first cycles after EN, while OUT
 is still near 0 V, because node 6 pulls the output switch's gate down through M1 and the first leak
@@ -122,13 +122,13 @@ charge is under Limits.
 | Quantity | Value | Note |
 |---|---|---|
 | Supply | 1.98 V | the 5 V devices of the analog blocks take more, but the calibration logic's 1.8 V cells are rated to 1.95 V (below) |
-| Any device against its rating, in regulation | least margin 0.56 V | at fast, CODE 3, the gate-source voltage of stage 5's transfer switch (4.94 V of 5.5 V) |
-| Loop fault (REF high, divider open or FB shorted), fast | OUT up to 11.60 V (-40 C) and 11.17 V (125 C) | up to 47 device pairs over their ratings, the worst the gate-drain of stage 5's leak switches at 11.9 V against 10.5 V; nothing in the IP bounds OUT yet (from `unregulated` at fast, 1.98 V, outside CI, commit 43478a9) |
-| Unregulated output at slow | 8.51 to 8.70 V | every device within its rating there (least margin 0.81 V) |
-| Junction charge at start-up, from EN to the end of the dips | 1.21 pC at fast, 1.66 pC at slow and 2.48 pC at tt in all, at most 0.20 pC in one junction | n+ to substrate at the leak switches of stages 4, 5 and the output switch; peak 5 to 41 uA; the dips are over 0.25, 1.49 and 0.56 us after EN (`startup_gates`, every code) |
+| Any device against its rating, in regulation | least margin 0.53 V | at fast, CODE 3, the gate-source voltage of stage 5's transfer switch (4.97 V of 5.5 V) |
+| Loop fault (REF high, divider open or FB shorted), fast | OUT up to 11.60 V (-40 C) and 11.17 V (125 C) | 43 device pairs over their ratings at -40 C and 25 at 125 C, the worst the drain-source and gate-drain of stage 5's leak switches at 11.9 V against 10.5 V; nothing in the IP bounds OUT yet (from `unregulated` at fast, 1.98 V, outside CI, commit b032074) |
+| Unregulated output at slow | 8.52 to 8.70 V | every device within its rating there (least margin 0.79 V) |
+| Junction charge at start-up, from EN to the end of the dips | 1.23 pC at fast, 1.71 pC at slow and 2.61 pC at tt in all, at most 0.26 pC in one junction | n+ to substrate at the leak switches of stages 4, 5 and the output switch; peak 7 to 40 uA; the dips are over 0.25, 1.49 and 0.59 us after EN (`startup_gates`, every code) |
 | Calibration time | 4,394 to 4,409 cycles (220 us) after the first EN | when every code regulates |
 | Supply current with EN low | 16.9 uA at tt | clock generator, strobe and comparator still clocked (`enable_cycle`) |
-| Area | pump core 0.380 mm2; calibration logic 3,542 um2 of cells | the clock generator, divider, comparator and calibration sink are not drawn yet |
+| Area | pump core 0.386 mm2; calibration logic 3,542 um2 of cells | the clock generator, divider, comparator and calibration sink are not drawn yet |
 
 The calibration logic is sky130hd standard cells of 1.8 V devices rated to 1.95 V. The supply's top
 end of 1.98 V is 30 mV beyond that rating. The logic is timed with the fastest Liberty views the kit
@@ -139,42 +139,42 @@ margin at ff 1.95 V. An integrator who runs VDD above 1.95 V should feed the log
 
 The bank is placed from a sweep of the charge per enabled cycle into OUT held at 7.0 V against C_LK,
 on the strapped and extracted pump with the clock generator driving (`make bank-sweep`, commit
-744f95c). Each point resizes the always-on segment of every switch, scaling its leak switch and
+b032074). Each point resizes the always-on segment of every switch, scaling its leak switch and
 the drawn grid's parasitic on D with the unit count.
 
 ![Charge per enabled cycle against C_LK at four corners, extracted pump](bank_sweep.png)
 
 | C_LK | tt | slow -40 C | slow 125 C | fast |
 |---|---|---|---|---|
-| 40 fF | 10.84 pC | 2.48 pC, falling | 5.16 pC, falling | 12.10 pC |
-| 60 fF | 13.58 pC | 7.32 pC | 7.37 pC | 13.68 pC |
-| 80 fF | 14.45 pC | 10.37 pC | 8.07 pC | 14.77 pC |
-| 100 fF | 14.99 pC | **10.62 pC** | 8.45 pC | 15.59 pC |
-| 120 fF | 15.33 pC | 10.59 pC | 8.68 pC | 16.24 pC |
-| 160 fF | 15.67 pC | 10.38 pC | 8.94 pC | 17.19 pC |
-| 200 fF | **15.75 pC** | | **9.03 pC** | 17.83 pC |
-| 240 fF | 15.67 pC | | 9.01 pC | 18.26 pC |
-| 280 fF | 15.52 pC | | 8.92 pC | 18.51 pC |
-| 340 fF | | | | **18.65 pC** |
-| 400 fF | | | | 18.56 pC |
-| 440 fF | | | | 18.41 pC |
+| 40 fF | 11.17 pC | 2.79 pC, falling | 5.38 pC, falling | 12.11 pC |
+| 60 fF | 13.65 pC | 7.67 pC, falling | 7.45 pC | 13.68 pC |
+| 80 fF | 14.50 pC | 10.47 pC | 8.11 pC | 14.76 pC |
+| 100 fF | 15.01 pC | **10.65 pC** | 8.46 pC | 15.57 pC |
+| 120 fF | 15.35 pC | 10.61 pC | 8.70 pC | 16.23 pC |
+| 160 fF | 15.69 pC | 10.39 pC | 8.95 pC | 17.18 pC |
+| 200 fF | **15.75 pC** | | 9.03 pC | 17.81 pC |
+| 220 fF | 15.73 pC | | **9.03 pC** | 18.05 pC |
+| 280 fF | 15.53 pC | | 8.93 pC | 18.50 pC |
+| 340 fF | | | | **18.64 pC** |
+| 400 fF | | | | 18.55 pC |
+| 440 fF | | | | 18.40 pC |
 
 The highest charge at each corner is in bold. Each corner's sweep stops three points past its peak;
 a point marked falling had not settled after 16 cycles.
 
 The optimum moves from 100 fF at slow -40 C to 340 fF at fast, and under 80 fF the chain at slow -40 C
-no longer holds: at 40 fF it was still running down after 16 cycles. The four codes are chosen so that
+no longer holds: at 40 and 60 fF it was still running down after 16 cycles. The four codes are chosen so that
 the best code at slow -40 C is the reset code and the best code at tt and at fast is an inner one:
 
-The charge per cycle of each code into OUT held at 7.0 V, from `stage_onestage` in the sign-off run at 5637e74 (predrivers
+The charge per cycle of each code into OUT held at 7.0 V, from `stage_onestage` in the sign-off run at b032074 (predrivers
 from ideal sources, extracted pump), with each corner's best in bold:
 
 | CODE | C_LK | Units (base, CODE0, CODE1) | tt | slow -40 C | fast |
 |---|---|---|---|---|---|
-| 0 (reset) | 120 fF | 6, 0, 0 | 15.12 pC | **10.75 pC** | 15.84 pC |
-| 1 | 180 fF | 6, 3, 0 | **15.65 pC** | 10.28 pC | 17.51 pC |
-| 2 | 420 fF | 6, 0, 15 | 14.73 pC | 8.63 pC | **18.71 pC** |
-| 3 | 480 fF | 6, 3, 15 | 14.27 pC | 8.09 pC | 18.39 pC |
+| 0 (reset) | 120 fF | 6, 0, 0 | 15.15 pC | **10.76 pC** | 15.83 pC |
+| 1 | 180 fF | 6, 3, 0 | **15.67 pC** | 10.29 pC | 17.51 pC |
+| 2 | 420 fF | 6, 0, 15 | 14.74 pC | 8.65 pC | **18.72 pC** |
+| 3 | 480 fF | 6, 3, 15 | 14.28 pC | 8.09 pC | 18.40 pC |
 
 Each unit is a 3.04 um MIM of 20 fF on its own plates at one pitch, with a ring of dummy units round
 the grid, so every unit sees the same surroundings. From the extraction, each unit puts 2.4 fF on its
@@ -202,20 +202,20 @@ EN low before FINISHED returns the logic to IDLE with CODE 0 and the sink off, a
 starts again at the next EN. PUMP_ON and ABOVE are sampled on the rising edge of CLK, 25 ns from their
 changes.
 
-`calibration` runs the logic on the model at each corner (the sign-off run at 5637e74). The logic calibrates without host
+`calibration` runs the logic on the model at each corner (the sign-off run at b032074). The logic calibrates without host
 load, and then every code is held in turn and counted over 1 ms (20,000 cycles) under the 100 uA host
 load. The table gives each fixed code's enabled cycles over the best code's:
 
 | Corner | Code kept | Cycles to DONE | CODE 0 | CODE 1 | CODE 2 | CODE 3 | Calibrated |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 4,394 | 3.50% | 0.00% | 5.56% | 8.87% | 0.00% |
-| slow | 0 | 4,409 | 0.00% | 4.11% | 24.10% | 31.18% | 0.00% |
-| fast | 2 | 4,395 | 19.59% | 8.05% | 0.00% | 1.76% | 0.00% |
+| tt | 1 | 4,394 | 3.37% | 0.00% | 5.56% | 8.92% | 0.00% |
+| slow | 0 | 4,409 | 0.00% | 3.72% | 23.90% | 31.13% | 0.00% |
+| fast | 2 | 4,396 | 19.75% | 8.15% | 0.00% | 1.78% | 0.00% |
 
-No single code stays within the calibration row's 5% at every corner. The best fixed code, CODE 1, ends 8.05% behind the best at fast, and the reset code 19.6% behind there. The calibration keeps the best code at each corner, so at fast it saves 8% of the enabled cycles against the best fixed code and 20% against the reset code, and at slow 4% against CODE 1. `make model-sweeps` (commit 15429b9, model) repeats the calibration with the sink at 0.8, 1 and 1.2 times its level and with the 100 uA host load absent or already on: the logic keeps CODE 1 at tt, CODE 0 at slow and CODE 2 at fast in every case, within 0.00% of the best, except that at slow with 1.2 times the sink and the host load on the pump cannot carry both, every code is dropped and DONE rises with CAL_OK low and the reset code (itself the best there).
+No single code stays within the calibration row's 5% at every corner. The best fixed code, CODE 1, ends 8.15% behind the best at fast, and the reset code 19.8% behind there. The calibration keeps the best code at each corner, so at fast it saves 8% of the enabled cycles against the best fixed code and 20% against the reset code, and at slow 3.7% against CODE 1. `make model-sweeps` (commit b032074, model) repeats the calibration with the sink at 0.8, 1 and 1.2 times its level and with the 100 uA host load absent or already on: the logic keeps CODE 1 at tt, CODE 0 at slow and CODE 2 at fast in every case, within 0.00% of the best, except that at slow with 1.2 times the sink and the host load on the pump cannot carry both, every code is dropped and DONE rises with CAL_OK low and the reset code (itself the best there).
 
 The counts in the logic's own window were repeated over eight start phases, one cycle apart, under
-the sink: each code's count moved by at most one, while the best code led the next by 9.3 counts at tt, 20.6 at slow and 5.0 at fast, so the 1024-cycle window separates neighbouring codes.
+the sink: each code's count moved by at most one, while the best code led the next by 9.5 counts at tt, 20.6 at slow and 5.0 at fast, so the 1024-cycle window separates neighbouring codes.
 
 The host must apply its programming load only after DONE. The calibration ranks the codes under the
 sink, which stands for the programming load, and a load that changes during the windows can rank them
@@ -254,7 +254,7 @@ of the lower leg.
 ## Accuracy
 
 The mean of OUT after trim over the three corners and eight mismatch samples each lies between
-6.966 and 7.018 V (the sign-off run at 5637e74). Before trim the error lies within -0.93 to +0.93% (8 samples at each corner). The budget
+6.950 and 7.008 V (the sign-off run at b032074). Before trim the error lies within -0.41 to +0.93% (8 samples at each corner). The budget
 behind it, per source:
 
 | Source | Estimate | From |
@@ -280,28 +280,28 @@ wherever that exceeds 1 mV at the strobe: none at any corner. With the simulator
 
 ![Start-up and regulation at the typical corner, extracted pump](startup_ripple.png)
 
-The plot is made by `make plots` (`scripts/datasheet_plots.py`, commit 5637e74) from a
+The plot is made by `make plots` (`scripts/datasheet_plots.py`, commit b032074) from a
 whole-circuit run at tt with TRIM 8 and the reset code, extracted pump.
 
 ## Output against load
 
 ![Mean output, ripple and enabled share against load on the model](model_load.png)
 
-From `make model-sweeps` at commit 15429b9 (`scripts/model_sweeps.py`, which also draws the plot),
+From `make model-sweeps` at commit b032074 (`scripts/model_sweeps.py`, which also draws the plot),
 on the model with nominal TRIM, each corner's parameters from its own block runs and every code held.
 The sweep is on the model only, so it shows the loop's behaviour and not the transistors' stress.
 
 | Load | tt mean, ripple | slow mean, ripple | fast mean, ripple |
 |---|---|---|---|
-| 0 uA | 7.069 to 7.084 V, 150 to 162 mV | 7.042 to 7.056 V, 82 to 107 mV | 7.083 to 7.111 V, 170 to 201 mV |
-| 100 uA | 7.021 to 7.030 V, 154 to 208 mV | 6.990 to 7.006 V, 121 to 158 mV | 7.036 to 7.049 V, 218 to 252 mV |
-| 150 uA | 6.990 to 7.012 V, 225 to 229 mV | 6.968 to 6.978 V, 153 to 177 mV | 7.008 to 7.035 V, 244 to 274 mV |
-| 200 uA | 6.966 to 6.979 V, 201 to 261 mV | 6.383 to 6.971 V, 100 to 206 mV | 6.973 to 7.028 V, 201 to 302 mV |
-| 250 uA | 6.948 to 6.958 V, 251 to 278 mV | 5.62 to 6.35 V, not regulating | 6.945 to 6.980 V, 250 to 326 mV |
+| 0 uA | 7.069 to 7.085 V, 150 to 162 mV | 7.042 to 7.056 V, 82 to 109 mV | 7.083 to 7.111 V, 169 to 202 mV |
+| 100 uA | 7.021 to 7.033 V, 154 to 208 mV | 6.990 to 7.006 V, 132 to 158 mV | 7.034 to 7.049 V, 219 to 251 mV |
+| 150 uA | 6.991 to 7.011 V, 225 to 238 mV | 6.967 to 6.976 V, 157 to 178 mV | 7.011 to 7.036 V, 239 to 274 mV |
+| 200 uA | 6.967 to 6.979 V, 201 to 258 mV | 6.388 to 6.970 V, 100 to 206 mV | 6.973 to 7.017 V, 201 to 302 mV |
+| 250 uA | 6.946 to 6.963 V, 251 to 278 mV | 5.62 to 6.36 V, not regulating | 6.943 to 6.979 V, 250 to 326 mV |
 
 The ranges are over the four codes. The pump runs out of charge at slow between 150 and 200 uA with the
 weaker codes. The model's ripple runs 10 to 20% above the transistors' (214 mV at fast and 100 uA in
-`regulation` against up to 252 mV here), because its pulse is a single step into OUT.
+`regulation` against up to 251 mV here), because its pulse is a single step into OUT.
 
 ## Model
 
@@ -328,17 +328,17 @@ falling edge.
 | calibration sink | operating point of `filkor_calload` at 7.0 V with CAL_LOAD high |
 
 The upper fit level was typed from an earlier pump's unregulated outputs, so the agreement row is
-close to a fit point at tt and slow and 51.7 mV away from the transistors at fast, where
+close to a fit point at tt and slow and 55.9 mV away from the transistors at fast, where
 the new bank's output sits lower. The model's rebuild on per-stage block runs is the next step.
 
 ## Layout
 
-The pump core is drawn by `layout/filkor_pump.py` with klayout.db. It is 674.9 x 563.5 um (0.380 mm2), with zero DRC
+The pump core is drawn by `layout/filkor_pump.py` with klayout.db. It is 674.9 x 571.5 um (0.386 mm2), with zero DRC
 errors in the kit's KLayout deck and in Magic's rules and an LVS match. From the top: the coupling MIM
 array (unit arrays of 33.34 um, 27 units for the 60 pF of node 1, 9 for each 20 pF, 18 for each 40 pF
 half, a dummy column at each end, the midpoint resistors under the series pairs), the row of plate
 drivers under their plates, the VDD and VSS straps, the met4 lane that joins each chain node to its two
-stages, the signal channel and the row of stages. The extracted pump holds 280 transistors; the
+stages, the signal channel and the row of stages. The extracted pump holds 258 transistors; the
 drivers are drawn in fingers of up to 94 um to keep it so.
 
 Extraction takes capacitance only, so the wiring resistance is held negligible by construction: every
@@ -348,16 +348,16 @@ and its via cuts (via1 4.5, via2 and via3 3.41 Ohm each):
 
 | Net | Path | Worst resistance |
 |---|---|---|
-| P1 | three drivers' output buses and drain stripes, met3 neck to the plate | 0.40 Ohm |
-| P2 to P6 | the driver's output bus and drain stripes, met3 neck to the plate | 1.21 Ohm |
-| n1 to n6 | plate, met4 riser, met4 lane, via3, met3 lift, via2, the stage's 2 um met2 track and the transfer switch's landing | 4.42 to 4.85 Ohm |
+| P1 | three drivers' output buses and drain stripes, met3 neck to the plate | 1.15 Ohm |
+| P2 to P6 | the driver's output bus and drain stripes, met3 neck to the plate | 3.46 Ohm |
+| n1 to n6 | plate, met4 riser, met4 lane, via3, met3 lift, via2, the stage's 2 um met2 track and the transfer switch's landing | 4.45 to 4.87 Ohm |
 | OUT | stage 6's landing, lift and the met4 lane to the pin | 4.29 Ohm |
 | m4 to m6 | the via3 column that joins the series pair's plates | 0.02 Ohm |
-| VDD | pin, 12 um met3 strap to the farthest driver, its source stripes | 4.18 Ohm |
-| VSS | pin, 12 um met3 strap, met2 stub under the VDD strap, source stripes | 3.97 Ohm |
+| VDD | pin, 16 um met3 strap to the farthest driver, its source stripes | 3.57 Ohm |
+| VSS | pin, 16 um met3 strap, met2 stub under the VDD strap, source stripes | 4.52 Ohm |
 
 With these resistances added to the pump schematic at every connection (`make wiring-check`,
-commit 744f95c), the one-stage charge per cycle at 7.0 V falls by 1.2 to 1.4% at tt, 1.5 to 2.4% at slow and 1.0 to 1.5% at fast over the four codes, within the
+commit b032074), the one-stage charge per cycle at 7.0 V falls by 1.4 to 1.6% at tt, 1.8 to 2.9% at slow and 1.2 to 1.7% at fast over the four codes, within the
 3% the wiring is held to. Between the blocks, `filkor_top.spice` carries 4 Ohm and 100 fF on each
 phase and predriver net, 0.3 to 0.6 Ohm on the supplies and 1.2 Ohm on OUT, for an assembly with the
 clock generator beside the pump's driver row.
@@ -370,7 +370,7 @@ clock generator, divider, comparator and calibration sink are not drawn yet.
 ## Crossings
 
 Each block's shortest bench was run at the crossings of the ranges (`make crossings`, commit
-3180cf4, pump extracted). The divider, comparator and pump hold their targets at all four. The
+b032074, pump extracted). The divider, comparator and pump hold their targets at all four. The
 clock generator's RC-timed windows are missed where the passives run against the transistors: at ss with
 high R and C the gap reaches 3.8 ns, DPHx falls 3.9 ns after its phase and STROBE comes 16.5 ns after
 CLK; at ff with low R and C the gap is 1.39 ns and STROBE 7.7 ns after CLK. The phases never overlap

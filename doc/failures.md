@@ -39,10 +39,10 @@ change removed is marked superseded, with what replaced it.
 - **Start-up at slow took 10.25 us with the reset code.** CODE 0 gives the most charge at 7 V at slow, so it is the reset code, but it is the slowest code to bring OUT up, and the 40 pF on-chip output capacitor held 28% of the start-up charge. The capacitor (two 80 pF MIMs in series with their resistor pair) was removed from the pump and from the Dickson pump. Start-up at slow is 8.09 us, ripple at fast 183 mV against 127 mV before, and the core lost 107,000 um2.
 - **Gates and leak nodes below -0.3 V in the first cycles after EN (first and second attempts).** Holding both delayed phases high from EN, so that the pump starts as a pMOS Dickson, did not keep GT and D up. With the leak held off the output switch's gate still fell to -0.47 V at slow and -0.50 V at tt, because node 6 pulls it down through M1's gate capacitance while OUT is near 0 V and M3 never sees node 6 a threshold below OUT. The first leak after the hold brought the dip back (-0.70 V at tt, -0.81 V at slow), and the hold delayed start-up by about 0.55 us per us of hold at tt and stopped the pump altogether at slow. The hold was not built. The resized pump above still reaches -0.77 V (GT) and -0.76 V (D) at slow in `startup_gates`, with the deepest dips at the output switch and stage 4 within 300 ns of the first enabled cycle. The case stays open.
 - **Gates and leak nodes below -0.3 V at start-up (third attempt, a hold released by OUT).** With an ideal detector in a study copy, the delayed phases were held high until OUT passed a threshold, and a capacitor from GT to node k+1 (allowed in the L type) diluted the coupling of node k into the gate, with the banks scaled up to keep the gate drop. The hold alone still left -0.70 V at the output gate and -0.54 V at stage 4 at tt, because the falling node k couples the gate down by about 1 V while the leak shares it with a freshly reset D. Opening the leak switches during the hold kept the gates up but OUT reached only 0.10 V in 6 us. 0.2 pF from GT to node k+1 on every stage with the banks 1.8 times larger met -0.3 V at tt (-0.18 V GT, -0.21 V D) but cut the reset code's charge at slow to 5.15 pC, under the 5.3 pC floor. Rebalanced (0.1 pF and banks 2.3 times on stages 1 to 5, 0.2 pF on the output switch) the slow charge came back to 8.19 pC at CODE 0, but the first leak after the release brought the dip back (-0.41 V at tt CODE 3, -0.80 V at slow CODE 3), and the held pump climbs so slowly that a later release costs start-up at slow. No configuration met both the dip and the slow charge, so none was built. A release threshold per stage was not tried. The rows stay open after three attempts.
-- **Node 1 high level 3.04 V against 3.3 V.** Node 1 already refilled to 1.80 V through the input switch, so a wider switch (two 150 um halves, 2.979 V at tt on the schematic) and a faster gate reset (M3 30 um, 2.979 V) changed nothing and added reverse charge. The level is set by the droop of node 1 as it hands on about 15 pC into 20 pF. XC1 went to 60 pF (27 units) with a P1 driver of three times the others, which keeps 2 ns edges. Node 1 now reads 3.39 V at tt, and the slow charge rose from 8.40 to 9.18 pC a cycle (extracted pump, `stage_onestage` in the CI run at a66f25b), and start-up at slow fell from 8.09 to 6.94 us. CODE 1 is now the best code at slow by 0.6%, so it is the reset code.
+- **Node 1 high level 3.04 V against 3.3 V.** Node 1 already refilled to 1.80 V through the input switch, so a wider switch (two 150 um halves, 2.979 V at tt on the schematic) and a faster gate reset (M3 30 um, 2.979 V) changed nothing and added reverse charge. The level is set by the droop of node 1 as it hands on about 15 pC into 20 pF. XC1 went to 60 pF (27 units) with a P1 driver of three times the others, which keeps 2 ns edges. Node 1 now reads 3.39 V at tt, and the slow charge rose from 8.40 to 9.18 pC a cycle (extracted pump, `stage_onestage` in the CI run at a66f25b), and start-up at slow fell from 8.09 to 6.94 us. CODE 1 is now the best code at slow by 0.6%, so it is the reset code. Superseded: the bank was resized from the C_LK sweep, below, and CODE 0 is the reset code.
 
-- **Drawn wiring that no simulation saw.** The pump's global nets ran on 0.5 um met2 tracks with every pin at the left edge: 139 Ohm on P6, 108 Ohm on OUT and 33 Ohm on each midpoint, which cost 18 to 23% of the charge per cycle when added by hand, since extraction takes capacitance only. The final two stages of every plate driver moved into the pump beside their plates, the plates reach their drivers and the nodes their stages on met3 and met4 straps, and the layout script writes each strapped net's worst-path resistance (under 5 Ohm). With those resistances added to the pump schematic the one-stage charge falls by 1.3% (`make wiring-check`).
-- **The drivers made the extracted pump three times slower.** Drawn with 24 um fingers, the eight drivers came out of extraction as 568 transistors, and the one-stage bench took 6.6 minutes at tt against 2.0 minutes before. The final devices are now drawn in fingers of up to 94 um (the kit's bins stop at 100 um) and the stage switches in two fingers, so the pump extracts to 252 transistors. The input switch's fingers are 12.5 um, since Magic's latch-up rule wants every p+ diffusion within 15 um of a well tap.
+- **Drawn wiring that no simulation saw.** The pump's global nets ran on 0.5 um met2 tracks with every pin at the left edge: 139 Ohm on P6, 108 Ohm on OUT and 33 Ohm on each midpoint, which cost 18 to 23% of the charge per cycle when added by hand, since extraction takes capacitance only. The final two stages of every plate driver moved into the pump beside their plates, the plates reach their drivers and the nodes their stages on met3 and met4 straps, and the layout script writes each strapped net's worst-path resistance (under 5 Ohm). With those resistances added to the pump schematic at every connection the one-stage charge falls by 1.2 to 2.9% (`make wiring-check`).
+- **The drivers made the extracted pump three times slower.** Drawn with 24 um fingers, the eight drivers came out of extraction as 568 transistors, and the one-stage bench took 6.6 minutes at tt against 2.0 minutes before. The final devices are now drawn in fingers of up to 94 um (the kit's bins stop at 100 um) and the stage switches in two fingers, so the pump extracts to 258 transistors. The input switch's fingers are 12.5 um, since Magic's latch-up rule wants every p+ diffusion within 15 um of a well tap.
 - **The final nMOS drains floated in the first tall driver.** The drain stripes were extended to the output bus from the height of the taller pMOS, which left a gap above the shorter nMOS. LVS found it; each stripe now starts at its own device's top.
 - **The C_LK bank did not bracket the optimum.** With the clock generator driving, the charge at 7.0 V still rose from CODE 2 to CODE 3 at tt and fast, and codes 1 to 3 lay within 0.3% at slow, so a fixed CODE 3 passed the calibration row everywhere. The sweep of the strapped and extracted pump (`make bank-sweep`) put the optimum near 100 fF at slow -40 C, 200 fF at tt, 220 fF at slow 125 C and 340 fF at fast, with a cliff under 80 fF at slow -40 C. The bank is now 120, 180, 420 and 480 fF, with CODE 0 as the reset code, and it is drawn as a grid of unit MIMs with a dummy ring.
 - **The sweep's resized bank had no model under 40 fF.** Its reset switches were scaled with the unit count, and one unit of a six-unit segment gave 0.33 um, under the kit's 0.42 um. A reset switch is now only ever scaled up.
@@ -54,6 +54,7 @@ change removed is marked superseded, with what replaced it.
 - **Pump bench sink drew 150 to 180 uA above 8 V.** Drain-to-substrate current of the cascode. The whole-circuit benches use a behavioural 100 uA sink that stops at 0 V.
 - **CI took 156 to 161 core-minutes against its budget of 150.** The runs from zero ran to 11 us whatever the start-up took, every corner and sample ran a check of its predicted trim code, and the 1 ns print step held ngspice to small steps between edges. The runs from zero now end once OUT has held in its band for 0.5 us, the trim is checked by a run only at the production point, the print step is 2 ns, the unregulated windows are shorter and the gated run starts near its level. CI then took 134.3 core-minutes.
 - **The clock generator's self-check failed on fast plate edges.** With the pump's own drivers and plates as its load, the plate edges take about 0.2 ns, because a plate's node floats until its switch turns on and the driver sees only the parasitics. The self-check's 1 ns floor on those edges had been set for grounded MIM loads and was dropped; the 3.5 ns ceiling stays, and the bench now starts the chain near its level so every plate carries its charge.
+- **CI went to 159 core-minutes with the drivers in the pump.** The extracted pump held 280 transistors, the start-up bench now runs to the last dip, and the clock generator's bench simulated the pump with 20 ps steps. The clock generator's bench now steps up to 0.1 ns (the same edges within 20 ps at a fifth of the CPU), the final nMOS of each driver is drawn in two fingers and CODE1's leak switch in two, so the pump extracts to 258 transistors, and the unregulated bench starts between its two temperatures' outputs. CI then took 141.6 core-minutes.
 - **The regulation bench counted bursts, not enabled cycles.** It counted the rising edges of PUMP_ON, which stays high over consecutive enabled cycles, so a weak code that pumps in bursts looked like the best one: at slow CODE 3 showed 12 edges in 2 us against CODE 0's 20, while a 10 us run of CODE 3 needed 6 to 7 bursts every microsecond and the model's long run put CODE 3 31% behind CODE 0. The bench now samples PUMP_ON at every rising CLK edge, as the calibration logic does, and judges the codes on that count.
 - **The reverse charge into VDD lost its meaning.** The one-stage bench took it from the supply current, which now also feeds the plate drivers inside the pump. The figure was dropped; node 1's high level still covers the input switch.
 - **Two cases of the calibration testbench assumed the reset code was CODE 1.** They counted on the first code tried being the weak one. They now name RESET_CODE, and the weak code of the never-regulates case is the reset code.

@@ -98,7 +98,7 @@ samples at each. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, low 
 | Comparator resolution | 0.1 mV input | 2.54 ns (fast) | 3.85 ns | 6.06 ns (slow) | 15 ns (own row) | `comparator_resolve` |
 | Comparator decisions against the input | more than 1 mV past the offset | 0 | 0 | 0 | 0 (own row) | `regulation` |
 | Tap error at the strobe | 0.2 V step on OUT, worst TRIM | 0.09 mV (fast) | 0.17 mV | 0.19 mV (slow) | 0.5 mV (own row) | `divider_step` |
-| Non-overlap gap | | 1.98 ns (fast) | 2.09 to 2.21 ns | 2.85 ns (slow) | 1.5 to 3 ns (own check) | `clkgen_timing` |
+| Non-overlap gap | | 1.98 ns (fast) | 2.08 to 2.21 ns | 2.85 ns (slow) | 1.5 to 3 ns (own check) | `clkgen_timing` |
 | Charge per cycle of the reset code | OUT held at 7.0 V | 10.76 pC (slow) | 15.15 pC | 15.83 pC (fast) | 5.3 pC (own row) | `stage_onestage` |
 | Node 1 high level | OUT held at 7.0 V, worst code | 3.02 V (slow) | 3.32 V | 3.64 V (fast) | 3.3 V at tt (own row) | `stage_onestage` |
 | Isolated pulse over a continuous one | tt, one cycle on and three off | 0.996 | | 1.007 | 0.9 to 1.1 (own row) | `gated` |

@@ -4,7 +4,7 @@ CONFIG := signoff/filkor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REVIEW_BENCHES := stage_onestage startup_gates gated enable_cycle divider_step comparator_resolve clkgen_timing
 
-.PHONY: run test signoff review plots crossings model-sweeps bank-sweep wiring-check
+.PHONY: run test signoff review plots crossings model-sweeps model-params bank-sweep wiring-check
 
 # whole circuit at the typical corner
 run: layout
@@ -42,6 +42,11 @@ crossings: layout
 model-sweeps: layout
 	signoff sim benches/model_sweeps.toml model_load_sweep calibration_sweep --corner tt,slow,fast --out build/model_sweeps -j 3
 	$(PYTHON) scripts/model_sweeps.py collect build/model_sweeps
+
+# committed model parameter files for each corner, and the best C_LK code at 20 to 200 uA on the model
+model-params: layout
+	signoff sim benches/model_sweeps.toml model_block_runs --corner tt,slow,fast --out build/model_params -j 1
+	$(PYTHON) scripts/model_params.py collect build/model_params
 
 # charge per cycle against C_LK at each corner, outside CI; BANK_SWEEP_FLAGS=--schematic runs the schematic.
 # One corner at a time, since the bench runs its points side by side on every core.

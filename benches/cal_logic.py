@@ -106,7 +106,7 @@ def main():
 
     failures = 0
     for name, parameters in CASES:
-        text, status = run(["vvp", "-n", str(testbench), f"+case={name}", f"+model_params={PARAMETERS / parameters}"],
+        text, status = run(["vvp", "-n", str(testbench), f"+case={name}", f"+filkor_params={PARAMETERS / parameters}"],
                            folder / f"case_{name}.log", folder)
         echo(text)
         check_run(text, status, f"case {name}")

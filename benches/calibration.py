@@ -44,7 +44,7 @@ def calibration_sink(env):
 
 def model(env):
     """Block runs at this corner with the sink the logic switches on, and the compiled testbench."""
-    params, _, _ = modelruns.block_runs(env)
+    params, _ = modelruns.block_runs(env)
     params["calibration_sink_a"] = calibration_sink(env)
     return params, modelruns.compile_sources(env["folder"] / "tb_calibration.vvp", SOURCES)
 

@@ -8,63 +8,78 @@ from pumpbench import BenchError
 
 MODEL_RUN_US = 30.0
 MODEL_WINDOW_US = 5.0
-ORDER_LEVEL_V = modelruns.REGULATED_LEVEL_V
-# The transistor runs start from the model's prediction, so they settle and are judged in a shorter
-# window than the unregulated row's.
-TRANSISTOR_SETTLE_S = 0.3e-6
-TRANSISTOR_WINDOW_S = 0.6e-6
+HEAVY_LOAD_A = 200e-6
+# 200 uA runs where the specification's stretch row and the fast end lie
+HEAVY_CORNERS = ("tt", "fast")
+
+
+def heavy_guess(transistor_v, pulse_c, divider_ohm, load_a=HEAVY_LOAD_A):
+    """Where the transistors' own line through their charge a cycle at 7.0 V and their unregulated
+    output at 100 uA meets the demand at LOAD_A. Only transistor figures go in."""
+    level = modelruns.REGULATED_LEVEL_V
+    demand_100 = (modelruns.LOAD_A + transistor_v / divider_ohm) / modelruns.CLOCK_HZ
+    slope = (pulse_c - demand_100) / (level - transistor_v)
+    # charge(V) = pulse_c + slope (V - 7.0) = (load + V / R) / f
+    return (pulse_c - slope * level - load_a / modelruns.CLOCK_HZ) / (1 / (divider_ohm * modelruns.CLOCK_HZ) - slope)
 
 
 def main():
     env = bench.environment()
 
-    # block runs and the model
-    params, charges, levels = modelruns.block_runs(env)
+    # block runs, with the whole pump's pulse at 7.0 V as a check on the stages' sum
+    params, pulses = modelruns.block_runs(env, pulse_codes=list(modelruns.CODES))
     block_cpu = bench.cpu_seconds()
     params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
                                              f"Filkor model parameters at {env['corner']}")
     binary = modelruns.compile_model(env["folder"])
-    model_v, model_charge, transistor_charge = {}, {}, {}
+    model_v, model_c, sums = {}, {}, {}
     for code in modelruns.CODES:
         model_v[code] = modelruns.run_model(binary, params_path, code, "unregulated", ["vout_mean_v"],
                                             run_us=MODEL_RUN_US, window_us=MODEL_WINDOW_US)["vout_mean_v"]
-        model_charge[code] = modelruns.run_model(binary, params_path, code, "hold", ["continuous_charge_c"],
-                                                 hold_v=ORDER_LEVEL_V)["continuous_charge_c"]
-        transistor_charge[code] = modelruns.charge_at(charges, code, ORDER_LEVEL_V, levels)
-        bench.log(env, f"CODE {code}: step {params[f'effective_step_v_{code}']:.4f} V, series loss "
-                       f"{params[f'effective_series_loss_ohm_{code}']:.0f} Ohm, first pulse "
-                       f"{params[f'first_pulse_ratio_{code}']:.3f}; at {ORDER_LEVEL_V} V the model gives "
-                       f"{model_charge[code] * 1e12:.3f} pC, the transistors {transistor_charge[code] * 1e12:.3f} pC; "
+        model_c[code] = modelruns.run_model(binary, params_path, code, "hold", ["continuous_charge_c"],
+                                            hold_v=modelruns.REGULATED_LEVEL_V)["continuous_charge_c"]
+        sums[code] = 100 * (model_c[code] / pulses[code]["continuous_c"] - 1)
+        bench.log(env, f"CODE {code}: at {modelruns.REGULATED_LEVEL_V} V the stages give {model_c[code] * 1e12:.3f} pC, "
+                       f"the whole pump {pulses[code]['continuous_c'] * 1e12:.3f} pC ({sums[code]:+.2f}%); "
                        f"model unregulated {model_v[code]:.4f} V")
 
-    # Transistors at the codes the product runs: the reset code, and the code the calibration keeps
-    # on the model, the most charge per cycle at the regulated level. Each run starts from the chain
-    # of its code's pulse run near the unregulated level.
-    judged = sorted({bench.RESET_CODE, modelruns.code_order(model_charge)[0]})
+    # Transistors at the reset code and at the code with the most charge a cycle at 7.0 V in the
+    # whole-pump pulse runs. Each starts as the unregulated bench does, from its fixed guess and chain.
+    judged = sorted({bench.RESET_CODE, max(modelruns.CODES, key=lambda code: pulses[code]["continuous_c"])})
     devices = bench.rated_devices(env, unregulated.CIRCUIT)
-    tables = {code: dict(charges[code, levels[1]]["chain"]) for code in judged}
-    results = unregulated.rounds(env, devices, judged, {code: model_v[code] for code in judged}, tables,
-                                 TRANSISTOR_SETTLE_S, TRANSISTOR_WINDOW_S)
-    bench.log(env, f"CPU time in ngspice: {block_cpu:.1f} s block runs, {bench.cpu_seconds() - block_cpu:.1f} s transistor runs")
+    guesses = {code: unregulated.FIRST_GUESS_V for code in judged}
+    tables = {code: dict(bench.UNREGULATED_START) for code in judged}
+    results = unregulated.rounds(env, devices, judged, guesses, tables)
     drifting = [code for code in judged if abs(results[code]["drift"]) > unregulated.DRIFT_LIMIT]
     if drifting:
         raise BenchError("the transistors' OUT still drifts at CODE " + ", ".join(map(str, drifting)))
-
     errors = {}
     for code in judged:
         errors[code] = model_v[code] - results[code]["vout_v"]
-        bench.log(env, f"CODE {code}: model {model_v[code]:.4f} V, transistors {results[code]['vout_v']:.4f} V, "
+        bench.log(env, f"CODE {code} at 100 uA: model {model_v[code]:.4f} V, transistors {results[code]['vout_v']:.4f} V, "
                        f"error {errors[code] * 1e3:+.1f} mV")
-
-    # order of the codes by charge per cycle
-    model_order = modelruns.code_order(model_charge)
-    transistor_order = modelruns.code_order(transistor_charge)
-    bench.log(env, f"codes by charge per cycle at {ORDER_LEVEL_V} V: model {model_order}, transistors {transistor_order}")
-
     print(f"error_mv = {max(abs(error) for error in errors.values()) * 1e3:.6g}")
-    if not modelruns.orders_agree(transistor_charge, model_charge):
-        raise BenchError(f"the model orders the codes by charge per cycle as {model_order}, the transistors as "
-                         f"{transistor_order}, and the codes out of place differ by more than 2%")
+    print(f"stage_sum_error_pct = {max(abs(value) for value in sums.values()):.4g}")
+
+    # 200 uA, warm-started from the transistors' own state at 100 uA
+    if env["corner"] in HEAVY_CORNERS and not env["mismatch"]:
+        heavy = {}
+        for code in judged:
+            heavy[code] = heavy_guess(results[code]["vout_v"], pulses[code]["continuous_c"],
+                                      params["divider_resistance_ohm"])
+        heavy_results = unregulated.rounds(env, devices, judged, heavy, tables, load_a=HEAVY_LOAD_A)
+        heavy_errors = {}
+        for code in judged:
+            if abs(heavy_results[code]["drift"]) > unregulated.DRIFT_LIMIT:
+                raise BenchError(f"the transistors' OUT still drifts at 200 uA, CODE {code}")
+            model = modelruns.run_model(binary, params_path, code, "unregulated", ["vout_mean_v"],
+                                        run_us=MODEL_RUN_US, window_us=MODEL_WINDOW_US,
+                                        load_a=HEAVY_LOAD_A)["vout_mean_v"]
+            heavy_errors[code] = model - heavy_results[code]["vout_v"]
+            bench.log(env, f"CODE {code} at 200 uA: model {model:.4f} V, transistors {heavy_results[code]['vout_v']:.4f} V, "
+                           f"error {heavy_errors[code] * 1e3:+.1f} mV")
+        print(f"error_200ua_mv = {max(abs(error) for error in heavy_errors.values()) * 1e3:.6g}")
+    bench.log(env, f"CPU time in ngspice: {block_cpu:.1f} s block runs, {bench.cpu_seconds() - block_cpu:.1f} s transistor runs")
     return 0
 
 

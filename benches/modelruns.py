@@ -1,18 +1,21 @@
 """Block runs that set the Filkor model's parameters at one corner, the parameter file and the Icarus driver."""
 
 import concurrent.futures
+import pathlib
 import re
 import subprocess
 
 import numpy as np
 
 import pumpbench as bench
+import slice
 from pumpbench import BenchError
 from measure import waves
 
 ROOT = bench.ROOT
 MODEL_SOURCES = [ROOT / "model" / name for name in ("filkor_model.sv", "bench_clock.sv", "tb_model.sv")]
 CODES = range(4)
+TRIMS = range(16)
 TRIM_NOMINAL = 8
 STAGES = 6
 CLOCK_HZ = 20e6
@@ -22,28 +25,21 @@ STROBE_DELAY_S = 10e-9
 LOAD_A = 100e-6
 LOAD_CAPACITANCE_F = 100e-12
 CALIBRATION_SINK_A = 100e-6
-# OUT held at the regulated level and near each corner's unregulated output. The charge per cycle
-# falls faster above 7.5 V than below it, so a line through 6.5 and 7.5 V put the model's unregulated
-# output 0.2 to 4 V above the transistors'. The upper levels are the transistors' unregulated outputs
-# from earlier runs, rounded.
 REGULATED_LEVEL_V = 7.0
-UNREGULATED_LEVEL_V = {"tt": 10.2, "slow": 8.8, "fast": 11.2}
 MOST_NGSPICE = 4
 
-# Pulse runs: EN rises at 10 ns, the bench clock falls at 35 ns and every 50 ns after. The chain
-# starts near its unregulated state scaled to the held level and pumps for its settling cycles, then
-# two cycles are measured. At the regulated level two cycles are then gated off by ABOVE, and one
-# isolated pulse follows. Near the unregulated level the chain takes longer to settle: after five
-# cycles its charge still rose by 5% in two cycles there, against 1% at 7.0 V.
+# Whole-pump pulse run at the regulated level, a check on the stages' sum and never a fit point:
+# EN rises at 10 ns, the bench clock falls at 35 ns and every 50 ns after. The chain starts near
+# its unregulated state scaled to 7.0 V and pumps for five cycles, then two cycles are measured.
 ENABLE_S = 10e-9
 FIRST_FALL_S = 35e-9
 SETTLE_CYCLES = 5
-UPPER_SETTLE_CYCLES = 9
 MEASURED_CYCLES = 2
 STOPPED_CYCLES = 2
 
-# MIM of one 20 pF stage capacitor, as drawn in the pump's schematic
-STAGE_MIM = "w=100 l=100"
+# MIMs of the stage capacitors, as drawn in the pump's schematic: node 1, nodes 2 and 3, and one
+# of the series pair of nodes 4 to 6
+MIM_SIDES_UM = {"first": 173.24, "single": 100, "pair": 141.3}
 
 PULSE_CIRCUIT = """\
 Xclkgen VDD 0 CLK EN ABOVE PHA PHB DPHA DPHB DRIVE1 DRIVE2 DRIVE3 DRIVE4 DRIVE5 DRIVE6 STROBE PUMP_ON filkor_clkgen
@@ -60,10 +56,6 @@ Rabove above_source ABOVE 1k
 
 def falling_edge(index):
     return FIRST_FALL_S + index * PERIOD_S
-
-
-def settle_cycles(level):
-    return SETTLE_CYCLES if level == REGULATED_LEVEL_V else UPPER_SETTLE_CYCLES
 
 
 def above_pattern(vdd, settle):
@@ -85,49 +77,76 @@ def pulse_charges(time, probe, settle, isolated=True):
     return charges
 
 
-def pulse_decks(env, codes, levels):
+def pulse_deck(env, code, level=REGULATED_LEVEL_V):
+    """The whole extracted pump with the clock generator, OUT held at LEVEL."""
     devices = bench.rated_devices(env, PULSE_CIRCUIT)
-    # the chain and phases, for the start of the transistors' free-running runs
-    saves = ["i(vprobe)", "v(OUT)"] + [f"v(xpump.P{k})" for k in range(1, STAGES + 1)]
-    saves += [f"v(xpump.{node})" for node in bench.UNREGULATED_START]
-    decks = {}
-    for code in codes:
-        for level in levels:
-            settle = settle_cycles(level)
-            cycles = settle + MEASURED_CYCLES + (STOPPED_CYCLES + 1 if level == REGULATED_LEVEL_V else 0)
-            stop_s = falling_edge(cycles) + 1e-9
-            start = bench.start_near("", bench.UNREGULATED_START, env["vdd"], level)
-            del start["OUT"]
-            bench.check_start(devices, start)
-            circuit = PULSE_CIRCUIT.format(hold_v=level, above=above_pattern(env["vdd"], settle))
-            name = f"model_pulse_code{code}_{level * 10:.0f}"
-            decks[code, level] = bench.write_deck(env, name, env["header"], circuit,
-                                                  {"code": code, "trim": TRIM_NOMINAL, "enable_time": ENABLE_S},
-                                                  stop_s, saves, start)
-    return decks
+    saves = ["i(vprobe)", "v(OUT)"]
+    stop_s = falling_edge(SETTLE_CYCLES + MEASURED_CYCLES + STOPPED_CYCLES + 1) + 1e-9
+    start = bench.start_near("", bench.UNREGULATED_START, env["vdd"], level)
+    del start["OUT"]
+    bench.check_start(devices, start)
+    circuit = PULSE_CIRCUIT.format(hold_v=level, above=above_pattern(env["vdd"], SETTLE_CYCLES))
+    return bench.write_deck(env, f"model_pulse_code{code}_{level * 10:.0f}", env["header"], circuit,
+                            {"code": code, "trim": TRIM_NOMINAL, "enable_time": ENABLE_S}, stop_s, saves, start)
 
 
-def operating_point_deck(env):
-    """Divider at OUT = 7.0 V and nominal TRIM, and one stage MIM at 1 MHz."""
-    lines = ["Filkor model operating point",
-             f".include {env['header']}",
-             f".include {env['netlist']}",
-             "VOUT OUT 0 7.0",
-             "Vtrim0 TRIM0 0 0", "Vtrim1 TRIM1 0 0", "Vtrim2 TRIM2 0 0", "Vtrim3 TRIM3 0 {vdd}",
-             "Xdivider OUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 filkor_divider",
-             "Vmim mim_top 0 dc 0 ac 1",
-             f"Xmim mim_top 0 sky130_fd_pr__cap_mim_m3_1 {STAGE_MIM}",
-             ".control",
-             "op",
-             "let divider_ratio = v(fb) / v(out)",
-             "let divider_resistance_ohm = -v(out) / i(vout)",
-             "echo \"divider_ratio = $&divider_ratio\"",
-             "echo \"divider_resistance_ohm = $&divider_resistance_ohm\"",
-             "ac lin 1 1e6 1e6",
-             "let stage_capacitance_f = abs(imag(i(vmim))) / (2 * pi * 1e6)",
-             "echo \"stage_capacitance_f = $&stage_capacitance_f\"",
-             ".endc", ".end"]
-    return deck_file(env, "model_operating_point", lines)
+OPERATING_POINT = """\
+Filkor model operating point
+.include {header}
+.include {netlist}
+.include {cells}
+.func bit(value, weight) {{floor(value / weight) - 2 * floor(value / (2 * weight))}}
+.param trim=8
+VOUT OUT 0 7.0
+Vtrim0 TRIM0 0 {{vdd * bit(trim, 1)}}
+Vtrim1 TRIM1 0 {{vdd * bit(trim, 2)}}
+Vtrim2 TRIM2 0 {{vdd * bit(trim, 4)}}
+Vtrim3 TRIM3 0 {{vdd * bit(trim, 8)}}
+Xdivider OUT FB TRIM0 TRIM1 TRIM2 TRIM3 0 filkor_divider
+Vmid mid_top 0 1.0
+Xmid mid_top 0 0 slice_midres
+Vfirst first_top 0 dc 0 ac 1
+Xfirst first_top 0 sky130_fd_pr__cap_mim_m3_1 w={first} l={first}
+Vsingle single_top 0 dc 0 ac 1
+Xsingle single_top 0 sky130_fd_pr__cap_mim_m3_1 w={single} l={single}
+Vpair pair_top 0 dc 0 ac 1
+Xpair pair_top 0 sky130_fd_pr__cap_mim_m3_1 w={pair} l={pair}
+.control
+op
+let divider_resistance_ohm = -v(out) / i(vout)
+echo "divider_resistance_ohm = $&divider_resistance_ohm"
+let midpoint_resistance_ohm = -1 / i(vmid)
+echo "midpoint_resistance_ohm = $&midpoint_resistance_ohm"
+{taps}
+ac lin 1 1e6 1e6
+let first = abs(imag(i(vfirst))) / (2 * pi * 1e6)
+let single = abs(imag(i(vsingle))) / (2 * pi * 1e6)
+let pair = abs(imag(i(vpair))) / (2 * pi * 1e6)
+echo "mim_first_f = $&first"
+echo "mim_single_f = $&single"
+echo "mim_pair_f = $&pair"
+.endc
+.end
+"""
+
+TAP_LINES = "\n".join(f"alterparam trim = {trim}\nreset\nop\nlet tap = v(fb) / v(out)\necho \"tap_ratio_{trim} = $&tap\""
+                      for trim in TRIMS)
+
+# The state the model starts from: the whole circuit with EN low, its bench load on OUT
+REST_CIRCUIT = bench.top_instance(bench.TOP_PORTS)
+
+
+def rest_deck(env):
+    names = [f"xfilkor.xpump.n{stage}" for stage in range(1, STAGES + 1)] + ["OUT"]
+    lines = [f"Filkor model rest state", f".include {env['header']}", f".include {env['netlist']}",
+             f".include {ROOT / 'analog' / 'filkor_top.spice'}", f".include {ROOT / 'benches' / 'fixture.spice'}",
+             ".param " + " ".join(f"{key}={value}" for key, value in
+                                  (bench.DECK_DEFAULTS | {"code": bench.RESET_CODE, "trim": TRIM_NOMINAL,
+                                                          "enable_time": 1}).items()),
+             REST_CIRCUIT.rstrip("\n"), ".control", "op"]
+    lines += [f'echo "rest_{"out" if name == "OUT" else "n" + name[-1]}_v = $&v({name})"' for name in names]
+    lines += [".endc", ".end"]
+    return deck_file(env, "model_rest_state", lines)
 
 
 def offset_deck(env):
@@ -194,79 +213,6 @@ def spice_number(text):
     return float(match.group(1)) * scales.get(match.group(2), 1.0)
 
 
-def hold_levels(env):
-    """The two levels at which OUT is held in the pulse runs at the run's corner."""
-    if env["corner"] not in UNREGULATED_LEVEL_V:
-        raise BenchError(f"no upper hold level is set for the corner {env['corner']}")
-    return REGULATED_LEVEL_V, UNREGULATED_LEVEL_V[env["corner"]]
-
-
-def fit_code(low, high, levels, vdd, stage_f):
-    """Effective step and series loss of one code from its continuous charge at two held levels."""
-    (low_v, high_v), low_c, high_c = levels, low["continuous_c"], high["continuous_c"]
-    if not (low_c > high_c > 0):
-        raise BenchError(f"the pulse charge must fall from {low_v} V to {high_v} V and stay positive: "
-                         f"{low_c * 1e12:.3f} and {high_c * 1e12:.3f} pC")
-    total_ohm = (high_v - low_v) / (CLOCK_HZ * (low_c - high_c))
-    open_v = low_v + low_c * CLOCK_HZ * total_ohm
-    # stops come only in regulation, so the isolated pulse is taken at the lower level
-    return {"effective_step_v": (open_v - vdd) / STAGES,
-            "effective_series_loss_ohm": total_ohm - STAGES / (CLOCK_HZ * stage_f),
-            "first_pulse_ratio": low["first_c"] / low["continuous_c"]}
-
-
-def block_runs(env, codes=CODES):
-    """Every model parameter at the run's corner: pulse runs for each code at two held levels, the
-    divider and stage MIM at an operating point, the comparator offset, and the extracted parasitics."""
-    levels = hold_levels(env)
-    decks = pulse_decks(env, codes, levels)
-    keys = list(decks)
-    op_deck, offset = operating_point_deck(env), offset_deck(env)
-    jobs = [lambda deck=decks[key]: bench.simulate(env, deck) for key in keys]
-    jobs += [lambda: bench.run_ngspice(env, op_deck), lambda: bench.run_ngspice(env, offset)]
-    results = run_all(env, jobs)
-    plots, op_text, offset_text = results[:len(keys)], results[-2], results[-1]
-
-    params = {"supply_v": env["vdd"], "clock_frequency_hz": CLOCK_HZ, "stage_count": STAGES}
-    params.update(printed(op_text, ["stage_capacitance_f", "divider_ratio", "divider_resistance_ohm"],
-                          "the operating point"))
-    netlist = bench.pathlib.Path(env["netlist"]).read_text()
-    parasitics = node_parasitics(netlist)
-    # node 1 carries 60 pF and its own driver, so the stage figure comes from nodes 2 to 6
-    params["stage_parasitic_f"] = float(np.mean([parasitics[f"n{stage}"] for stage in range(2, STAGES + 1)]))
-    bench.log(env, "extracted capacitance on the stage nodes: "
-                   + ", ".join(f"{node} {value * 1e15:.0f} fF" for node, value in parasitics.items()))
-    if params["stage_parasitic_f"] <= 0:
-        bench.log(env, "the pump netlist has no capacitors on n2..n6, so Cp is 0 (schematic netlist)")
-    out_parasitic = node_output(netlist)
-    params["output_capacitance_f"] = LOAD_CAPACITANCE_F + out_parasitic
-    params["reference_v"] = REFERENCE_V
-    params["comparator_offset_v"] = printed(offset_text, ["offset_mv"], "the comparator offset bench")["offset_mv"] * 1e-3
-    params["strobe_delay_s"] = STROBE_DELAY_S
-    params["calibration_sink_a"] = CALIBRATION_SINK_A
-    params["load_a"] = LOAD_A
-
-    charges = {}
-    for key, plot in zip(keys, plots):
-        code, level = key
-        charges[key] = pulse_charges(plot["time"], bench.current(plot, "vprobe"), settle_cycles(level),
-                                     level == REGULATED_LEVEL_V)
-        run = charges[key]
-        text = (f"CODE {code} at {level} V: {run['continuous_c'] * 1e12:.3f} pC a cycle "
-                f"({run['earlier_c'] * 1e12:.3f} pC two cycles before)")
-        if level == REGULATED_LEVEL_V:
-            text += f", isolated pulse {run['first_c'] * 1e12:.3f} pC"
-        else:
-            run["chain"] = bench.chain_fractions(plot, "", bench.UNREGULATED_START, env["vdd"])
-        bench.log(env, text)
-    stage_f = params["stage_capacitance_f"] + params["stage_parasitic_f"]
-    for code in codes:
-        fit = fit_code(charges[code, levels[0]], charges[code, levels[1]], levels, env["vdd"], stage_f)
-        for name, value in fit.items():
-            params[f"{name}_{code}"] = value
-    return params, charges, levels
-
-
 def node_output(netlist_text):
     match = re.search(r"^\.subckt\s+filkor_pump\b(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     total = 0.0
@@ -277,28 +223,80 @@ def node_output(netlist_text):
     return total
 
 
-def charge_at(charges, code, level_v, levels):
-    """The transistors' continuous charge per cycle at LEVEL_V, on the line through the two held levels."""
-    low, high = charges[code, levels[0]]["continuous_c"], charges[code, levels[1]]["continuous_c"]
-    return low + (high - low) * (level_v - levels[0]) / (levels[1] - levels[0])
+def block_runs(env, codes=CODES, pulse_codes=()):
+    """Every model parameter at the run's corner: slice runs for each code, the divider, midpoint
+    resistor and stage MIMs at an operating point, the rest state, the comparator offset and the
+    extracted parasitics. PULSE_CODES get a whole-pump pulse run at 7.0 V for the sum check."""
+    cells = slice.library(env)
+    netlist = pathlib.Path(env["netlist"]).read_text()
+    slices = {code: slice.deck(env, code, cells, netlist) for code in codes}
+    op_deck = deck_file(env, "model_operating_point", OPERATING_POINT.format(
+        header=env["header"], netlist=env["netlist"], cells=cells, taps=TAP_LINES, **MIM_SIDES_UM).splitlines())
+    rest, offset = rest_deck(env), offset_deck(env)
+    pulses = {code: pulse_deck(env, code) for code in pulse_codes}
+    jobs = [lambda deck=slices[code][0]: bench.simulate(env, deck) for code in codes]
+    jobs += [lambda deck=pulses[code]: bench.simulate(env, deck) for code in pulse_codes]
+    jobs += [lambda: bench.run_ngspice(env, op_deck), lambda: bench.run_ngspice(env, rest),
+             lambda: bench.run_ngspice(env, offset)]
+    results = run_all(env, jobs)
+    slice_plots = dict(zip(codes, results[:len(codes)]))
+    pulse_plots = dict(zip(pulse_codes, results[len(codes):len(codes) + len(pulse_codes)]))
+    op_text, rest_text, offset_text = results[-3:]
+
+    params = {"supply_v": env["vdd"], "clock_frequency_hz": CLOCK_HZ}
+    op = printed(op_text, ["divider_resistance_ohm", "midpoint_resistance_ohm", "mim_first_f", "mim_single_f",
+                           "mim_pair_f"] + [f"tap_ratio_{trim}" for trim in TRIMS], "the operating point")
+    params["divider_resistance_ohm"] = op["divider_resistance_ohm"]
+    params["midpoint_resistance_ohm"] = op["midpoint_resistance_ohm"]
+    params.update({f"tap_ratio_{trim}": op[f"tap_ratio_{trim}"] for trim in TRIMS})
+    stage_c = [op["mim_first_f"]] + [op["mim_single_f"]] * 2 + [op["mim_pair_f"] / 2] * 3
+    parasitics = node_parasitics(netlist)
+    bench.log(env, "extracted capacitance on the stage nodes: "
+                   + ", ".join(f"{node} {value * 1e15:.0f} fF" for node, value in parasitics.items()))
+    for stage in range(1, STAGES + 1):
+        params[f"node_capacitance_f_{stage}"] = stage_c[stage - 1]
+        params[f"node_parasitic_f_{stage}"] = parasitics[f"n{stage}"]
+    params["output_parasitic_f"] = node_output(netlist)
+    params["load_capacitance_f"] = LOAD_CAPACITANCE_F
+    rest_values = printed(rest_text, [f"rest_n{stage}_v" for stage in range(1, STAGES + 1)] + ["rest_out_v"],
+                          "the rest state")
+    params.update({f"rest_v_{stage}": rest_values[f"rest_n{stage}_v"] for stage in range(1, STAGES + 1)})
+    params["rest_out_v"] = rest_values["rest_out_v"]
+    params["reference_v"] = REFERENCE_V
+    params["comparator_offset_v"] = printed(offset_text, ["offset_mv"], "the comparator offset bench")["offset_mv"] * 1e-3
+    params["strobe_delay_s"] = STROBE_DELAY_S
+    params["calibration_sink_a"] = CALIBRATION_SINK_A
+    params["load_a"] = LOAD_A
+
+    on_times = []
+    for code in codes:
+        plot = slice_plots[code]
+        rows = slice.charges(plot, slices[code][1])
+        on_times.append(slice.phase_timing(plot, env["vdd"]))
+        params.update(slice.table(rows, code))
+        for kind in ("even", "odd", "output", "input"):
+            bench.log(env, f"slice CODE {code} {kind}: " + "; ".join(
+                f"{level:.2f} V " + " ".join(f"{charge * 1e12:.2f}" for charge in charges)
+                for level, charges in slice.summary(rows, kind)) + " pC at " +
+                " ".join(f"{on:g}" for on in slice.ON_V) + " V on-drop")
+    # a run of one code carries that code's tables under every code's name
+    for code in set(CODES) - set(codes):
+        params.update(slice.table(slice.charges(slice_plots[codes[0]], slices[codes[0]][1]), code))
+    params.update(slice.grid(env["vdd"]))
+    params["on_time_s"] = float(np.mean([on for on, _ in on_times]))
+    params["phase_delay_s"] = float(np.mean([delay for _, delay in on_times]))
+
+    pulses_c = {}
+    for code, plot in pulse_plots.items():
+        pulses_c[code] = pulse_charges(plot["time"], bench.current(plot, "vprobe"), SETTLE_CYCLES, isolated=False)
+        bench.log(env, f"whole pump CODE {code} at {REGULATED_LEVEL_V} V: {pulses_c[code]['continuous_c'] * 1e12:.3f} pC "
+                       f"a cycle ({pulses_c[code]['earlier_c'] * 1e12:.3f} pC two cycles before)")
+    return params, pulses_c
 
 
 # parameter file
-PARAMETER_ORDER = ["supply_v", "clock_frequency_hz", "stage_count", "stage_capacitance_f", "stage_parasitic_f",
-                   "output_capacitance_f", "divider_ratio", "divider_resistance_ohm", "reference_v",
-                   "comparator_offset_v", "strobe_delay_s", "calibration_sink_a", "load_a"]
-PER_CODE = ["effective_step_v", "effective_series_loss_ohm", "first_pulse_ratio"]
-
-
-def parameter_names():
-    return PARAMETER_ORDER + [f"{name}_{code}" for name in PER_CODE for code in CODES]
-
-
 def write_parameters(path, params, title="Filkor model parameters"):
-    missing = [name for name in parameter_names() if name not in params]
-    if missing:
-        raise BenchError("the model parameters lack " + ", ".join(missing))
-    lines = [f"# {title}"] + [f"{name} {params[name]:.9g}" for name in parameter_names()]
+    lines = [f"# {title}"] + [f"{name} {params[name]:.9g}" for name in sorted(params)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -311,6 +309,8 @@ def read_parameters(path):
             continue
         if len(fields) != 2:
             raise BenchError(f"{path} line {number} is not a name and a number")
+        if fields[0] in params:
+            raise BenchError(f"{path} line {number} sets {fields[0]} again")
         try:
             params[fields[0]] = float(fields[1])
         except ValueError as error:
@@ -333,7 +333,7 @@ def compile_model(folder):
 
 def run_vvp(binary, params_path, plusargs):
     """The output of one run of a testbench around the model, which must end without an error."""
-    command = ["vvp", "-n", str(binary), f"+model_params={params_path}"] + plusargs
+    command = ["vvp", "-n", str(binary), f"+filkor_params={params_path}"] + plusargs
     result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
     # Icarus can report a fatal error and still exit 0

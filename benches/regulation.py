@@ -4,6 +4,7 @@
 import re
 import sys
 
+import modelruns
 import pumpbench as bench
 from pumpbench import BenchError
 from measure import waves
@@ -20,6 +21,9 @@ SETTLE_WIDTH_S = 0.5e-6
 SETTLE_S = 0.6e-6
 MEAN_WINDOW_S = 0.6e-6
 CODE_WINDOW_S = 2e-6
+# At tt the model's enabled share per code is held to these runs, so their window is longer.
+SHARE_WINDOW_S = 6e-6
+SHARE_CORNER = "tt"
 # Runs from zero judge start-up up to 10 us, and hold it for another 0.5 us. They end early once
 # the trailing mean has stayed in the band for 0.5 us, at three pauses 0.25 us apart.
 STARTUP_LIMIT_S = 10e-6
@@ -34,6 +38,10 @@ PREFIX = "xfilkor."
 # comparator's own inputs, past the 10 Ohm wire on FB. All five are rated nodes, so they add no vector.
 DECISION_MARGIN_V = 1e-3
 DECISION_NODES = [PREFIX + "fb_comparator", "ref", PREFIX + "strobe_comparator", "clk", "above"]
+
+
+def code_window(env):
+    return SHARE_WINDOW_S if env["corner"] == SHARE_CORNER else CODE_WINDOW_S
 
 
 def divider_taps(env):
@@ -69,7 +77,7 @@ class Run:
     def __init__(self, env, devices, name, header, vdd, trim, code, expected, full):
         self.env, self.devices, self.name = env, devices, name
         self.vdd, self.trim, self.code, self.full = vdd, trim, code, full
-        self.window = CODE_WINDOW_S if full else MEAN_WINDOW_S
+        self.window = code_window(env) if full else MEAN_WINDOW_S
         self.stop = SETTLE_S + self.window
         start = bench.start_near(PREFIX, bench.REGULATED_START, vdd, expected)
         bench.check_start(devices, start)
@@ -226,7 +234,7 @@ def main():
     # codes the product can run here
     counts = {code: done[code].figures["cycles"] for code in codes}
     judged = waves.fewest_cycles(counts, bench.RESET_CODE, SHARE)
-    bench.log(env, f"enabled cycles over {CODE_WINDOW_S * 1e6:g} us: " +
+    bench.log(env, f"enabled cycles over {code_window(env) * 1e6:g} us: " +
               ", ".join(f"CODE {code} {count}" for code, count in counts.items()) +
               f"; judged CODE {', '.join(str(code) for code in judged)}")
     figures = {code: done[code].judged() for code in judged}
@@ -254,7 +262,56 @@ def main():
               file=sys.stderr)
         return 0
     print(f"startup_us = {max(startups):.4g}")
+    model_figures(env, trim, codes, judged, done, cold)
     return 0
+
+
+def model_figures(env, trim, codes, judged, done, cold):
+    """The model's start-up, ripple and enabled share from its own block runs at this corner, against
+    these runs. None of them is a fit point of the model."""
+    params, _ = modelruns.block_runs(env)
+    params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
+                                             f"Filkor model parameters at {env['corner']}")
+    binary = modelruns.compile_model(env["folder"])
+    window_us = code_window(env) * 1e6
+    names = ["vout_mean_v", "ripple_v", "enabled_share", "startup_us"]
+    model = {code: modelruns.run_model(binary, params_path, code, "regulated", names, trim=trim,
+                                       run_us=MODEL_SETTLE_US + window_us, window_us=window_us) for code in codes}
+    cycles = code_window(env) / modelruns.PERIOD_S
+    share = {code: done[code].figures["cycles"] / cycles for code in codes}
+    for code in codes:
+        bench.log(env, f"model CODE {code}: mean {model[code]['vout_mean_v']:.4f} V, ripple "
+                       f"{model[code]['ripple_v'] * 1e3:.1f} mV, enabled share {model[code]['enabled_share']:.4f} "
+                       f"(transistors {share[code]:.4f}), start-up {model[code]['startup_us']:.3f} us")
+    startup = {code: 100 * (model[code]["startup_us"] / cold[code]["startup_us"] - 1) for code in judged}
+    ripple = {code: model[code]["ripple_v"] * 1e3 - done[code].figures["ripple_mv"] for code in judged}
+    shares = {code: 100 * (model[code]["enabled_share"] - share[code]) for code in codes}
+    misses = order_misses(share, {code: model[code]["enabled_share"] for code in codes})
+    bench.log(env, "model against the transistors: start-up " + ", ".join(f"CODE {code} {value:+.1f}%" for code, value in startup.items())
+              + "; ripple " + ", ".join(f"CODE {code} {value:+.1f} mV" for code, value in ripple.items())
+              + "; enabled share " + ", ".join(f"CODE {code} {value:+.2f} points" for code, value in shares.items())
+              + f"; {len(misses)} pairs of codes out of order" + "".join(f" ({a} before {b})" for a, b in misses))
+    print(f"model_startup_error_pct = {max(abs(value) for value in startup.values()):.4g}")
+    print(f"model_ripple_error_mv = {max(abs(value) for value in ripple.values()):.4g}")
+    print(f"model_share_error_points = {max(abs(value) for value in shares.values()):.4g}")
+    print(f"model_order_misses = {len(misses)}")
+
+
+# the model's regulated runs start from its rest state, so they settle first
+MODEL_SETTLE_US = 10.0
+ORDER_SHARE = 0.02
+
+
+def order_misses(transistors, model, share=ORDER_SHARE):
+    """Pairs of codes (fewer cycles first on the transistors) whose shares differ by more than SHARE
+    of the larger on the transistors and which the model puts the other way round."""
+    misses = []
+    for a in transistors:
+        for b in transistors:
+            if transistors[a] < transistors[b] and transistors[b] - transistors[a] > share * transistors[b] \
+                    and not model[a] < model[b]:
+                misses.append((a, b))
+    return misses
 
 
 def run_all_cold(env, devices, trim, codes):

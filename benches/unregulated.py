@@ -40,12 +40,16 @@ def final_level(time, out, settle_s=SETTLE_S, window_s=WINDOW_S):
     return third + last
 
 
-def rounds(env, devices, codes, guesses, tables, settle_s=SETTLE_S, window_s=WINDOW_S):
+def rounds(env, devices, codes, guesses, tables, settle_s=SETTLE_S, window_s=WINDOW_S, load_a=100e-6):
     """Runs that start near the expected output, again from a better guess while OUT still drifts.
 
     Each run starts from the chain of the run before it, scaled to the new guess, so the start
-    follows the pump as it is.
+    follows the pump as it is. A LOAD_A above the fixture's 100 uA adds a second sink.
     """
+    circuit, name = CIRCUIT, "unregulated"
+    if load_a > 100e-6:
+        circuit += f"Bextra OUT 0 I = {load_a - 100e-6:g} * tanh(max(v(OUT), 0) / 50m)\n"
+        name = f"unregulated_{load_a * 1e6:.0f}ua"
     run_s = settle_s + window_s
     saves = sorted(set(["v(OUT)"] + [f"v({node})" for node in bench.ratings.nodes(devices)]))
     results, pending = {}, list(codes)
@@ -53,10 +57,10 @@ def rounds(env, devices, codes, guesses, tables, settle_s=SETTLE_S, window_s=WIN
         decks = []
         for code in pending:
             start = bench.start_near("", tables[code], env["vdd"], guesses[code])
-            start["OUT"] += DROOP_V
+            start["OUT"] += DROOP_V * load_a / 100e-6
             bench.check_start(devices, start)
             params = {"code": code, "trim": TRIM_NOMINAL, "enable_time": ENABLE_S}
-            decks.append(bench.write_deck(env, f"unregulated_code{code}_{attempt}", env["header"], CIRCUIT, params,
+            decks.append(bench.write_deck(env, f"{name}_code{code}_{attempt}", env["header"], circuit, params,
                                           run_s, saves, start))
         for code, plot in zip(pending, bench.simulate_all(env, decks)):
             time, out = plot["time"], bench.voltage(plot, "OUT")

@@ -1,173 +1,306 @@
 `timescale 1ns/1ps
 
-// Real-number model of Filkor: pump, divider, comparator and clock gate.
-// Every enabled cycle hands OUT the charge of a six-stage chain whose stage step is
-// VDD C/(C + Cp) less the charge lost each cycle and the pulse's own share, with a series loss
-// on top. The comparator strobes after each rising CLK edge and the gate decides at each falling
-// edge. Parameters come from the file named by +model_params, written from block runs.
-module filkor_model (
+// Real-number model of Filkor: the six pump nodes, the divider, the comparator and the clock gate.
+// Each enabled half cycle steps the nodes whose plates rise by VDD C/(C + Cp) and moves charge
+// through every switch that conducts, integrating the switch's current against its on-drop from
+// the slice runs over the half cycle. Parameters come from the file PARAMS, or +filkor_params=PATH.
+module filkor_model #(
+    parameter string PARAMS = "filkor_tt.params"
+) (
     input  logic       CLK,
     input  logic       EN,
     input  logic [1:0] CODE,
+    input  logic [3:0] TRIM,
     input  logic       CAL_LOAD,
+    input  real        REF,
+    input  real        ILOAD,
+    output real        OUT,
     output logic       ABOVE,
     output logic       PUMP_ON
 );
 
+    localparam int STAGES = 6;
+    localparam int LEVELS = 3;
+    localparam int DROPS = 4;
+    localparam int SUBSTEPS = 12;
+
+    localparam int MOST_PARAMETERS = 512;
+    string parameter_names [0:MOST_PARAMETERS-1];
+    real   parameter_values [0:MOST_PARAMETERS-1];
+    int    parameter_count = 0;
+
+    // node voltages with their plates low, and the plates
+    real node_v [1:STAGES];
+    bit  plate [1:STAGES];
     real out_v;
-    real load_a;
+    real node_c [1:STAGES];
+    real step_v [1:STAGES];
+    real output_c;
+
     bit  gate_open = 0;
-
-    // parameters from the file
-    real supply_v;
-    real clock_frequency_hz;
-    real stage_count;
-    real stage_capacitance_f;
-    real stage_parasitic_f;
-    real output_capacitance_f;
-    real divider_ratio;
-    real divider_resistance_ohm;
-    real reference_v;
-    real comparator_offset_v;
-    real strobe_delay_s;
-    real calibration_sink_a;
-    real effective_step_v [0:3];
-    real effective_series_loss_ohm [0:3];
-    real first_pulse_ratio [0:3];
-
-    // derived
-    real ideal_step_v;
-    real lost_charge_c [0:3];
-    real pulse_charge_c;
+    bit  hold = 0;
+    real hold_v = 0.0;
+    bit  cycle_on = 0;
     real delivered_c = 0.0;
     int  pulse_count = 0;
-    bit  pumped_last_cycle = 0;
     bit  ready = 0;
 
-    localparam int NAMES = 25;
-    string names [NAMES] = '{
-        "supply_v", "clock_frequency_hz", "stage_count", "stage_capacitance_f", "stage_parasitic_f",
-        "output_capacitance_f", "divider_ratio", "divider_resistance_ohm", "reference_v",
-        "comparator_offset_v", "strobe_delay_s", "calibration_sink_a", "load_a",
-        "effective_step_v_0", "effective_step_v_1", "effective_step_v_2", "effective_step_v_3",
-        "effective_series_loss_ohm_0", "effective_series_loss_ohm_1", "effective_series_loss_ohm_2",
-        "effective_series_loss_ohm_3",
-        "first_pulse_ratio_0", "first_pulse_ratio_1", "first_pulse_ratio_2", "first_pulse_ratio_3"
-    };
-    real values [NAMES];
-    bit  found [NAMES];
-
     // parameter file
+    function automatic int find(input string name);
+        for (int index = 0; index < parameter_count; index++)
+            if (parameter_names[index] == name)
+                return index;
+        return -1;
+    endfunction
+
+    function automatic real value(input string name);
+        int index;
+        index = find(name);
+        if (index < 0)
+            $fatal(1, "filkor_model: the parameter file lacks %s", name);
+        return parameter_values[index];
+    endfunction
+
     task automatic read_parameters();
         string path, line, name, extra;
-        int    handle, fields, index, number;
-        real   value;
+        int    handle, fields, number;
+        real   number_value;
 
-        if (!$value$plusargs("model_params=%s", path))
-            $fatal(1, "filkor_model: +model_params=PATH is missing");
+        path = PARAMS;
+        void'($value$plusargs("filkor_params=%s", path));
         handle = $fopen(path, "r");
         if (handle == 0)
             $fatal(1, "filkor_model: cannot open %s", path);
-
         number = 0;
         while ($fgets(line, handle)) begin
             number++;
-            fields = $sscanf(line, "%s %g %s", name, value, extra);
-            if (fields == -1 || fields == 0)
-                continue;
-            if (name.substr(0, 0) == "#")
+            fields = $sscanf(line, "%s %g %s", name, number_value, extra);
+            if (fields <= 0 || name.substr(0, 0) == "#")
                 continue;
             if (fields != 2)
                 $fatal(1, "filkor_model: %s line %0d is not a name and a number: %s", path, number, line);
-            index = -1;
-            foreach (names[k])
-                if (names[k] == name)
-                    index = k;
-            if (index < 0)
-                $fatal(1, "filkor_model: %s line %0d names unknown parameter %s", path, number, name);
-            values[index] = value;
-            found[index]  = 1;
+            if (find(name) >= 0)
+                $fatal(1, "filkor_model: %s line %0d sets %s again", path, number, name);
+            if (parameter_count == MOST_PARAMETERS)
+                $fatal(1, "filkor_model: %s has more than %0d parameters", path, MOST_PARAMETERS);
+            parameter_names[parameter_count] = name;
+            parameter_values[parameter_count] = number_value;
+            parameter_count++;
         end
         $fclose(handle);
+    endtask
 
-        foreach (names[k])
-            if (!found[k])
-                $fatal(1, "filkor_model: %s lacks %s", path, names[k]);
+    // slice tables: charge a cycle by kind (even, odd, output, input), side (upper, lower), code,
+    // level and on-drop
+    real table_c [0:3][0:1][0:3][0:LEVELS-1][0:DROPS-1];
+    real level_grid_v [0:3][0:LEVELS-1];
+    real drop_grid_v [0:DROPS-1];
+    real on_time_s, phase_delay_s, supply_v, divider_ohm, sink_a, strobe_delay_s, offset_v;
+    real tap_ratio [0:15];
 
-        supply_v              = values[0];
-        clock_frequency_hz    = values[1];
-        stage_count           = values[2];
-        stage_capacitance_f   = values[3];
-        stage_parasitic_f     = values[4];
-        output_capacitance_f  = values[5];
-        divider_ratio         = values[6];
-        divider_resistance_ohm = values[7];
-        reference_v           = values[8];
-        comparator_offset_v   = values[9];
-        strobe_delay_s        = values[10];
-        calibration_sink_a    = values[11];
-        load_a                = values[12];
-        for (int code = 0; code < 4; code++) begin
-            effective_step_v[code]          = values[13 + code];
-            effective_series_loss_ohm[code] = values[17 + code];
-            first_pulse_ratio[code]         = values[21 + code];
+    function automatic string kind_name(input int kind);
+        return kind == 0 ? "even" : kind == 1 ? "odd" : kind == 2 ? "output" : "input";
+    endfunction
+
+    task automatic load_tables();
+        string side;
+        for (int drop = 0; drop < DROPS; drop++)
+            drop_grid_v[drop] = value($sformatf("on_v_%0d", drop));
+        for (int kind = 0; kind < 4; kind++)
+            for (int level = 0; level < LEVELS; level++) begin
+                level_grid_v[kind][level] = kind == 3 ? 0.0 : value($sformatf("level_v_%s_%0d", kind_name(kind), level));
+                for (int upper = 0; upper < 2; upper++)
+                    for (int code = 0; code < 4; code++)
+                        for (int drop = 0; drop < DROPS; drop++) begin
+                            side = upper ? "hi" : "lo";
+                            table_c[kind][upper][code][level][drop] = kind == 3
+                                ? value($sformatf("charge_input_%s_%0d_%0d", side, code, drop))
+                                : value($sformatf("charge_%s_%s_%0d_%0d_%0d", kind_name(kind), side, code, level, drop));
+                        end
+            end
+    endtask
+
+    // one switch's charges against on-drop at its level, straight between the table's levels
+    real upper_c [0:DROPS-1];
+    real lower_c [0:DROPS-1];
+    real substep_c [0:SUBSTEPS-1];
+
+    task automatic at_level(input int kind, input int code, input real level);
+        int  index;
+        real share;
+        index = 0;
+        while (index < LEVELS - 2 && level > level_grid_v[kind][index + 1])
+            index++;
+        share = kind == 3 ? 0.0 : (level - level_grid_v[kind][index]) / (level_grid_v[kind][index + 1] - level_grid_v[kind][index]);
+        share = share < 0.0 ? 0.0 : share > 1.0 ? 1.0 : share;
+        for (int drop = 0; drop < DROPS; drop++) begin
+            upper_c[drop] = table_c[kind][1][code][index][drop]
+                          + share * (table_c[kind][1][code][index + 1][drop] - table_c[kind][1][code][index][drop]);
+            lower_c[drop] = table_c[kind][0][code][index][drop]
+                          + share * (table_c[kind][0][code][index + 1][drop] - table_c[kind][0][code][index][drop]);
         end
     endtask
 
-    // pump
-    // Stage step: VDD C/(C + Cp) - (lost charge + pulse charge)/(C + Cp). The lost charge covers
-    // the C_LK leak and the switches' backward conduction at turn-off, since the held block runs
-    // see only their sum.
-    function automatic real pulse_charge(input int code, input real out_level);
-        real stage_c, open_v, charge;
-        stage_c = stage_capacitance_f + stage_parasitic_f;
-        open_v  = supply_v + stage_count * (ideal_step_v - lost_charge_c[code] / stage_c);
-        charge  = (open_v - out_level) / (stage_count / stage_c + effective_series_loss_ohm[code] * clock_frequency_hz);
-        return charge > 0.0 ? charge : 0.0;
+    // straight between the table's drops, and on along the last segment beyond them
+    function automatic real along(input bit upper, input real drop_v);
+        int  index;
+        real low, high;
+        index = 0;
+        if (drop_v < 0.0)
+            drop_v = 0.0;
+        while (index < DROPS - 2 && drop_v > drop_grid_v[index + 1])
+            index++;
+        low  = upper ? upper_c[index] : lower_c[index];
+        high = upper ? upper_c[index + 1] : lower_c[index + 1];
+        return low + (drop_v - drop_grid_v[index]) * (high - low) / (drop_grid_v[index + 1] - drop_grid_v[index]);
     endfunction
 
-    // output node, stepped every nanosecond
-    real load_now_a;
+    // One switch for one half cycle. The slice held its nodes stiff, so its charge over the on-time
+    // gives the switch's current at that drop; here the drop falls as the charge moves (midpoint
+    // steps). Returns the charge taken from the lower node in TAKEN and given to the upper in ADDED.
+    task automatic conduct(input int kind, input int code, input real level, input real drop_v,
+                           input real lower_node_c, input real upper_node_c, output real taken, output real added);
+        real step, forward, current_a, middle_v, zero_c, per_volt, leak;
+        at_level(kind, code, level);
+        step = on_time_s / SUBSTEPS;
+        per_volt = 1.0 / lower_node_c + (upper_node_c > 0.0 ? 1.0 / upper_node_c : 0.0);
+        zero_c = upper_c[0];
+        forward = 0.0;
+        for (int index = 0; index < SUBSTEPS; index++) begin
+            current_a = drop_v > 0.0 ? (along(1, drop_v) - zero_c) / on_time_s : 0.0;
+            middle_v = drop_v - 0.5 * current_a * step * per_volt;
+            current_a = middle_v > 0.0 ? (along(1, middle_v) - zero_c) / on_time_s : 0.0;
+            forward += current_a * step;
+            substep_c[index] = current_a * step;
+            drop_v  -= current_a * step * per_volt;
+        end
+        // the input's source is VDD, so its own offsets come from the supply
+        if (kind == 3) begin
+            taken = 0.0;
+            added = forward;
+        end else begin
+            leak  = along(0, drop_v) - along(1, drop_v);
+            added = forward + zero_c;
+            taken = added + leak;
+        end
+    endtask
+
+    function automatic real node_now(input int node);
+        return node_v[node] + (plate[node] ? step_v[node] : 0.0);
+    endfunction
+
+    real output_substeps [0:SUBSTEPS-1];
+    real output_offset_c;
+
+    // switches that conduct while the PHA plates (nodes 2, 4, 6) are high
+    task automatic half_a(input int code);
+        real taken, added;
+        for (int node = 1; node <= STAGES; node++)
+            plate[node] = node % 2 == 0;
+        conduct(3, code, supply_v, supply_v - node_now(1), node_c[1], 0.0, taken, added);
+        node_v[1] += added / node_c[1];
+        for (int lower = 2; lower < STAGES; lower += 2) begin
+            conduct(0, code, node_v[lower], node_now(lower) - node_now(lower + 1), node_c[lower],
+                    node_c[lower + 1], taken, added);
+            node_v[lower] -= taken / node_c[lower];
+            node_v[lower + 1] += added / node_c[lower + 1];
+        end
+        conduct(2, code, node_v[STAGES], node_now(STAGES) - out_v, node_c[STAGES], hold ? 0.0 : output_c,
+                taken, added);
+        node_v[STAGES] -= taken / node_c[STAGES];
+        // OUT takes the charge as the switch passes it, from the phase's rise
+        for (int index = 0; index < SUBSTEPS; index++)
+            output_substeps[index] = substep_c[index];
+        output_offset_c = added;
+        #(phase_delay_s * 1e9);
+        for (int index = 0; index < SUBSTEPS; index++) begin
+            #(on_time_s / SUBSTEPS * 1e9);
+            if (!hold)
+                out_v += output_substeps[index] / output_c;
+            output_offset_c -= output_substeps[index];
+        end
+        if (!hold)
+            out_v += output_offset_c / output_c;
+        delivered_c += added;
+        pulse_count++;
+    endtask
+
+    // switches that conduct while the PHB plates (nodes 1, 3, 5) are high
+    task automatic half_b(input int code);
+        real taken, added;
+        for (int node = 1; node <= STAGES; node++)
+            plate[node] = node % 2 == 1;
+        for (int lower = 1; lower < STAGES; lower += 2) begin
+            conduct(1, code, node_v[lower], node_now(lower) - node_now(lower + 1), node_c[lower],
+                    node_c[lower + 1], taken, added);
+            node_v[lower] -= taken / node_c[lower];
+            node_v[lower + 1] += added / node_c[lower + 1];
+        end
+    endtask
+
+    // loads, stepped every nanosecond: the host's sink stops at 0 V
+    real load_now_a, midpoint_ohm;
     always #1 if (ready) begin
-        load_now_a = load_a * $tanh((out_v > 0.0 ? out_v : 0.0) / 50e-3)
-                   + out_v / divider_resistance_ohm
-                   + (CAL_LOAD === 1'b1 ? calibration_sink_a * $tanh((out_v > 0.0 ? out_v : 0.0) / 50e-3) : 0.0);
-        out_v = out_v - load_now_a * 1e-9 / output_capacitance_f;
+        load_now_a = ILOAD * $tanh((out_v > 0.0 ? out_v : 0.0) / 50e-3)
+                   + out_v / divider_ohm
+                   + (CAL_LOAD === 1'b1 ? sink_a * $tanh((out_v > 0.0 ? out_v : 0.0) / 50e-3) : 0.0);
+        if (hold)
+            out_v = hold_v;
+        else
+            out_v = out_v - load_now_a * 1e-9 / output_c;
+        // nodes 4 to 6 leak through their midpoint resistors to their plates
+        for (int node = 4; node <= STAGES; node++)
+            node_v[node] -= node_v[node] / (2.0 * midpoint_ohm) * 1e-9 / node_c[node];
+        OUT = out_v;
     end
 
     // comparator at the strobe
     always @(posedge CLK) if (ready) begin
         #(strobe_delay_s * 1e9);
-        ABOVE <= (out_v * divider_ratio > reference_v + comparator_offset_v);
+        ABOVE <= (out_v * tap_ratio[TRIM] > REF + offset_v);
     end
 
-    // clock gate and the pulse into OUT
+    // clock gate at the falling edge; the PHA half runs while CLK is low, the PHB half while it is high
     always @(negedge CLK) if (ready) begin
         if (EN === 1'b1 && (gate_open || ABOVE !== 1'b1)) begin
             PUMP_ON <= 1'b1;
-            pulse_charge_c = pulse_charge(CODE, out_v);
-            if (!pumped_last_cycle)
-                pulse_charge_c = pulse_charge_c * first_pulse_ratio[CODE];
-            pumped_last_cycle = 1;
-            // node 6 hands its charge on while CLK is low
-            #(0.25e9 / clock_frequency_hz);
-            out_v = out_v + pulse_charge_c / output_capacitance_f;
-            delivered_c = delivered_c + pulse_charge_c;
-            pulse_count++;
+            cycle_on = 1;
+            half_a(CODE);
         end else begin
             PUMP_ON <= 1'b0;
-            pumped_last_cycle = 0;
+            cycle_on = 0;
+            for (int node = 1; node <= STAGES; node++)
+                plate[node] = 0;
         end
     end
+
+    always @(posedge CLK) if (ready && cycle_on)
+        half_b(CODE);
 
     initial begin
         ABOVE   = 1'b0;
         PUMP_ON = 1'b0;
-        out_v   = 0.0;
         read_parameters();
-        ideal_step_v = supply_v * stage_capacitance_f / (stage_capacitance_f + stage_parasitic_f);
-        for (int code = 0; code < 4; code++)
-            lost_charge_c[code] = (ideal_step_v - effective_step_v[code]) * (stage_capacitance_f + stage_parasitic_f);
+        midpoint_ohm = value("midpoint_resistance_ohm");
+        supply_v = value("supply_v");
+        on_time_s = value("on_time_s");
+        phase_delay_s = value("phase_delay_s");
+        divider_ohm = value("divider_resistance_ohm");
+        sink_a = value("calibration_sink_a");
+        strobe_delay_s = value("strobe_delay_s");
+        offset_v = value("comparator_offset_v");
+        for (int code = 0; code < 16; code++)
+            tap_ratio[code] = value($sformatf("tap_ratio_%0d", code));
+        load_tables();
+        for (int node = 1; node <= STAGES; node++) begin
+            node_c[node] = value($sformatf("node_capacitance_f_%0d", node)) + value($sformatf("node_parasitic_f_%0d", node));
+            step_v[node] = supply_v * value($sformatf("node_capacitance_f_%0d", node)) / node_c[node];
+            node_v[node] = value($sformatf("rest_v_%0d", node));
+            plate[node]  = 0;
+        end
+        output_c = value("load_capacitance_f") + value("output_parasitic_f");
+        out_v = value("rest_out_v");
+        OUT = out_v;
         ready = 1;
     end
 

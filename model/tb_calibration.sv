@@ -15,7 +15,12 @@ module tb_calibration;
     assign CODE = fixed ? fixed_code : CALIBRATED_CODE;
     assign CAL_LOAD = fixed ? fixed_sink : CALIBRATION_LOAD;
 
-    filkor_model model (.CLK, .EN, .CODE, .CAL_LOAD, .ABOVE, .PUMP_ON);
+    logic [3:0] TRIM = 8;
+    real        REF = 1.2;
+    real        ILOAD = 100e-6;
+    real        OUT;
+
+    filkor_model model (.CLK, .EN, .CODE, .TRIM, .CAL_LOAD, .REF, .ILOAD, .OUT, .ABOVE, .PUMP_ON);
     filkor_cal logic_under_test (.CLK, .RST_N, .EN, .PUMP_ON, .ABOVE, .CODE(CALIBRATED_CODE),
                                  .CAL_LOAD(CALIBRATION_LOAD), .DONE, .CAL_OK);
 
@@ -28,10 +33,7 @@ module tb_calibration;
         if (!$value$plusargs("settle_cycles=%d", settle_cycles) || !$value$plusargs("window_cycles=%d", window_cycles))
             $fatal(1, "tb_calibration: +settle_cycles=N and +window_cycles=N are required");
 
-        // the model reads its file at time 0
-        #0.1;
-        host_load_a = model.load_a;
-        model.out_v = 0.0;
+        host_load_a = ILOAD;
 
         if ($value$plusargs("code=%d", code)) begin
             if (code < 0 || code > 3)
@@ -41,9 +43,8 @@ module tb_calibration;
             // +sink: the code under the calibration sink alone, as the logic counts it
             if ($test$plusargs("sink")) begin
                 fixed_sink = 1;
-                model.load_a = 0.0;
+                ILOAD = 0.0;
             end
-            model.out_v = 7.0;
             RST_N = 1;
             EN = 1;
             count_window();
@@ -54,7 +55,7 @@ module tb_calibration;
             // the host applies its load only once DONE is high, unless a sweep says otherwise
             if (!$value$plusargs("calibration_host_load_a=%g", calibration_host_load_a))
                 calibration_host_load_a = 0.0;
-            model.load_a = calibration_host_load_a;
+            ILOAD = calibration_host_load_a;
             repeat (4) @(posedge CLK);
             RST_N = 1;
             EN = 1;
@@ -68,7 +69,7 @@ module tb_calibration;
             $display("calibration_cycles = %0d", cycles);
             $display("calibrated_code = %0d", CALIBRATED_CODE);
             $display("cal_ok = %0d", CAL_OK);
-            model.load_a = host_load_a;
+            ILOAD = host_load_a;
             count_window();
         end else
             $fatal(1, "tb_calibration: give +code=N or +calibrate");
@@ -85,7 +86,7 @@ module tb_calibration;
                 enabled++;
         end
         $display("enabled_cycles = %0d", enabled);
-        $display("vout_v = %.6f", model.out_v);
+        $display("vout_v = %.6f", OUT);
     endtask
 
 endmodule

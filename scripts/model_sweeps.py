@@ -22,7 +22,7 @@ FIELDS = ["corner", "code", "load_ua", "vout_mean_v", "ripple_mv", "enabled_shar
 
 def sweep():
     env = bench.environment()
-    params, _, _ = modelruns.block_runs(env)
+    params, _ = modelruns.block_runs(env)
     params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
                                              f"Filkor model parameters at {env['corner']}")
     binary = modelruns.compile_model(env["folder"])
@@ -31,7 +31,7 @@ def sweep():
         for load_ua in LOADS_UA:
             figures = modelruns.run_model(binary, params_path, code, "regulated",
                                           ["vout_mean_v", "ripple_v", "enabled_share"], run_us=RUN_US,
-                                          window_us=WINDOW_US, load_a=load_ua * 1e-6, start_v=bench.TARGET_V)
+                                          window_us=WINDOW_US, load_a=load_ua * 1e-6)
             rows.append({"corner": env["corner"], "code": code, "load_ua": load_ua,
                          "vout_mean_v": f"{figures['vout_mean_v']:.4f}", "ripple_mv": f"{figures['ripple_v'] * 1e3:.1f}",
                          "enabled_share": f"{figures['enabled_share']:.3f}"})

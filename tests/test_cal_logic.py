@@ -70,7 +70,7 @@ def test_case_on_the_wrong_parameters_is_a_failure(tmp_path):
     image = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(cal_logic.MODEL), str(cal_logic.CLOCK), str(cal_logic.RTL),
                     str(cal_logic.TESTBENCH)], check=True)
-    result = subprocess.run(["vvp", "-n", str(image), "+case=tie", f"+model_params={CASES / 'cal_margin.params'}"],
+    result = subprocess.run(["vvp", "-n", str(image), "+case=tie", f"+filkor_params={CASES / 'cal_margin.params'}"],
                             cwd=tmp_path, capture_output=True, text=True)
     cal_logic.check_run(result.stdout, result.returncode, "case tie")
     assert cal_logic.case_failures(result.stdout, "tie") == 1

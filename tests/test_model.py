@@ -8,10 +8,15 @@ import pytest
 from conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
+import model_agreement  # noqa: E402
 import modelruns  # noqa: E402
+import regulation  # noqa: E402
+import slice as slices  # noqa: E402
 from modelruns import BenchError  # noqa: E402
 
-TYPICAL = CASES / "model_typical.params"
+DROPS = [0.0, 0.25, 0.7, 1.6]
+STAGE_F = [60e-12, 20e-12, 20e-12, 20e-12, 20e-12, 20e-12]
+PARASITIC_F = [0.25e-12, 0.2e-12, 0.2e-12, 0.2e-12, 0.2e-12, 0.2e-12]
 
 
 @pytest.fixture(scope="module")
@@ -21,55 +26,99 @@ def binary(tmp_path_factory):
     return modelruns.compile_model(tmp_path_factory.mktemp("model"))
 
 
-def expected_charge(params, code, out_v):
-    stage_f = params["stage_capacitance_f"] + params["stage_parasitic_f"]
-    open_v = params["supply_v"] + params["stage_count"] * params[f"effective_step_v_{code}"]
-    return (open_v - out_v) / (params["stage_count"] / stage_f
-                               + params[f"effective_series_loss_ohm_{code}"] * params["clock_frequency_hz"])
+def linear_params(conductance_f=10e-12, input_f=60e-12, leak_c=0.0):
+    """A model whose switches pass CONDUCTANCE_F of charge a volt of on-drop with stiff nodes, at
+    every level and code, and whose lower nodes lose LEAK_C more each cycle."""
+    params = {"supply_v": 1.8, "clock_frequency_hz": 20e6, "on_time_s": 22e-9, "phase_delay_s": 6e-9,
+              "divider_resistance_ohm": 2e6, "midpoint_resistance_ohm": 1e18, "load_capacitance_f": 100e-12,
+              "output_parasitic_f": 0.0, "reference_v": 1.2, "comparator_offset_v": 0.0, "strobe_delay_s": 10e-9,
+              "calibration_sink_a": 100e-6, "load_a": 100e-6, "rest_out_v": 0.0}
+    params.update({f"tap_ratio_{trim}": 0.18 - 0.001 * trim for trim in range(16)})
+    for stage in range(1, 7):
+        params[f"node_capacitance_f_{stage}"] = STAGE_F[stage - 1]
+        params[f"node_parasitic_f_{stage}"] = PARASITIC_F[stage - 1]
+        params[f"rest_v_{stage}"] = 1.0
+    params.update({f"on_v_{index}": drop for index, drop in enumerate(DROPS)})
+    for kind in ("even", "odd", "output"):
+        for level in range(3):
+            params[f"level_v_{kind}_{level}"] = 2.0 + 3.5 * level
+            for code in range(4):
+                for index, drop in enumerate(DROPS):
+                    params[f"charge_{kind}_hi_{code}_{level}_{index}"] = conductance_f * drop
+                    params[f"charge_{kind}_lo_{code}_{level}_{index}"] = conductance_f * drop + leak_c
+    for code in range(4):
+        for index, drop in enumerate(DROPS):
+            params[f"charge_input_hi_{code}_{index}"] = input_f * drop
+            params[f"charge_input_lo_{code}_{index}"] = input_f * drop
+    return params
+
+
+def reference_held_charge(params, conductance_f, input_f, out_v, leak_c=0.0, cycles=400):
+    """The same stepping written out with exact exponentials: charge a cycle into OUT held at OUT_V."""
+    total = [params[f"node_capacitance_f_{k}"] + params[f"node_parasitic_f_{k}"] for k in range(1, 7)]
+    step = [params["supply_v"] * params[f"node_capacitance_f_{k}"] / total[k - 1] for k in range(1, 7)]
+    node = [1.0] * 6
+
+    def moved(drop, per_volt, charge_per_volt):
+        return drop / per_volt * (1 - math.exp(-charge_per_volt * per_volt)) if drop > 0 else 0.0
+
+    delivered = []
+    for _ in range(cycles):
+        # PHA half: input, 2 to 3, 4 to 5, 6 to OUT
+        node[0] += moved(params["supply_v"] - node[0], 1 / total[0], input_f) / total[0]
+        for lower in (1, 3):
+            charge = moved(node[lower] + step[lower] - node[lower + 1], 1 / total[lower] + 1 / total[lower + 1],
+                           conductance_f)
+            node[lower] -= (charge + leak_c) / total[lower]
+            node[lower + 1] += charge / total[lower + 1]
+        charge = moved(node[5] + step[5] - out_v, 1 / total[5], conductance_f)
+        node[5] -= (charge + leak_c) / total[5]
+        delivered.append(charge)
+        # PHB half: 1 to 2, 3 to 4, 5 to 6
+        for lower in (0, 2, 4):
+            charge = moved(node[lower] + step[lower] - node[lower + 1], 1 / total[lower] + 1 / total[lower + 1],
+                           conductance_f)
+            node[lower] -= (charge + leak_c) / total[lower]
+            node[lower + 1] += charge / total[lower + 1]
+    return float(np.mean(delivered[-10:]))
 
 
 # model against its own equations
-@pytest.mark.parametrize("code", [0, 3])
-def test_held_pulse_charge(binary, code):
-    params = modelruns.read_parameters(TYPICAL)
-    figures = modelruns.run_model(binary, TYPICAL, code, "hold", ["continuous_charge_c", "first_charge_c"], hold_v=7.0)
-    assert figures["continuous_charge_c"] == pytest.approx(expected_charge(params, code, 7.0), rel=1e-3)
-    assert figures["first_charge_c"] / figures["continuous_charge_c"] == pytest.approx(
-        params[f"first_pulse_ratio_{code}"], rel=1e-3)
+@pytest.mark.parametrize("conductance_f,leak_c", [(10e-12, 0.0), (20e-12, 0.0), (10e-12, 1e-12)])
+def test_held_charge_against_reference(binary, tmp_path, conductance_f, leak_c):
+    params = linear_params(conductance_f, leak_c=leak_c)
+    path = modelruns.write_parameters(tmp_path / "linear.params", params)
+    figures = modelruns.run_model(binary, path, 1, "hold", ["continuous_charge_c"], hold_v=7.0, hold_cycles=400)
+    expected = reference_held_charge(params, conductance_f, 60e-12, 7.0, leak_c)
+    assert figures["continuous_charge_c"] == pytest.approx(expected, rel=0.005)
 
 
-def test_unregulated_output(binary):
-    # every cycle pumps, so q(V) f = load + V / R_divider
-    params = modelruns.read_parameters(TYPICAL)
-    level = 9.0
-    for _ in range(50):
-        demand = params["load_a"] + level / params["divider_resistance_ohm"]
-        slope = expected_charge(params, 1, level) - expected_charge(params, 1, level + 1)
-        level += (expected_charge(params, 1, level) - demand / params["clock_frequency_hz"]) / slope
-    figures = modelruns.run_model(binary, TYPICAL, 1, "unregulated", ["vout_mean_v", "enabled_share"],
-                                  run_us=30, window_us=5)
-    assert figures["vout_mean_v"] == pytest.approx(level, abs=0.02)
-    assert figures["enabled_share"] == 1.0
+def test_stronger_switch_moves_more(binary, tmp_path):
+    weak = modelruns.write_parameters(tmp_path / "weak.params", linear_params(5e-12))
+    strong = modelruns.write_parameters(tmp_path / "strong.params", linear_params(20e-12))
+    low = modelruns.run_model(binary, weak, 0, "hold", ["continuous_charge_c"], hold_v=7.0, hold_cycles=400)
+    high = modelruns.run_model(binary, strong, 0, "hold", ["continuous_charge_c"], hold_v=7.0, hold_cycles=400)
+    assert high["continuous_charge_c"] > 1.2 * low["continuous_charge_c"]
 
 
-@pytest.mark.parametrize("load_a", [50e-6, 200e-6])
-def test_regulated_share_and_threshold(binary, load_a):
-    params = modelruns.read_parameters(TYPICAL)
-    threshold = (params["reference_v"] + params["comparator_offset_v"]) / params["divider_ratio"]
-    figures = modelruns.run_model(binary, TYPICAL, 2, "regulated", ["vout_mean_v", "enabled_share", "pulse_charge_c"],
-                                  run_us=15, window_us=10, load_a=load_a, start_v=7.0)
-    demand = (load_a + threshold / params["divider_resistance_ohm"]) / params["clock_frequency_hz"]
-    assert figures["enabled_share"] == pytest.approx(demand / figures["pulse_charge_c"], rel=0.03)
+def test_regulated_share_and_threshold(binary, tmp_path):
+    params = linear_params()
+    path = modelruns.write_parameters(tmp_path / "linear.params", params)
+    figures = modelruns.run_model(binary, path, 2, "regulated", ["vout_mean_v", "enabled_share"], trim=8,
+                                  run_us=40, window_us=20)
+    threshold = params["reference_v"] / params["tap_ratio_8"]
+    held = reference_held_charge(params, 10e-12, 60e-12, threshold)
+    demand = (100e-6 + threshold / params["divider_resistance_ohm"]) / 20e6
     assert abs(figures["vout_mean_v"] - threshold) < 0.15
+    assert figures["enabled_share"] == pytest.approx(demand / held, rel=0.05)
 
 
-def test_offset_moves_the_output_up(binary, tmp_path):
-    params = modelruns.read_parameters(TYPICAL)
-    params["comparator_offset_v"] = 0.012
-    shifted = modelruns.write_parameters(tmp_path / "offset.params", params)
-    base = modelruns.run_model(binary, TYPICAL, 2, "regulated", ["vout_mean_v"], run_us=15, window_us=10, start_v=7.0)
-    moved = modelruns.run_model(binary, shifted, 2, "regulated", ["vout_mean_v"], run_us=15, window_us=10, start_v=7.0)
-    assert moved["vout_mean_v"] - base["vout_mean_v"] == pytest.approx(0.012 / params["divider_ratio"], abs=0.02)
+def test_trim_moves_the_output(binary, tmp_path):
+    path = modelruns.write_parameters(tmp_path / "linear.params", linear_params())
+    low = modelruns.run_model(binary, path, 1, "regulated", ["vout_mean_v"], trim=0, run_us=40, window_us=10)
+    high = modelruns.run_model(binary, path, 1, "regulated", ["vout_mean_v"], trim=15, run_us=40, window_us=10)
+    # OUT regulates near REF / tap, and the tap falls as TRIM rises
+    assert high["vout_mean_v"] - low["vout_mean_v"] == pytest.approx(1.2 / 0.165 - 1.2 / 0.18, abs=0.1)
 
 
 # broken parameter files
@@ -78,52 +127,90 @@ def test_missing_file_stops(binary, tmp_path):
         modelruns.run_model(binary, tmp_path / "none.params", 0, "hold", ["continuous_charge_c"], hold_v=7.0)
 
 
-def test_missing_name_stops(binary, tmp_path):
-    path = tmp_path / "short.params"
-    path.write_text("\n".join(line for line in TYPICAL.read_text().splitlines() if not line.startswith("load_a")))
-    with pytest.raises(BenchError, match="lacks load_a"):
+def test_missing_parameter_stops(binary, tmp_path):
+    params = linear_params()
+    del params["charge_odd_lo_3_2_1"]
+    path = modelruns.write_parameters(tmp_path / "short.params", params)
+    with pytest.raises(BenchError, match="lacks charge_odd_lo_3_2_1"):
         modelruns.run_model(binary, path, 0, "hold", ["continuous_charge_c"], hold_v=7.0)
 
 
 def test_garbled_line_stops(binary, tmp_path):
-    path = tmp_path / "garbled.params"
-    path.write_text(TYPICAL.read_text().replace("divider_ratio 0.1714", "divider_ratio 0.1714 V"))
+    path = modelruns.write_parameters(tmp_path / "garbled.params", linear_params())
+    path.write_text(path.read_text() + "supply_v 1.8 volts\n")
     with pytest.raises(BenchError, match="not a name and a number"):
         modelruns.run_model(binary, path, 0, "hold", ["continuous_charge_c"], hold_v=7.0)
 
 
-def test_unknown_name_stops(binary, tmp_path):
-    path = tmp_path / "unknown.params"
-    path.write_text(TYPICAL.read_text() + "stage_capacitanse_f 20e-12\n")
-    with pytest.raises(BenchError, match="unknown parameter"):
+def test_repeated_name_stops(binary, tmp_path):
+    path = modelruns.write_parameters(tmp_path / "twice.params", linear_params())
+    path.write_text(path.read_text() + "supply_v 1.9\n")
+    with pytest.raises(BenchError, match="sets supply_v again"):
         modelruns.run_model(binary, path, 0, "hold", ["continuous_charge_c"], hold_v=7.0)
+    with pytest.raises(BenchError, match="sets supply_v again"):
+        modelruns.read_parameters(path)
 
 
-def test_writer_refuses_missing_names(tmp_path):
-    params = modelruns.read_parameters(TYPICAL)
-    del params["effective_step_v_2"]
-    with pytest.raises(BenchError, match="effective_step_v_2"):
-        modelruns.write_parameters(tmp_path / "x.params", params)
+def test_reader_refuses_garbled_number(tmp_path):
+    path = tmp_path / "bad.params"
+    path.write_text("supply_v 1.8\nstage_count six\n")
+    with pytest.raises(BenchError, match="not a number"):
+        modelruns.read_parameters(path)
 
 
 # block-run measurements
-def test_fit_recovers_step_and_loss():
-    vdd, stage_f = 1.8, 20.1e-12
-    step, loss = 1.55, 4000.0
-    total = 6 / (20e6 * stage_f) + loss
-    charge = {level: {"continuous_c": (vdd + 6 * step - level) / (20e6 * total), "first_c": 0.0} for level in (6.5, 7.5)}
-    for level in charge:
-        charge[level]["first_c"] = 0.95 * charge[level]["continuous_c"]
-    fit = modelruns.fit_code(charge[6.5], charge[7.5], (6.5, 7.5), vdd, stage_f)
-    assert fit["effective_step_v"] == pytest.approx(step, rel=1e-9)
-    assert fit["effective_series_loss_ohm"] == pytest.approx(loss, rel=1e-6)
-    assert fit["first_pulse_ratio"] == pytest.approx(0.95)
+def test_phase_timing():
+    # PHA high 22 ns from 6 ns after each falling clock edge at 35 ns + k 50 ns
+    time = np.arange(0, 2e-6, 0.1e-9)
+    since = (time - 35e-9 - 6e-9) % 50e-9
+    plot = {"time": time, "v(pha)": np.where((time > 41e-9) & (since < 22e-9), 1.8, 0.0)}
+    on, delay = slices.phase_timing(plot, 1.8)
+    assert on == pytest.approx(22e-9, abs=0.3e-9)
+    assert delay == pytest.approx(6e-9, abs=0.3e-9)
 
 
-def test_fit_refuses_charge_rising_with_output():
-    low, high = {"continuous_c": 12e-12, "first_c": 12e-12}, {"continuous_c": 14e-12, "first_c": 14e-12}
-    with pytest.raises(BenchError, match="must fall"):
-        modelruns.fit_code(low, high, (6.5, 7.5), 1.8, 20e-12)
+def test_phase_timing_refuses_a_stopped_clock():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(BenchError, match="fewer than ten"):
+        slices.phase_timing({"time": time, "v(pha)": np.zeros_like(time)}, 1.8)
+
+
+def test_slice_charges_by_step():
+    # every probe carries a charge a cycle set by its step, so each row must find its own
+    table = slices.steps(1.8)
+    stop = slices.step_end(len(table) - 1)
+    time = np.arange(0, stop + 1e-9, 1e-9)
+    index = np.searchsorted([slices.step_end(k) for k in range(len(table))], time)
+    index = np.minimum(index, len(table) - 1)
+    plot = {"time": time}
+    for scale, probe in enumerate(("vbc", "vcd", "vout", "vin"), 1):
+        plot[f"i({probe})"] = scale * 1e-12 * (index + 1) / slices.PERIOD_S
+        plot[f"i({probe}_lo)"] = -plot[f"i({probe})"]
+    rows = slices.charges(plot, table)
+    assert rows[3]["even"] == pytest.approx(4e-12, rel=1e-3)
+    assert rows[3]["output"] == pytest.approx(12e-12, rel=1e-3)
+    assert rows[7]["odd_lo"] == pytest.approx(-16e-12, rel=1e-3)
+    names = slices.table(rows, 2)
+    assert names["charge_even_hi_2_0_3"] == pytest.approx(4e-12, rel=1e-3)
+    assert names["charge_input_hi_2_1"] == pytest.approx(8e-12, rel=1e-3)
+    assert names["charge_odd_lo_2_1_3"] == pytest.approx(-16e-12, rel=1e-3)
+
+
+def test_grid_levels():
+    grid = slices.grid(1.8)
+    assert grid["level_v_even_1"] == pytest.approx(slices.LEVELS_V[1])
+    # the odd switch's lower node sits one rise above, a supply less the mean on-drop
+    assert grid["level_v_odd_0"] == pytest.approx(slices.LEVELS_V[0] + 1.8 - np.mean(slices.ON_V))
+    assert [grid[f"on_v_{index}"] for index in range(4)] == slices.ON_V
+
+
+def test_drawn_loads():
+    loads = slices.drawn_loads((CASES / "model_switch_loads.spice").read_text(), "3")
+    # to its own nodes by name, the rest to VSS; between two of its own nodes is left out
+    assert loads == pytest.approx({("gt", "hi"): 6e-15, ("gt", "vss"): 4e-15, ("gt", "lo"): 2e-15,
+                                   ("d", "vss"): 5e-15, ("well", "hi"): 4e-15})
+    with pytest.raises(BenchError, match="lacks filkor_pump"):
+        slices.drawn_loads("* nothing\n", "3")
 
 
 def test_pulse_charges_by_cycle():
@@ -174,22 +261,29 @@ def test_printed_figures():
         modelruns.printed("a = x1\n", ["a"], "case")
 
 
-# code orders
-def test_code_order_both_ways():
-    assert modelruns.code_order({0: 1.0, 1: 2.0, 2: 3.0, 3: 4.0}) == [3, 2, 1, 0]
-    assert modelruns.code_order({0: 4.0, 1: 3.0, 2: 2.0, 3: 1.0}) == [0, 1, 2, 3]
+# 200 uA start from the transistors' own line
+def test_heavy_guess_on_a_known_line():
+    # charge falls 2 pC a volt from 15 pC at 7.0 V; at 100 uA with 2 MOhm it meets 5.26 pC near 11.87 V
+    slope, divider = -2e-12, 2e6
+
+    def meets(load):
+        return (15e-12 - slope * 7.0 - load / 20e6) / (1 / (divider * 20e6) - slope)
+
+    level_100 = meets(100e-6)
+    assert model_agreement.heavy_guess(level_100, 15e-12, divider) == pytest.approx(meets(200e-6), abs=1e-6)
+    assert model_agreement.heavy_guess(level_100, 15e-12, divider) < level_100 - 2.0
 
 
-def test_orders_within_two_percent_agree():
-    transistors = {0: 13.0, 1: 14.0, 2: 14.2, 3: 14.1}
-    model = {0: 13.0, 1: 14.0, 2: 14.1, 3: 14.2}
-    assert modelruns.orders_agree(transistors, model)
-    assert modelruns.orders_agree(model, transistors)
+# order of the codes by enabled share
+def test_order_misses_both_ways():
+    transistors = {0: 0.30, 1: 0.35, 2: 0.36, 3: 0.40}
+    assert regulation.order_misses(transistors, {0: 0.31, 1: 0.34, 2: 0.35, 3: 0.41}) == []
+    # 0 and 3 swapped on the model: every pair with either of them is out of order
+    assert sorted(regulation.order_misses(transistors, {0: 0.41, 1: 0.34, 2: 0.35, 3: 0.31})) == [
+        (0, 1), (0, 2), (0, 3), (1, 3), (2, 3)]
 
 
-def test_orders_far_apart_disagree():
-    # a model that only sees the leak prefers the smallest bank
-    transistors = {0: 13.0, 1: 14.0, 2: 14.6, 3: 15.3}
-    model = {0: 15.3, 1: 14.6, 2: 14.0, 3: 13.0}
-    assert not modelruns.orders_agree(transistors, model)
-    assert not modelruns.orders_agree(model, transistors)
+def test_order_within_two_percent_is_no_miss():
+    transistors = {0: 0.350, 1: 0.355}
+    assert regulation.order_misses(transistors, {0: 0.36, 1: 0.35}) == []
+    assert regulation.order_misses({0: 0.355, 1: 0.350}, {0: 0.35, 1: 0.36}) == []

@@ -19,7 +19,12 @@ module tb_filkor_cal;
     logic [1:0] CODE;
     logic       CAL_LOAD, DONE, CAL_OK;
 
-    filkor_model model (.CLK, .EN, .CODE, .CAL_LOAD, .ABOVE, .PUMP_ON);
+    logic [3:0] TRIM = 8;
+    real        REF = 1.2;
+    real        ILOAD = 100e-6;
+    real        OUT;
+
+    filkor_model model (.CLK, .EN, .CODE, .TRIM, .CAL_LOAD, .REF, .ILOAD, .OUT, .ABOVE, .PUMP_ON);
     filkor_cal dut (.CLK, .RST_N, .EN, .PUMP_ON, .ABOVE, .CODE, .CAL_LOAD, .DONE, .CAL_OK);
 
     bench_clock clock (.CLK);
@@ -293,12 +298,12 @@ module tb_filkor_cal;
         leave_reset();
         EN = 1;
         wait_phase(COUNTING, 2, WINDOW / 2, reached);
-        light_load = model.load_a;
-        model.load_a = 1.6 * light_load;
+        light_load = ILOAD;
+        ILOAD = 1.6 * light_load;
         wait_done(finished);
         report(reached && finished && result_agrees() && CAL_OK === 1'b1,
                $sformatf("load %0.0f to %0.0f uA halfway through the window of code 2, %s",
-                         light_load * 1e6, model.load_a * 1e6, result_text()));
+                         light_load * 1e6, ILOAD * 1e6, result_text()));
     endtask
 
     task automatic abort_case();
@@ -386,7 +391,7 @@ module tb_filkor_cal;
     // Each case needs its own parameter file, so the run checks that it was given the right one.
     function automatic bit given(string file);
         string path;
-        if (!$value$plusargs("model_params=%s", path))
+        if (!$value$plusargs("filkor_params=%s", path))
             return 0;
         return path.len() >= file.len() && path.substr(path.len() - file.len(), path.len() - 1) == file;
     endfunction

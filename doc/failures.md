@@ -66,9 +66,15 @@ change removed is marked superseded, with what replaced it.
 
 ## Model
 
-- **Model 0.2 to 4.4 V above the transistors' unregulated output.** The effective step and series loss were fitted to the charge per cycle with OUT held at 6.5 and 7.5 V, but the charge falls faster above 7.5 V, so the line through those two points reached zero charge near 14.6 V at tt where the transistors stop at 10.3 V. The pulse runs now hold OUT at 7.0 V, the regulated level, and near each corner's unregulated output (10.2, 8.8 and 11.2 V at tt, slow and fast).
-- **Model still 90 to 110 mV low at tt after the move.** Five settling cycles left the chain's charge rising by 5% in two cycles near the unregulated level. The runs at the upper level now settle for nine cycles, and the error fell to about 5 mV at every corner.
-- **Transistor runs of the agreement bench took three rounds.** They started from the chain table of the unregulated bench and drifted by 40 to 50 mV/us. They now start from the chain at the end of the same code's pulse run near the unregulated level, and one round suffices.
+- **(Superseded by the slice model below.) Model 0.2 to 4.4 V above the transistors' unregulated output.** The effective step and series loss were fitted to the charge per cycle with OUT held at 6.5 and 7.5 V, but the charge falls faster above 7.5 V, so the line through those two points reached zero charge near 14.6 V at tt where the transistors stop at 10.3 V. The pulse runs now hold OUT at 7.0 V, the regulated level, and near each corner's unregulated output (10.2, 8.8 and 11.2 V at tt, slow and fast).
+- **(Superseded.) Model still 90 to 110 mV low at tt after the move.** Five settling cycles left the chain's charge rising by 5% in two cycles near the unregulated level. The runs at the upper level now settle for nine cycles, and the error fell to about 5 mV at every corner.
+- **(Superseded.) Transistor runs of the agreement bench took three rounds.** They started from the chain table of the unregulated bench and drifted by 40 to 50 mV/us. They now start from the chain at the end of the same code's pulse run near the unregulated level, and one round suffices.
+- **The agreement row was met on its own fit point.** The upper level of the two-level fit was typed from the transistors' unregulated outputs, and the transistor runs started at the model's answer, so the 5 mV agreement said nothing about prediction. Between the fit points the charge was 2.8 to 3.8% low at tt and the start-up 34% fast. The model now steps the six nodes one half cycle at a time, with each switch's charge against its on-drop taken from slice runs between forced nodes at fixed levels (2, 5.5 and 9 V, the same at every corner), and every transistor run starts from its own fixed guess.
+- **The first slice runs took 16 CPU-minutes each.** Nodes forced to levels up to 12 V against a 1.8 V supply defeated the operating point, gmin and source stepping failed, and the transient operating point crawled. The slice runs now start from zero with `uic`, since every node is forced anyway.
+- **The model's ripple ran 30 mV above the transistors'.** Each pulse reached OUT as one step, so the peak missed the load current drawn while the switch conducts. The output switch's charge now reaches OUT sub-step by sub-step over the phase's on-time, from its measured delay after the falling clock edge; the ripple at tt fell from 197 to 176 mV against 166 mV on the transistors.
+- **The model's start-up read 24% fast.** The testbench took the last instant that OUT itself left the band, while the transistor benches take the mean over the trailing microsecond. The testbench now uses the same trailing mean, and the error at tt is 3 to 5%.
+- **The model's codes 2 and 3 pass 6.6 and 8.1% more charge at 7.0 V than the whole pump.** The slice holds its nodes stiff, so the larger banks' stronger gate drive shows in full, while in the pump most of a transfer is charge sharing and their larger leak dominates. Codes 0 and 1 agree within 0.4%. The stage-sum row holds the difference at 10%, and the enabled-share rows show what it does to regulation.
+
 
 ## Calibration logic
 

@@ -25,6 +25,7 @@ FIRST_STEP_S = 0.35e-6
 STEP_S = 0.15e-6
 MEASURED_S = 2 * PERIOD_S
 RAMP_S = 10e-9
+RISE_S = 100e-9
 FORCE_OHM = 10
 
 # Node phases as in the pump: PHB nodes take DRIVE1, PHA nodes DRIVE2.
@@ -150,7 +151,9 @@ def forced(node, plate, table, vdd):
         start = step_start(index)
         value = step["nodes"][node]
         points += [(start, value), (start + STEP_S - RAMP_S if index else start + FIRST_STEP_S - RAMP_S, value)]
-    points[0] = (0.0, points[0][1])
+    # every level rises from zero, since the run starts from zero with only the supply up
+    points[0] = (RISE_S, points[0][1])
+    points.insert(0, (0.0, 0.0))
     pwl = " ".join(f"{time:.6g} {value:.5g}" for time, value in points)
     lines = [f"V{node}_level {node}_level 0 PWL({pwl})"]
     if plate:

@@ -45,7 +45,7 @@ model-sweeps: layout
 
 # committed model parameter files for each corner, and the best C_LK code at 20 to 200 uA on the model
 model-params: layout
-	signoff sim benches/model_sweeps.toml model_block_runs --corner tt,slow,fast --out build/model_params -j 1
+	signoff sim benches/model_sweeps.toml model_block_runs --corner tt,slow,fast --out build/model_params -j 2
 	$(PYTHON) scripts/model_params.py collect build/model_params
 
 # charge per cycle against C_LK at each corner, outside CI; BANK_SWEEP_FLAGS=--schematic runs the schematic.

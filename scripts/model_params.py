@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Filkor model parameter files for each corner from the block runs, and the C_LK code against load on the model."""
 
+import concurrent.futures
 import csv
 import pathlib
 import subprocess
@@ -27,15 +28,19 @@ def block_runs():
     modelruns.write_parameters(env["folder"] / "model.params", params, f"Filkor model parameters at {env['corner']}")
     binary = modelruns.compile_model(env["folder"])
     window_us = WINDOW_CYCLES * modelruns.PERIOD_S * 1e6
-    rows = []
-    for load in LOADS_UA:
-        for code in modelruns.CODES:
-            figures = modelruns.run_model(binary, env["folder"] / "model.params", code, "regulated",
-                                          ["vout_mean_v", "enabled_share"], trim=modelruns.TRIM_NOMINAL,
-                                          load_a=load * 1e-6, run_us=SETTLE_US + window_us, window_us=window_us)
-            rows.append({"corner": env["corner"], "load_ua": load, "code": code,
-                         "enabled_cycles": round(figures["enabled_share"] * WINDOW_CYCLES),
-                         "vout_mean_v": f"{figures['vout_mean_v']:.4f}"})
+    points = [(load, code) for load in LOADS_UA for code in modelruns.CODES]
+
+    def run(point):
+        load, code = point
+        return modelruns.run_model(binary, env["folder"] / "model.params", code, "regulated",
+                                   ["vout_mean_v", "enabled_share"], trim=modelruns.TRIM_NOMINAL,
+                                   load_a=load * 1e-6, run_us=SETTLE_US + window_us, window_us=window_us)
+
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        results = list(pool.map(run, points))
+    rows = [{"corner": env["corner"], "load_ua": load, "code": code,
+             "enabled_cycles": round(figures["enabled_share"] * WINDOW_CYCLES),
+             "vout_mean_v": f"{figures['vout_mean_v']:.4f}"} for (load, code), figures in zip(points, results)]
     with open(env["folder"] / "clk_load.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, FIELDS)
         writer.writeheader()

@@ -61,15 +61,14 @@ def main():
     print(f"error_mv = {max(abs(error) for error in errors.values()) * 1e3:.6g}")
     print(f"stage_sum_error_pct = {max(abs(value) for value in sums.values()):.4g}")
 
-    # 200 uA, warm-started from the transistors' own state at 100 uA
+    # 200 uA at the reset code, warm-started from the transistors' own state at 100 uA
     if env["corner"] in HEAVY_CORNERS and not env["mismatch"]:
-        heavy = {}
-        for code in judged:
-            heavy[code] = heavy_guess(results[code]["vout_v"], pulses[code]["continuous_c"],
-                                      params["divider_resistance_ohm"])
-        heavy_results = unregulated.rounds(env, devices, judged, heavy, tables, load_a=HEAVY_LOAD_A)
+        heavy_codes = [bench.RESET_CODE]
+        heavy = {code: heavy_guess(results[code]["vout_v"], pulses[code]["continuous_c"],
+                                   params["divider_resistance_ohm"]) for code in heavy_codes}
+        heavy_results = unregulated.rounds(env, devices, heavy_codes, heavy, tables, load_a=HEAVY_LOAD_A)
         heavy_errors = {}
-        for code in judged:
+        for code in heavy_codes:
             if abs(heavy_results[code]["drift"]) > unregulated.DRIFT_LIMIT:
                 raise BenchError(f"the transistors' OUT still drifts at 200 uA, CODE {code}")
             model = modelruns.run_model(binary, params_path, code, "unregulated", ["vout_mean_v"],

@@ -309,12 +309,13 @@ def read_parameters(path):
             continue
         if len(fields) != 2:
             raise BenchError(f"{path} line {number} is not a name and a number")
-        if fields[0] in params:
-            raise BenchError(f"{path} line {number} sets {fields[0]} again")
         try:
-            params[fields[0]] = float(fields[1])
+            value = float(fields[1])
         except ValueError as error:
             raise BenchError(f"{path} line {number}: {fields[1]} is not a number") from error
+        if fields[0] in params:
+            raise BenchError(f"{path} line {number} sets {fields[0]} again")
+        params[fields[0]] = value
     return params
 
 

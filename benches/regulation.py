@@ -22,7 +22,7 @@ SETTLE_S = 0.6e-6
 MEAN_WINDOW_S = 0.6e-6
 CODE_WINDOW_S = 2e-6
 # At tt the model's enabled share per code is held to these runs, so their window is longer.
-SHARE_WINDOW_S = 6e-6
+SHARE_WINDOW_S = 4e-6
 SHARE_CORNER = "tt"
 # Runs from zero judge start-up up to 10 us, and hold it for another 0.5 us. They end early once
 # the trailing mean has stayed in the band for 0.5 us, at three pauses 0.25 us apart.

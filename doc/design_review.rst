@@ -410,9 +410,12 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - The model's agreement was its own fit point, and its code order compared fitted values with
        themselves.
      - high
-     - Not built here; the model's rebuild is the next step of the plan. The model benches run on the
-       new pump as they stood.
-     - ``model_agreement``: 10.1, 9.8 and 55.9 mV at tt, slow and fast (sign-off run at b032074), with the upper fit level still typed per corner.
+     - The model steps the six nodes with each switch's charge from slice runs at fixed levels, the
+       same at every corner, and every transistor run starts from its own state. The code order is
+       now the enabled share in regulation, model against transistors.
+     - ``model_agreement``: 65.1 mV at tt, 210.7 mV at slow and 198.4 mV at fast, missed at slow and
+       fast and listed; ``review_model_share`` and ``review_model_code_order`` missed at tt (3.33
+       points, 4 pairs) and listed (``signoff sim`` at 569ef29, extracted pump).
    * - V3
      - Extracted figures carried no wiring resistance: 0.5 um met2 globals with 139 Ohm on P6 and 108 Ohm
        on OUT.
@@ -456,8 +459,9 @@ it was fixed and the run that covers it. Where a finding is built by later work,
    * - V8
      - The model could not be used in an SoC: no OUT, load, REF or TRIM port, and no parameter files.
      - medium
-     - Not built here; it comes with the model's rebuild.
-     - None yet.
+     - Ports OUT, ILOAD, REF and TRIM[3:0] with 16 tap ratios; the parameter file by module parameter
+       with a plusarg override; one committed file per corner from ``make model-params``.
+     - ``model/tb_soc.sv`` through the ports alone on each corner's file (``tests/test_soc.py``).
    * - V9
      - The 1 ns time step that keeps the comparator right was not guarded, and noise was not estimated.
      - low
@@ -481,8 +485,11 @@ it was fixed and the run that covers it. Where a finding is built by later work,
    * - P3
      - A stage between held nodes cannot give the model's parameters.
      - high
-     - Not built here; it comes with the model's rebuild.
-     - None yet.
+     - Three stages in a row, every node driven by its own phase and MIM and held at its level, the
+       middle switch measured on both sides; the stages' sum at 7.0 V is held against the whole-pump
+       pulse run in its own row.
+     - ``review_model_stage_sum``: within 0.4% for CODE 0 and 1 at tt, 27.4% for CODE 3 at slow,
+       missed and listed (``signoff sim`` at 569ef29).
    * - P4, P5
      - C_GC and the limiter.
      - high

@@ -41,9 +41,12 @@ supply means for it.
 | `filkor_calload` | switched sink of about 100 uA on OUT for the calibration, a stacked off switch and a pull-down on CAL_LOAD |
 | `filkor_cal` | start-up calibration of CODE in synthesisable SystemVerilog (`rtl/`), placed beside `filkor_top` |
 
-A real-number SystemVerilog model of the pump, divider, comparator and clock gate (`model/`) takes its
-parameters from short transistor runs that each model bench makes at its own corner. It carries the
-records too long for ngspice: the calibration in a long run and the output against load.
+A real-number SystemVerilog model of the pump, divider, comparator and clock gate (`model/`) steps the
+six pump nodes half cycle by half cycle, with each switch's charge from slice runs of the pump's own
+stages that each model bench makes at its own corner, so every figure it is judged on is a prediction.
+It has real ports for OUT, the host's load, REF and TRIM, and `model/params/` holds a parameter file
+for each corner (`make model-params`). It carries the records too long for ngspice: the calibration in
+a long run, the output against load and the best C_LK code against load.
 
 ## Ports of filkor_top
 
@@ -192,8 +195,9 @@ make test
 `make test` installs pytest and NumPy when they are missing. `make signoff` runs the whole sign-off,
 which is what CI does after the tests. `make layout` also writes the worst-path resistance of every
 strapped net of the pump next to its GDS, and `make plots` redraws the start-up plot and the layout
-picture. Four more targets run records too long for CI and leave their results under `build/`: `make crossings` runs each block's shortest bench at the crossings of the
-ranges, `make model-sweeps` runs the model against load and the calibration against its sink and
+picture. Five more targets run records too long for CI and leave their results under `build/`: `make crossings` runs each block's shortest bench at the crossings of the
+ranges, `make model-params` rewrites the model's parameter files in `model/params/` from the block runs
+and finds the best C_LK code at 20 to 200 uA on the model, `make model-sweeps` runs the model against load and the calibration against its sink and
 host load at every corner, and redraws `doc/model_load.png`, and `make bank-sweep` runs the charge per
 cycle at 7.0 V against the size of the always-on C_LK segment at four corners, and redraws
 `doc/bank_sweep.png` (`BANK_SWEEP_FLAGS=--schematic` runs it on the pump's schematic), and

@@ -305,31 +305,86 @@ weaker codes. The model's ripple runs 10 to 20% above the transistors' (214 mV a
 
 ## Model
 
-The real-number model (`model/filkor_model.sv`) covers the pump, divider, comparator and clock gate.
-Every enabled cycle hands OUT the charge of a six-stage chain:
+The real-number model (`model/filkor_model.sv`) covers the pump, divider, comparator, clock gate and
+calibration sink, and is what an SoC testbench instantiates in place of the analog macro. It steps the
+six pump nodes one half cycle at a time. At each enabled half cycle the nodes whose plates rise step up
+by VDD C/(C + Cp), and every switch that conducts then moves a charge that depends on its code, the
+level of its lower node and its drop at turn-on, taken from the upper node's side and the lower node's
+side separately, so the C_LK leak and the backward conduction at turn-off are in it. The output switch's
+charge reaches OUT over the phase's on-time. The comparator decides 10 ns after each rising CLK edge
+from OUT times the tap ratio of TRIM against REF plus its offset, and the gate decides at each falling
+edge. The loads are stepped every nanosecond.
 
-    q = (VDD + N (VDD C/(C + Cp) - q_lost/(C + Cp)) - V_OUT) / (N/(C + Cp) + f R_series)
+### Where the parameters come from
 
-so that in steady state with a load I each stage steps by VDD C/(C + Cp) - q_lost/(C + Cp) - I/(f(C + Cp)),
-less the series loss. N is 6 and f is 20 MHz. The charge lost each cycle, q_lost, holds the C_LK leak and
-the switches' backward conduction at turn-off together, because a held run sees only their sum. The
-first pulse after a stop is scaled by its own ratio. The comparator decides 10 ns after each rising
-CLK edge from V_OUT times the divider ratio against REF plus its offset, and the gate decides at each
-falling edge.
+No parameter is fitted to a figure that the model is judged on. The switches' charges come from slice
+runs (`benches/slice.py`): three of the pump's own stages in a row, every node driven by its own phase
+through its own 20 pF MIM and held at a set level through 10 Ohm, the clock generator driving, and the
+middle switch measured on both sides. Holding the outer nodes alone would lose the gate coupling at
+turn-on and the gate reset at turn-off. Each run steps the lower node's level over 2.0, 5.5 and 9.0 V and
+the on-drop over 0, 0.25, 0.7 and 1.6 V, the same at every corner. The model integrates the switch's
+current (the slice's charge over the on-time) as the drop falls with the pump's own node capacitance.
 
 | Parameter | Source |
 |---|---|
-| C | AC current of one 20 pF stage MIM at 1 MHz, at the corner |
-| Cp | extracted capacitance on stage nodes n2 to n6, without the node's own phase and midpoint |
-| effective step and series loss, per code | charge per cycle into OUT held at 7.0 V and at a per-corner upper level (10.2, 8.8 and 11.2 V at tt, slow and fast), clock generator driving the extracted pump |
-| first-pulse ratio, per code | the isolated pulse after two stopped cycles, at 7.0 V |
-| divider ratio and current | operating point at 7.0 V, TRIM 8 |
+| switch charge against level and on-drop, per code | slice runs of the even, odd, output and input switches, extracted gate, leak-node and well capacitance of stages 3, 4 and the output added |
+| on-time and delay of a phase | PHA in the slice runs |
+| C of each node | AC current of the node's MIMs at 1 MHz |
+| Cp of each node, OUT's own | extracted capacitance on n1 to n6 and OUT, without the node's own plate and midpoint |
+| midpoint resistor | operating point of one drawn midpoint resistor |
+| tap ratio of each TRIM code, divider current | operating point of the divider at OUT = 7.0 V |
+| rest state | operating point of the whole circuit with EN low and the 100 uA load |
 | comparator offset | `comparator_offset.sp` at the corner |
-| calibration sink | operating point of `filkor_calload` at 7.0 V with CAL_LOAD high |
+| calibration sink | operating point of `filkor_calload` at 7.0 V with CAL_LOAD high (`calibration` only) |
 
-The upper fit level was typed from an earlier pump's unregulated outputs, so the agreement row is
-close to a fit point at tt and slow and 55.9 mV away from the transistors at fast, where
-the new bank's output sits lower. The model's rebuild on per-stage block runs is the next step.
+### Ports
+
+| Port | Direction | Type | Description |
+|---|---|---|---|
+| CLK | input | logic | 20 MHz pump clock |
+| EN | input | logic | pump enable |
+| CODE[1:0] | input | logic | C_LK bank code |
+| TRIM[3:0] | input | logic | divider trim, 16 tap ratios from the parameter file |
+| CAL_LOAD | input | logic | calibration sink on |
+| REF | input | real | reference, V |
+| ILOAD | input | real | the host's load on OUT, A; it stops at 0 V |
+| OUT | output | real | output voltage, V, updated every 1 ns |
+| ABOVE | output | logic | comparator decision |
+| PUMP_ON | output | logic | high for every enabled pump cycle |
+
+The parameter file is named by the module parameter PARAMS (default `filkor_tt.params`, relative to
+the simulator's working directory) and `+filkor_params=PATH` overrides it. `model/params/` holds one
+file for each corner, written by `make model-params` from the block runs and naming the commit that
+made them. The host's load capacitance is `load_capacitance_f` in the file (100 pF). The model's time
+step is 1 ns for the loads, and its pump moves at the clock's edges, so it runs about 40 us of a
+regulated pump a second in Icarus. `model/tb_soc.sv` runs it through its ports alone: enable, a load
+step from 100 to 200 uA, a code change, a lower REF and disable; `tests/test_soc.py` runs it on every
+corner's file.
+
+### Accuracy
+
+Every figure below is a prediction, held against the extracted pump with schematic neighbours at the
+same corner, each transistor run starting from its own state (`signoff sim` at commit 569ef29, which
+has the same model and benches as the sign-off run).
+
+| Figure | tt | slow | fast | Row |
+|---|---|---|---|---|
+| Unregulated output at 100 uA, reset code and the code with the most charge | +65.1 mV (CODE 1), -7.6 mV (CODE 0) | +210.7 mV (CODE 0) | -198.4 mV (CODE 0), +189.6 mV (CODE 2) | 150 mV, locked, missed at slow and fast |
+| Unregulated output at 200 uA | +69.2 mV (CODE 1), +2.1 mV (CODE 0) | not run | -329.2 mV (CODE 0), +204.5 mV (CODE 2) | 150 mV, missed at fast |
+| Stages' sum against the whole pump, OUT held at 7.0 V, CODE 0 to 3 | -0.2, -0.4, +6.6, +8.1% | -3.2, +3.5, +22.4, +27.4% | -7.3, -7.9, +0.0, +1.1% | 10%, missed at slow |
+| Start-up from EN, judged codes | -5.4% (CODE 0), -2.8% (CODE 1) | see the sign-off run | see the sign-off run | 15% |
+| Ripple, judged codes | +1.5 mV, +1.0 mV | see the sign-off run | see the sign-off run | 25 mV |
+| Enabled share in regulation, CODE 0 to 3 | 0, 0, -3.3, -3.3 points | | | 3 points, missed |
+
+The model's worst error away from any fit is therefore 329 mV in the output at 200 uA at fast, and 27%
+in the charge of CODE 3 at slow. The slice holds its nodes stiff, so a larger bank's stronger gate drive
+shows in full, while in the pump most of a transfer is charge sharing and the larger leak dominates.
+The model ranks CODE 2 and 3 above CODE 0 and 1 where the transistors rank them below at tt and slow,
+so it cannot yet stand in for the transistors in choosing a code; the calibration row runs the logic on
+it and holds the logic, not the model's code order. A slice whose measured nodes float on their own
+capacitors and are reset in the other half cycle ranked the codes correctly at tt but lost 4% of the
+charge there and 26% of CODE 2 and 3 at slow (failure notes). The earlier model met the locked row
+within 10 mV because the row's condition was its own fit point; it is not kept.
 
 ## Layout
 

@@ -73,7 +73,8 @@ change removed is marked superseded, with what replaced it.
 - **The first slice runs took 16 CPU-minutes each.** Nodes forced to levels up to 12 V against a 1.8 V supply defeated the operating point, gmin and source stepping failed, and the transient operating point crawled. The slice runs now start from zero with `uic`, since every node is forced anyway.
 - **The model's ripple ran 30 mV above the transistors'.** Each pulse reached OUT as one step, so the peak missed the load current drawn while the switch conducts. The output switch's charge now reaches OUT sub-step by sub-step over the phase's on-time, from its measured delay after the falling clock edge; the ripple at tt fell from 197 to 176 mV against 166 mV on the transistors.
 - **The model's start-up read 24% fast.** The testbench took the last instant that OUT itself left the band, while the transistor benches take the mean over the trailing microsecond. The testbench now uses the same trailing mean, and the error at tt is 3 to 5%.
-- **The model's codes 2 and 3 pass 6.6 and 8.1% more charge at 7.0 V than the whole pump.** The slice holds its nodes stiff, so the larger banks' stronger gate drive shows in full, while in the pump most of a transfer is charge sharing and their larger leak dominates. Codes 0 and 1 agree within 0.4%. The stage-sum row holds the difference at 10%, and the enabled-share rows show what it does to regulation.
+- **The model misses the locked agreement row at slow and fast, 211 and 198 mV.** The slice holds its nodes stiff through 10 Ohm, so a larger bank's stronger gate drive shows in full, while in the pump most of a transfer is charge sharing and the larger bank's leak and turn-off loss dominate. With OUT held at 7.0 V the stages' sum is within 0.4% of the whole pump for CODE 0 and 1 at tt, but 6.6 and 8.1% high for CODE 2 and 3 there, 22 and 27% high at slow, and 7 to 8% low for CODE 0 and 1 at fast. The row stays open with its figures.
+- **A slice with floating nodes ranked the codes but lost too much charge.** As a second attempt, the measured switch's two nodes floated on their own 20 pF while it conducted and were reset to their levels in the other half cycle, and the model took the charge straight from the table at the drop at turn-on. The codes then came in the transistors' order at tt (enabled shares within 1.7 points), but the charge at 7.0 V was 3.5 to 5% low at tt and 7 to 26% low at slow, and the unregulated output at tt 280 mV low, so the locked row was missed at tt as well. The stiff slice was kept; the floating one is not in the project.
 
 
 ## Calibration logic

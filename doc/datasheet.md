@@ -91,7 +91,7 @@ samples at each. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, low 
 | Unregulated output | slow, clock never gated, judged codes | 8.52 V (125 C) | | 8.70 V (-40 C) | 7.6 V | `unregulated` |
 | Least rating margin, unregulated | slow, every code | 0.79 V (-40 C) | | 0.98 V (125 C) | 0 V | `unregulated` |
 | Advantage over a Dickson pump | tt, same capacitors, unregulated | | 5.67 V (9.25 against 3.58 V) | | 3.0 V | `dickson` |
-| Model against transistors, unregulated | reset code and the model's best code | 9.8 mV (slow) | 10.1 mV | 55.9 mV (fast) | 150 mV | `model_agreement` |
+| Model against transistors, unregulated | reset code and the code with the most charge | 65.1 mV (tt) | 65.1 mV | 210.7 mV (slow) | 150 mV, missed at slow and fast | `model_agreement` |
 | Calibrated code's enabled cycles over the best code's | 1 ms, model | 0.00% | 0.00% | 0.00% | 5% | `calibration` |
 | Mean output at 100 uA | model, reset code | | 7.031 V | | 7.00 V +/-2% (own row) | `model_regulation` |
 | Mean output at 200 uA | model, reset code | | 6.976 V | | 7.00 V +/-2% (stretch) | `model_regulation` |
@@ -288,8 +288,9 @@ whole-circuit run at tt with TRIM 8 and the reset code, extracted pump.
 ![Mean output, ripple and enabled share against load on the model](model_load.png)
 
 From `make model-sweeps` at commit b032074 (`scripts/model_sweeps.py`, which also draws the plot),
-on the model with nominal TRIM, each corner's parameters from its own block runs and every code held.
-The sweep is on the model only, so it shows the loop's behaviour and not the transistors' stress.
+on the earlier model whose charge was fitted at two held levels, with nominal TRIM, each corner's
+parameters from its own block runs and every code held. It was not rerun on the present model. The
+sweep is on a model only, so it shows the loop's behaviour and not the transistors' stress.
 
 | Load | tt mean, ripple | slow mean, ripple | fast mean, ripple |
 |---|---|---|---|
@@ -364,27 +365,40 @@ corner's file.
 ### Accuracy
 
 Every figure below is a prediction, held against the extracted pump with schematic neighbours at the
-same corner, each transistor run starting from its own state (`signoff sim` at commit 569ef29, which
-has the same model and benches as the sign-off run).
+same corner, each transistor run starting from its own state (`signoff sim` of `model_agreement` at
+commit 569ef29 and of `regulation` at 569ef29 for tt, with a 6 us window, and at ae2b58d for slow and
+fast; the model and slice runs are the same at both commits).
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
 | Unregulated output at 100 uA, reset code and the code with the most charge | +65.1 mV (CODE 1), -7.6 mV (CODE 0) | +210.7 mV (CODE 0) | -198.4 mV (CODE 0), +189.6 mV (CODE 2) | 150 mV, locked, missed at slow and fast |
-| Unregulated output at 200 uA | +69.2 mV (CODE 1), +2.1 mV (CODE 0) | not run | -329.2 mV (CODE 0), +204.5 mV (CODE 2) | 150 mV, missed at fast |
+| Unregulated output at 200 uA, reset code | +2.1 mV | not run | -329.2 mV | 150 mV, missed at fast |
 | Stages' sum against the whole pump, OUT held at 7.0 V, CODE 0 to 3 | -0.2, -0.4, +6.6, +8.1% | -3.2, +3.5, +22.4, +27.4% | -7.3, -7.9, +0.0, +1.1% | 10%, missed at slow |
-| Start-up from EN, judged codes | -5.4% (CODE 0), -2.8% (CODE 1) | see the sign-off run | see the sign-off run | 15% |
-| Ripple, judged codes | +1.5 mV, +1.0 mV | see the sign-off run | see the sign-off run | 25 mV |
+| Start-up from EN, judged codes | -5.4% (CODE 0), -2.8% (CODE 1) | -8.8% (CODE 0), -8.9% (CODE 1) | +0.1% (CODE 0), -4.5% (CODE 2), -5.8% (CODE 3) | 15% |
+| Ripple over the same window, judged codes | +1.5 mV (CODE 0), +1.0 mV (CODE 1) | +31.1 mV (CODE 0), +6.1 mV (CODE 1) | -36.0 mV (CODE 0), +1.5 mV (CODE 2), +13.4 mV (CODE 3) | 25 mV, missed at slow and fast |
 | Enabled share in regulation, CODE 0 to 3 | 0, 0, -3.3, -3.3 points | | | 3 points, missed |
 
-The model's worst error away from any fit is therefore 329 mV in the output at 200 uA at fast, and 27%
-in the charge of CODE 3 at slow. The slice holds its nodes stiff, so a larger bank's stronger gate drive
+The model's accuracy is therefore its worst error away from any fit: 329 mV in the output at 200 uA at
+fast, 211 mV at 100 uA at slow, 27% in the charge of CODE 3 at slow, 36 mV in the ripple and 9% in
+the start-up. The slice holds its nodes stiff, so a larger bank's stronger gate drive
 shows in full, while in the pump most of a transfer is charge sharing and the larger leak dominates.
 The model ranks CODE 2 and 3 above CODE 0 and 1 where the transistors rank them below at tt and slow,
 so it cannot yet stand in for the transistors in choosing a code; the calibration row runs the logic on
 it and holds the logic, not the model's code order. A slice whose measured nodes float on their own
 capacitors and are reset in the other half cycle ranked the codes correctly at tt but lost 4% of the
-charge there and 26% of CODE 2 and 3 at slow (failure notes). The earlier model met the locked row
-within 10 mV because the row's condition was its own fit point; it is not kept.
+charge there and 26% of CODE 2 and 3 at slow, and a slice whose middle nodes were left to the switches
+ranked them correctly at tt and slow but was 10 to 13% low at tt and 264 mV high in the unregulated
+output at slow (failure notes). The earlier model met the locked row within 10 mV because the row's
+condition was its own fit point; it is not kept.
+
+### C_LK code against load
+
+`make model-params` also runs the model at every code and corner with 20, 50, 100 and 200 uA, nominal
+TRIM, over 10,000 cycles after 20 us, and counts the enabled cycles. On the model the best code does not
+move with load: CODE 2 at tt and fast and CODE 1 at slow at every load (at slow and 200 uA CODE 3 no
+longer regulates). The transistors' best code at 100 uA is CODE 1 at tt, with the most enabled cycles
+for CODE 2 and 3 (`regulation`, sign-off run), so the model's choice of code is not yet the
+transistors'; whether the optimum moves with load is therefore not shown.
 
 ## Layout
 

@@ -201,16 +201,8 @@ def node_parasitics(netlist_text, cell="filkor_pump"):
         for node in totals:
             own = {f"p{node[1:]}", f"m{node[1:]}"}
             if node in ends and not own & set(ends):
-                totals[node] += spice_number(fields[3])
+                totals[node] += slice.spice_number(fields[3])
     return totals
-
-
-def spice_number(text):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnumk]?)\w*", text.lower())
-    if not match:
-        raise BenchError(f"{text} is not a SPICE number")
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
 
 
 def node_output(netlist_text):
@@ -219,7 +211,7 @@ def node_output(netlist_text):
     for line in match.group(1).splitlines() if match else []:
         fields = line.split()
         if len(fields) >= 4 and fields[0].lower().startswith("c") and "out" in (fields[1].lower(), fields[2].lower()):
-            total += spice_number(fields[3])
+            total += slice.spice_number(fields[3])
     return total
 
 

@@ -11,6 +11,9 @@ MODEL_WINDOW_US = 5.0
 HEAVY_LOAD_A = 200e-6
 # 200 uA runs where the specification's stretch row and the fast end lie
 HEAVY_CORNERS = ("tt", "fast")
+STAGES = 6
+# the pump's outputs lie in this range at every corner; a guess outside it is held to its ends
+GUESS_RANGE_V = (7.5, 12.0)
 
 
 def heavy_guess(transistor_v, pulse_c, divider_ohm, load_a=HEAVY_LOAD_A):
@@ -21,6 +24,17 @@ def heavy_guess(transistor_v, pulse_c, divider_ohm, load_a=HEAVY_LOAD_A):
     slope = (pulse_c - demand_100) / (level - transistor_v)
     # charge(V) = pulse_c + slope (V - 7.0) = (load + V / R) / f
     return (pulse_c - slope * level - load_a / modelruns.CLOCK_HZ) / (1 / (divider_ohm * modelruns.CLOCK_HZ) - slope)
+
+
+def first_guess(pulse_c, params):
+    """Unregulated output from the transistors' own charge a cycle at 7.0 V and the output resistance
+    N/(f C) of an ideal chain of the pump's stage capacitors."""
+    stage_f = params["node_capacitance_f_2"] + params["node_parasitic_f_2"]
+    resistance = STAGES / (modelruns.CLOCK_HZ * stage_f)
+    level = modelruns.REGULATED_LEVEL_V
+    demand = modelruns.LOAD_A + level / params["divider_resistance_ohm"]
+    guess = level + (pulse_c * modelruns.CLOCK_HZ - demand) * resistance
+    return min(max(guess, GUESS_RANGE_V[0]), GUESS_RANGE_V[1])
 
 
 def main():
@@ -47,7 +61,7 @@ def main():
     # whole-pump pulse runs. Each starts as the unregulated bench does, from its fixed guess and chain.
     judged = sorted({bench.RESET_CODE, max(modelruns.CODES, key=lambda code: pulses[code]["continuous_c"])})
     devices = bench.rated_devices(env, unregulated.CIRCUIT)
-    guesses = {code: unregulated.FIRST_GUESS_V for code in judged}
+    guesses = {code: first_guess(pulses[code]["continuous_c"], params) for code in judged}
     tables = {code: dict(bench.UNREGULATED_START) for code in judged}
     results = unregulated.rounds(env, devices, judged, guesses, tables)
     drifting = [code for code in judged if abs(results[code]["drift"]) > unregulated.DRIFT_LIMIT]

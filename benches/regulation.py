@@ -269,9 +269,13 @@ def main():
 def model_figures(env, trim, codes, judged, done, cold):
     """The model's start-up, ripple and enabled share from its own block runs at this corner, against
     these runs. None of them is a fit point of the model."""
-    params, _ = modelruns.block_runs(env)
+    # every code where the share is judged, the judged codes elsewhere
+    if env["corner"] != SHARE_CORNER:
+        codes = list(judged)
+    params, _ = modelruns.block_runs(env, codes=codes)
     params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
-                                             f"Filkor model parameters at {env['corner']}")
+                                             f"Filkor model parameters at {env['corner']}, CODE "
+                                             + ", ".join(map(str, codes)))
     binary = modelruns.compile_model(env["folder"])
     window_us = code_window(env) * 1e6
     names = ["vout_mean_v", "ripple_v", "enabled_share", "startup_us"]
@@ -293,8 +297,9 @@ def model_figures(env, trim, codes, judged, done, cold):
               + f"; {len(misses)} pairs of codes out of order" + "".join(f" ({a} before {b})" for a, b in misses))
     print(f"model_startup_error_pct = {max(abs(value) for value in startup.values()):.4g}")
     print(f"model_ripple_error_mv = {max(abs(value) for value in ripple.values()):.4g}")
-    print(f"model_share_error_points = {max(abs(value) for value in shares.values()):.4g}")
-    print(f"model_order_misses = {len(misses)}")
+    if env["corner"] == SHARE_CORNER:
+        print(f"model_share_error_points = {max(abs(value) for value in shares.values()):.4g}")
+        print(f"model_order_misses = {len(misses)}")
 
 
 # the model's regulated runs start from its rest state, so they settle first

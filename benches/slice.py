@@ -26,6 +26,8 @@ STEP_S = 0.15e-6
 MEASURED_S = 2 * PERIOD_S
 RAMP_S = 10e-9
 RISE_S = 100e-9
+# no comparator here, so the time step may grow between edges
+SLICE_MAX_STEP = "5n"
 FORCE_OHM = 10
 
 # Node phases as in the pump: PHB nodes take DRIVE1, PHA nodes DRIVE2.
@@ -201,7 +203,7 @@ def deck(env, code, cells, netlist_text):
     text = [f"Filkor {name}", f".include {env['header']}", f".include {env['netlist']}",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
             ".param " + " ".join(f"{key}={value}" for key, value in params.items())] + lines
-    text += [".save " + " ".join(saves), f".ic v(VDD)={env['vdd']:g} v(vdd_source)={env['vdd']:g}", f".tran {bench.PRINT_STEP} {stop:g} 0 {bench.MAX_STEP} uic",
+    text += [".save " + " ".join(saves), f".ic v(VDD)={env['vdd']:g} v(vdd_source)={env['vdd']:g}", f".tran {bench.PRINT_STEP} {stop:g} 0 {SLICE_MAX_STEP} uic",
              ".control", "set filetype=binary", "run", f"write {name}.raw", ".endc", ".end"]
     folder = env["folder"] / name
     folder.mkdir(exist_ok=True)

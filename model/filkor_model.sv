@@ -22,7 +22,7 @@ module filkor_model #(
     localparam int STAGES = 6;
     localparam int LEVELS = 3;
     localparam int DROPS = 4;
-    localparam int SUBSTEPS = 12;
+    localparam int SUBSTEPS = 8;
 
     localparam int MOST_PARAMETERS = 512;
     string parameter_names [0:MOST_PARAMETERS-1];

@@ -287,3 +287,11 @@ def test_order_within_two_percent_is_no_miss():
     transistors = {0: 0.350, 1: 0.355}
     assert regulation.order_misses(transistors, {0: 0.36, 1: 0.35}) == []
     assert regulation.order_misses({0: 0.355, 1: 0.350}, {0: 0.35, 1: 0.36}) == []
+
+
+def test_first_guess_from_own_charge():
+    params = {"node_capacitance_f_2": 20e-12, "node_parasitic_f_2": 0.0, "divider_resistance_ohm": 2e6}
+    # 15 pC a cycle is 300 uA; 103.5 uA go to the load and divider, the rest across 15 kOhm
+    assert model_agreement.first_guess(15e-12, params) == pytest.approx(7.0 + 196.5e-6 * 15e3, rel=1e-6)
+    assert model_agreement.first_guess(30e-12, params) == model_agreement.GUESS_RANGE_V[1]
+    assert model_agreement.first_guess(1e-12, params) == model_agreement.GUESS_RANGE_V[0]

@@ -413,9 +413,10 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - The model steps the six nodes with each switch's charge from slice runs at fixed levels, the
        same at every corner, and every transistor run starts from its own state. The code order is
        now the enabled share in regulation, model against transistors.
-     - ``model_agreement``: 65.1 mV at tt, 210.7 mV at slow and 198.4 mV at fast, missed at slow and
-       fast and listed; ``review_model_share`` and ``review_model_code_order`` missed at tt (3.33
-       points, 4 pairs) and listed (``signoff sim`` at 569ef29, extracted pump).
+     - ``model_agreement``: 51.0 mV at tt, 202.7 mV at slow and 195.3 mV at fast, missed at slow and
+       fast and listed after three attempts; ``review_model_share`` 2.5 points at tt, met;
+       ``review_model_code_order`` 3 pairs at tt, missed and listed (sign-off run at 45972ba,
+       extracted pump).
    * - V3
      - Extracted figures carried no wiring resistance: 0.5 um met2 globals with 139 Ohm on P6 and 108 Ohm
        on OUT.
@@ -488,8 +489,8 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - Three stages in a row, every node driven by its own phase and MIM and held at its level, the
        middle switch measured on both sides; the stages' sum at 7.0 V is held against the whole-pump
        pulse run in its own row.
-     - ``review_model_stage_sum``: within 0.4% for CODE 0 and 1 at tt, 27.4% for CODE 3 at slow,
-       missed and listed (``signoff sim`` at 569ef29).
+     - ``review_model_stage_sum``: within 1.1% for CODE 0 and 1 at tt, 26.8% for CODE 3 at slow,
+       missed and listed (sign-off run at 45972ba).
    * - P4, P5
      - C_GC and the limiter.
      - high

@@ -68,7 +68,7 @@ CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 
 ## Results
 
-Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit b032074, the
+Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit 45972ba, the
 same run that CI makes. The drawn pump is extracted, the other blocks are schematics, and rows marked
 model come from the real-number model with each corner's own block runs. At points without mismatch the
 regulation bench runs every C_LK code and judges the reset code (CODE 0), the code with the fewest
@@ -80,7 +80,7 @@ Rows of the specification:
 | Row | Limit | tt (1.8 V, 27 C) | slow (ss, 1.62 V, -40 C) | fast (ff, 1.98 V, 125 C) | Status |
 |---|---|---|---|---|---|
 | Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.017 V | | | met |
-| Mean output after trim, judged codes | 7.00 V +/-2% | 7.016 V | 6.990 V | 7.008 V | met |
+| Mean output after trim, judged codes | 7.00 V +/-2% | 7.017 V | 6.990 V | 7.008 V | met |
 | Mean output after trim, 8 mismatch samples, CODE 0 | 7.00 V +/-2% | 6.950 to 7.008 V over the three corners | | | met |
 | Error before trim, 8 samples | reported | -0.41 to +0.93% over the three corners | | | stretch |
 | Unregulated output | 7.6 V | | 8.70 V (-40 C), 8.52 V (125 C) | | met |
@@ -88,12 +88,12 @@ Rows of the specification:
 | Least rating margin, unregulated | 0 V | | 0.79 V (-40 C), 0.98 V (125 C) | | met |
 | Advantage over a Dickson pump | 3.0 V | 5.67 V | | | met |
 | Start-up, EN to within 2% | 10 us | 3.61 us | 4.69 us | 3.65 us | met |
-| Ripple, peak to peak | 250 mV | 166 mV | 128 mV | 214 mV | met |
-| Supply power in regulation, worst code | 3.4 mW | 2.70 mW | | | met |
+| Ripple, peak to peak | 250 mV | 175 mV | 128 mV | 214 mV | met |
+| Supply power in regulation, worst code | 3.4 mW | 2.67 mW | | | met |
 | Least margin to a device rating, every code | 0 V | 1.12 V | 1.28 V | 0.53 V | met |
-| Model against transistors, unregulated | 150 mV | 10.1 mV | 9.8 mV | 55.9 mV | met |
+| Model against transistors, unregulated | 150 mV | 51.0 mV | 202.7 mV | 195.3 mV | missed at slow and fast, pending (three attempts) |
 | Calibrated code's enabled cycles over the best code's (model) | 5% | 0.00% | 0.00% | 0.00% | met |
-| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.976 V | | | stretch, met |
+| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.953 V | | | stretch, met |
 | Calibration testbench failures (Icarus) | 0 | 0 | | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | Setup slack at slow and fast, 5% derate | 0 ns | 19.72 ns | | | met |
@@ -121,10 +121,16 @@ Rows of the project's own, from the design review:
 | Calibration sink, CAL_LOAD edge to 10% | 1000 ns | 1.5 ns | 3.5 ns | 5.4 ns | met |
 | Calibration sink's rating margin | 0 V | 0.86 V | 0.55 V | 0.98 V | met |
 | Calibration sink from any state, error after 1 us | 1% | 0.013% | 0.014% | 0.012% | met |
-| Mean output at 100 uA (model) | 7.00 V +/-2% | 7.031 V | | | met |
+| Mean output at 100 uA (model) | 7.00 V +/-2% | 7.017 V | | | met |
+| Model against transistors, unregulated at 200 uA, reset code | 150 mV | 20.5 mV | | 357.6 mV | missed at fast, pending |
+| Model's stages against the whole pump at 7.0 V, every code | 10% | 7.5% | 26.8% | 8.6% | missed at slow, pending |
+| Model's start-up against the transistors' | 15% | 7.3% | 8.3% | 5.1% | met |
+| Model's ripple against the transistors' | 25 mV | 20.9 mV | 31.6 mV | 14.6 mV | missed at slow, pending |
+| Model's enabled share per code against the transistors' | 3 points | 2.5 points | | | met |
+| Pairs of codes the model orders the other way | 0 | 3 | | | missed, pending |
 
-The calibration keeps CODE 1 at tt, CODE 0 at slow and CODE 2 at fast. No fixed code stays within 5% of
-the best at every corner: CODE 1, the best of them, ends 8.2% behind at fast. The bank of 120, 180, 420
+On the model the calibration keeps CODE 2 at tt, CODE 1 at slow and CODE 2 at fast, its own best code
+at each; the model does not rank the codes as the transistors do at tt and slow (datasheet, Model). The bank of 120, 180, 420
 and 480 fF was placed from `make bank-sweep`, whose optimum moves from 100 fF at slow -40 C to 340 fF at
 fast. The start-up junction charge is 1.2 to 2.6 pC over the corners (`startup_gates`).
 
@@ -149,31 +155,34 @@ the ranges that `make crossings` runs outside CI.
 
 ## CPU time of the sign-off
 
-One core each, on this machine, from the CI run at commit b032074. The command benches log the ngspice
-time of each run. The deck benches, the flow and the logic bench were timed by running each of that
-run's decks or scripts again alone. The whole `.ci/run` is held to 150 core-minutes, because a later
-machine may have two cores and CI stops at 120 minutes.
+One core each, on this machine. The command benches' figures and the whole `.ci/run` come from the CI
+run at commit 45972ba, where the command benches log the ngspice time of each run. The deck benches,
+the flow and the logic bench were timed at commit b032074 by running each of that run's decks or
+scripts again alone; they have not changed since. The whole `.ci/run` must stay within 150
+core-minutes, because a later machine may have two cores and CI stops at 120 minutes. At 164.6 it does
+not, and the overrun is on the pending list: the model's slice runs are made by three benches at each
+corner.
 
 | Bench | Points | Core-minutes |
 |---|---|---|
-| `regulation` | tt, slow, fast, and 8 mismatch samples at each | 52.8 |
-| `unregulated` | slow at -40 and 125 C, four codes | 13.2 |
-| `model_agreement` | tt, slow, fast: block runs and two transistor runs each | 11.6 |
-| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 10.1 |
-| `calibration` | tt, slow, fast: block runs, sink and model | 8.2 |
+| `regulation` | tt, slow, fast, and 8 mismatch samples at each; the model's slice runs at each corner | 61.9 |
+| `unregulated` | slow at -40 and 125 C, four codes | 12.6 |
+| `model_agreement` | tt, slow, fast: slice runs, four whole-pump pulses, transistor runs at 100 uA and, at tt and fast, 200 uA | 25.1 |
+| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 9.2 |
+| `calibration` | tt, slow, fast: slice runs and sink (ngspice; the model's long runs in Icarus add about 6) | 9.0 |
 | `function`, and its run under the planted trim fault | tt | 3.8 |
 | `dickson` | tt | 3.8 |
 | `stage_onestage` | tt, slow, fast, four codes | 5.3 |
-| `enable_cycle` | tt | 5.7 |
-| `gated` | tt, four codes | 5.5 |
-| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 4.1 |
+| `enable_cycle` | tt | 5.0 |
+| `gated` | tt, four codes | 4.9 |
+| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 3.6 |
 | `cal_flow` | stock flow and three timing runs | 3.0 |
 | `clkgen_timing` | tt, slow, fast, into the pump | 1.6 |
 | `divider_step` | tt, slow, fast | 0.7 |
-| `model_regulation`, and its run under the planted divider fault | tt | 0.7 |
+| `model_regulation`, and its run under the planted divider fault | tt | 0.8 |
 | `comparator_resolve`, `calload`, `calload_start`, `cal_logic` and its fault | | 0.3 |
 | the rest: installs, tests, layout, DRC, LVS, extraction and the measurements' Python | | about 11 |
-| whole `.ci/run` | | 141.6 (user and system, 25.3 minutes on 8 cores) |
+| whole `.ci/run` | | 164.6 (user and system, 27.5 minutes on 8 cores), over the 150 budget and on the pending list |
 
 The command benches hold ngspice's time step to 1 ns, because longer steps let the comparator resolve
 the wrong way in quiet cycles (see the failure notes). The clock generator's bench drives the drawn

@@ -91,10 +91,10 @@ samples at each. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, low 
 | Unregulated output | slow, clock never gated, judged codes | 8.52 V (125 C) | | 8.70 V (-40 C) | 7.6 V | `unregulated` |
 | Least rating margin, unregulated | slow, every code | 0.79 V (-40 C) | | 0.98 V (125 C) | 0 V | `unregulated` |
 | Advantage over a Dickson pump | tt, same capacitors, unregulated | | 5.67 V (9.25 against 3.58 V) | | 3.0 V | `dickson` |
-| Model against transistors, unregulated | reset code and the code with the most charge | 65.1 mV (tt) | 65.1 mV | 210.7 mV (slow) | 150 mV, missed at slow and fast | `model_agreement` |
+| Model against transistors, unregulated | reset code and the code with the most charge | 51.0 mV (tt) | 51.0 mV | 202.7 mV (slow) | 150 mV, missed at slow and fast | `model_agreement` |
 | Calibrated code's enabled cycles over the best code's | 1 ms, model | 0.00% | 0.00% | 0.00% | 5% | `calibration` |
-| Mean output at 100 uA | model, reset code | | 7.031 V | | 7.00 V +/-2% (own row) | `model_regulation` |
-| Mean output at 200 uA | model, reset code | | 6.976 V | | 7.00 V +/-2% (stretch) | `model_regulation` |
+| Mean output at 100 uA | model, reset code | | 7.017 V | | 7.00 V +/-2% (own row) | `model_regulation` |
+| Mean output at 200 uA | model, reset code | | 6.953 V | | 7.00 V +/-2% (stretch) | `model_regulation` |
 | Comparator resolution | 0.1 mV input | 2.54 ns (fast) | 3.85 ns | 6.06 ns (slow) | 15 ns (own row) | `comparator_resolve` |
 | Comparator decisions against the input | more than 1 mV past the offset | 0 | 0 | 0 | 0 (own row) | `regulation` |
 | Tap error at the strobe | 0.2 V step on OUT, worst TRIM | 0.09 mV (fast) | 0.17 mV | 0.19 mV (slow) | 0.5 mV (own row) | `divider_step` |
@@ -202,20 +202,24 @@ EN low before FINISHED returns the logic to IDLE with CODE 0 and the sink off, a
 starts again at the next EN. PUMP_ON and ABOVE are sampled on the rising edge of CLK, 25 ns from their
 changes.
 
-`calibration` runs the logic on the model at each corner (the sign-off run at b032074). The logic calibrates without host
+`calibration` runs the logic on the model at each corner (the sign-off run at 45972ba). The logic calibrates without host
 load, and then every code is held in turn and counted over 1 ms (20,000 cycles) under the 100 uA host
 load. The table gives each fixed code's enabled cycles over the best code's:
 
 | Corner | Code kept | Cycles to DONE | CODE 0 | CODE 1 | CODE 2 | CODE 3 | Calibrated |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 4,394 | 3.37% | 0.00% | 5.56% | 8.92% | 0.00% |
-| slow | 0 | 4,409 | 0.00% | 3.72% | 23.90% | 31.13% | 0.00% |
-| fast | 2 | 4,396 | 19.75% | 8.15% | 0.00% | 1.78% | 0.00% |
+| tt | 2 | 4,417 | 4.91% | 1.76% | 0.00% | 1.76% | 0.00% |
+| slow | 1 | 4,431 | 3.83% | 0.00% | 3.18% | 4.78% | 0.00% |
+| fast | 2 | 4,422 | 29.49% | 17.83% | 0.00% | 0.46% | 0.00% |
 
-No single code stays within the calibration row's 5% at every corner. The best fixed code, CODE 1, ends 8.15% behind the best at fast, and the reset code 19.8% behind there. The calibration keeps the best code at each corner, so at fast it saves 8% of the enabled cycles against the best fixed code and 20% against the reset code, and at slow 3.7% against CODE 1. `make model-sweeps` (commit b032074, model) repeats the calibration with the sink at 0.8, 1 and 1.2 times its level and with the 100 uA host load absent or already on: the logic keeps CODE 1 at tt, CODE 0 at slow and CODE 2 at fast in every case, within 0.00% of the best, except that at slow with 1.2 times the sink and the host load on the pump cannot carry both, every code is dropped and DONE rises with CAL_OK low and the reset code (itself the best there).
-
-The counts in the logic's own window were repeated over eight start phases, one cycle apart, under
-the sink: each code's count moved by at most one, while the best code led the next by 9.5 counts at tt, 20.6 at slow and 5.0 at fast, so the 1024-cycle window separates neighbouring codes.
+On the model the calibration keeps its best code at every corner. The model's ranking of the codes is
+not the transistors' at tt and slow, where the transistors' best code is CODE 1 and CODE 0 (Model,
+below), so the figures hold the logic and not the choice of code on silicon. The reset code ends
+29.5% behind the best at fast on the model. The counts in the logic's own window were repeated over
+eight start phases, one cycle apart, under the sink: each code's count moved by at most one, while the
+best code led the next by 5.5 counts at tt, 16 at slow and 1.4 at fast, where CODE 2 and 3 lie within
+0.5% of each other. `make model-sweeps`, which repeats the calibration against the sink's level and the
+host load, was not rerun on the present model.
 
 The host must apply its programming load only after DONE. The calibration ranks the codes under the
 sink, which stands for the programming load, and a load that changes during the windows can rank them
@@ -365,26 +369,24 @@ corner's file.
 ### Accuracy
 
 Every figure below is a prediction, held against the extracted pump with schematic neighbours at the
-same corner, each transistor run starting from its own state (`signoff sim` of `model_agreement` at
-commit 569ef29 and of `regulation` at 569ef29 for tt, with a 6 us window, and at ae2b58d for slow and
-fast; the model and slice runs are the same at both commits).
+same corner, each transistor run starting from its own state (the sign-off run at 45972ba).
 
 | Figure | tt | slow | fast | Row |
 |---|---|---|---|---|
-| Unregulated output at 100 uA, reset code and the code with the most charge | +65.1 mV (CODE 1), -7.6 mV (CODE 0) | +210.7 mV (CODE 0) | -198.4 mV (CODE 0), +189.6 mV (CODE 2) | 150 mV, locked, missed at slow and fast |
-| Unregulated output at 200 uA, reset code | +2.1 mV | not run | -329.2 mV | 150 mV, missed at fast |
-| Stages' sum against the whole pump, OUT held at 7.0 V, CODE 0 to 3 | -0.2, -0.4, +6.6, +8.1% | -3.2, +3.5, +22.4, +27.4% | -7.3, -7.9, +0.0, +1.1% | 10%, missed at slow |
-| Start-up from EN, judged codes | -5.4% (CODE 0), -2.8% (CODE 1) | -8.8% (CODE 0), -8.9% (CODE 1) | +0.1% (CODE 0), -4.5% (CODE 2), -5.8% (CODE 3) | 15% |
-| Ripple over the same window, judged codes | +1.5 mV (CODE 0), +1.0 mV (CODE 1) | +31.1 mV (CODE 0), +6.1 mV (CODE 1) | -36.0 mV (CODE 0), +1.5 mV (CODE 2), +13.4 mV (CODE 3) | 25 mV, missed at slow and fast |
-| Enabled share in regulation, CODE 0 to 3 | 0, 0, -3.3, -3.3 points | | | 3 points, missed |
+| Unregulated output at 100 uA, reset code and the code with the most charge | +51.0 mV (CODE 1), -17.2 mV (CODE 0) | +202.7 mV (CODE 0) | -195.3 mV (CODE 0), +164.3 mV (CODE 2) | 150 mV, locked, missed at slow and fast |
+| Unregulated output at 200 uA, reset code | -20.5 mV | not run | -357.6 mV | 150 mV, missed at fast |
+| Stages' sum against the whole pump, OUT held at 7.0 V, CODE 0 to 3 | -0.9, -1.1, +6.0, +7.5% | -3.6, +2.9, +22.1, +26.8% | -8.0, -8.6, -0.4, +0.6% | 10%, missed at slow |
+| Start-up from EN, judged codes | -4.8% (CODE 0), -2.0% (CODE 1), -7.3% (CODE 2) | -8.3% (CODE 0), -7.7% (CODE 1) | +0.8% (CODE 0), -4.0% (CODE 2), -5.1% (CODE 3) | 15% |
+| Ripple over the same window, judged codes | -1.4, -20.9, +17.0 mV | +31.6 mV (CODE 0), -18.5 mV (CODE 1) | -14.6, +4.7, +9.6 mV | 25 mV, missed at slow |
+| Enabled share in regulation over 4 us, CODE 0 to 3 | 0, 0, -2.5, -2.5 points | | | 3 points |
+| Pairs of codes the model orders the other way | 3 | | | 0, missed |
 
-The model's accuracy is therefore its worst error away from any fit: 329 mV in the output at 200 uA at
-fast, 211 mV at 100 uA at slow, 27% in the charge of CODE 3 at slow, 36 mV in the ripple and 9% in
-the start-up. The slice holds its nodes stiff, so a larger bank's stronger gate drive
-shows in full, while in the pump most of a transfer is charge sharing and the larger leak dominates.
-The model ranks CODE 2 and 3 above CODE 0 and 1 where the transistors rank them below at tt and slow,
-so it cannot yet stand in for the transistors in choosing a code; the calibration row runs the logic on
-it and holds the logic, not the model's code order. A slice whose measured nodes float on their own
+The model's accuracy is therefore its worst error away from any fit: 358 mV in the output at 200 uA at
+fast, 203 mV at 100 uA at slow, 27% in the charge of CODE 3 at slow, 32 mV in the ripple and 8% in
+the start-up. The slice holds its nodes stiff, so a larger bank's stronger gate drive shows in full,
+while in the pump most of a transfer is charge sharing and the larger leak dominates. The model ranks
+CODE 2 and 3 above CODE 0 and 1 where the transistors rank them below at tt and slow, so it cannot yet
+stand in for the transistors in choosing a code. A slice whose measured nodes float on their own
 capacitors and are reset in the other half cycle ranked the codes correctly at tt but lost 4% of the
 charge there and 26% of CODE 2 and 3 at slow, and a slice whose middle nodes were left to the switches
 ranked them correctly at tt and slow but was 10 to 13% low at tt and 264 mV high in the unregulated

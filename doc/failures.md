@@ -81,7 +81,7 @@ change removed is marked superseded, with what replaced it.
 
 ## CPU
 
-- **CI took 184 core-minutes with the predicting model.** Every model bench makes its own slice runs at each corner, so regulation, model_agreement and calibration each simulate the four codes' slices, and the tt regulated windows grew to 4 us for the enabled share. Halving the slice's drivers or its settling changed its charges by 4 to 10%, so neither was kept. The slice now steps up to 5 ns between edges, the model integrates in eight sub-steps, the agreement's transistor runs start from a guess made from their own charge a cycle, and the regulation bench runs slices only for the codes it judges away from tt. The total is still over its 150 core-minutes and stays on the pending list.
+- **CI took 184 core-minutes with the predicting model.** Every model bench makes its own slice runs at each corner, so regulation, model_agreement and calibration each simulate the four codes' slices, and the tt regulated windows grew to 4 us for the enabled share. Halving the slice's drivers or its settling changed its charges by 4 to 10%, so neither was kept. The slice now steps up to 5 ns between edges, the model integrates in eight sub-steps, the agreement's transistor runs start from a guess made from their own charge a cycle, and the regulation bench runs slices only for the codes it judges away from tt. CI then took 164.6 core-minutes, still over its 150, and the overrun stays on the pending list.
 
 ## Calibration logic
 

@@ -58,7 +58,8 @@ def main():
                        f"model unregulated {model_v[code]:.4f} V")
 
     # Transistors at the reset code and at the code with the most charge a cycle at 7.0 V in the
-    # whole-pump pulse runs. Each starts as the unregulated bench does, from its fixed guess and chain.
+    # whole-pump pulse runs. Each starts from the unregulated bench's chain table at a level guessed
+    # from its own charge a cycle.
     judged = sorted({bench.RESET_CODE, max(modelruns.CODES, key=lambda code: pulses[code]["continuous_c"])})
     devices = bench.rated_devices(env, unregulated.CIRCUIT)
     guesses = {code: first_guess(pulses[code]["continuous_c"], params) for code in judged}

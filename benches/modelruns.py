@@ -260,10 +260,10 @@ def block_runs(env, codes=CODES, pulse_codes=()):
     params["calibration_sink_a"] = CALIBRATION_SINK_A
     params["load_a"] = LOAD_A
 
-    on_times = []
+    on_times, slice_rows = [], {}
     for code in codes:
         plot = slice_plots[code]
-        rows = slice.charges(plot, slices[code][1])
+        rows = slice_rows[code] = slice.charges(plot, slices[code][1])
         on_times.append(slice.phase_timing(plot, env["vdd"]))
         params.update(slice.table(rows, code))
         for kind in ("even", "odd", "output", "input"):
@@ -273,7 +273,7 @@ def block_runs(env, codes=CODES, pulse_codes=()):
                 " ".join(f"{on:g}" for on in slice.ON_V) + " V on-drop")
     # a run of one code carries that code's tables under every code's name
     for code in set(CODES) - set(codes):
-        params.update(slice.table(slice.charges(slice_plots[codes[0]], slices[codes[0]][1]), code))
+        params.update(slice.table(slice_rows[codes[0]], code))
     params.update(slice.grid(env["vdd"]))
     params["on_time_s"] = float(np.mean([on for on, _ in on_times]))
     params["phase_delay_s"] = float(np.mean([delay for _, delay in on_times]))

@@ -146,7 +146,7 @@ def switch(name, lower, upper, flavor, loads):
     return lines
 
 
-def forced(node, plate, table, vdd):
+def forced(node, plate, table):
     """A node forced to its step's plate-low level plus its own plate, through FORCE_OHM."""
     points = []
     for index, step in enumerate(table):
@@ -183,7 +183,7 @@ def deck(env, code, cells, netlist_text):
               "o5": "DRIVE1", "o6": "DRIVE2", "out": None, "i1": "DRIVE1", "i2": "DRIVE2"}
     lines = [f".include {cells}", CIRCUIT]
     for node, phase in phases.items():
-        lines += forced(node, (phase,) if phase else None, table, env["vdd"])
+        lines += forced(node, (phase,) if phase else None, table)
     # measured: sb to sc (even) and sc to sd (odd), each between two others
     lines += switch("ab", "sa", "sb", "odd", loads["odd"])
     lines += switch("bc", "sb", "sc", "even", loads["even"])

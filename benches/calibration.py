@@ -17,6 +17,9 @@ LIMIT_CYCLES = 12000
 # the logic's own window, opened at start phases one cycle apart, under the calibration sink
 LOGIC_WINDOW_CYCLES = 1024
 START_PHASES = 8
+# The logic reads PUMP_ON alone and the model's own decisions read OUT at each event, so the port
+# OUT is refreshed once a half cycle: 40% less Icarus time, and counts that differ only by rounding.
+PORT_STEP = "+filkor_out_step_ns=25"
 
 CALLOAD_DECK = """\
 Filkor calibration sink at 7.0 V
@@ -51,7 +54,7 @@ def model(env):
 
 def calibrate(env, binary, params_path, calibration_host_load_a=0.0):
     """Enabled cycles of every code held, and the code the logic keeps with its own count, in a long run."""
-    window = [f"+settle_cycles={SETTLE_CYCLES}", f"+window_cycles={WINDOW_CYCLES}"]
+    window = [PORT_STEP, f"+settle_cycles={SETTLE_CYCLES}", f"+window_cycles={WINDOW_CYCLES}"]
     runs = [window + [f"+code={code}"] for code in modelruns.CODES]
     runs.append(window + ["+calibrate", f"+limit_cycles={LIMIT_CYCLES}", f"+calibration_host_load_a={calibration_host_load_a:g}"])
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
@@ -75,16 +78,15 @@ def calibrate(env, binary, params_path, calibration_host_load_a=0.0):
 
 
 def window_spread(binary, params_path):
-    """Each code's count in the logic's window under the sink, over START_PHASES start phases."""
-    runs = [(code, phase) for code in modelruns.CODES for phase in range(START_PHASES)]
-    arguments = [[f"+code={code}", "+sink", f"+settle_cycles={SETTLE_CYCLES + phase}",
-                  f"+window_cycles={LOGIC_WINDOW_CYCLES}"] for code, phase in runs]
-    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+    """Each code's count in the logic's window under the sink, over START_PHASES start phases, all
+    counted in one run of the code."""
+    arguments = [[PORT_STEP, f"+code={code}", "+sink", f"+settle_cycles={SETTLE_CYCLES}",
+                  f"+window_cycles={LOGIC_WINDOW_CYCLES}", f"+phases={START_PHASES}"] for code in modelruns.CODES]
+    with concurrent.futures.ThreadPoolExecutor(len(arguments)) as pool:
         texts = list(pool.map(lambda plusargs: modelruns.run_vvp(binary, params_path, plusargs), arguments))
-    counts = {code: [] for code in modelruns.CODES}
-    for (code, _), text in zip(runs, texts):
-        counts[code].append(modelruns.printed(text, ["enabled_cycles"], f"the window run at CODE {code}")["enabled_cycles"])
-    return counts
+    names = ["enabled_cycles"] + [f"enabled_cycles_phase_{phase}" for phase in range(1, START_PHASES)]
+    return {code: list(modelruns.printed(text, names, f"the window run at CODE {code}").values())
+            for code, text in zip(modelruns.CODES, texts)}
 
 
 def main():

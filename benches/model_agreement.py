@@ -9,8 +9,10 @@ from pumpbench import BenchError
 MODEL_RUN_US = 30.0
 MODEL_WINDOW_US = 5.0
 HEAVY_LOAD_A = 200e-6
-# 200 uA runs where the specification's stretch row and the fast end lie
+# 200 uA runs where the specification's stretch row and the fast end lie, after the 100 uA runs
 HEAVY_CORNERS = ("tt", "fast")
+# and at the weak hot end, where the point has the 200 uA comparison alone, at the reset code
+HEAVY_ONLY_POINTS = {("slow", 125.0)}
 STAGES = 6
 # the pump's outputs lie in this range at every corner; a guess outside it is held to its ends
 GUESS_RANGE_V = (7.5, 12.0)
@@ -26,19 +28,54 @@ def heavy_guess(transistor_v, pulse_c, divider_ohm, load_a=HEAVY_LOAD_A):
     return (pulse_c - slope * level - load_a / modelruns.CLOCK_HZ) / (1 / (divider_ohm * modelruns.CLOCK_HZ) - slope)
 
 
-def first_guess(pulse_c, params):
-    """Unregulated output from the transistors' own charge a cycle at 7.0 V and the output resistance
-    N/(f C) of an ideal chain of the pump's stage capacitors."""
+def first_guess(pulse_c, params, load_a=modelruns.LOAD_A):
+    """Unregulated output at LOAD_A from the transistors' own charge a cycle at 7.0 V and the output
+    resistance N/(f C) of an ideal chain of the pump's stage capacitors."""
     stage_f = params["node_capacitance_f_2"] + params["node_parasitic_f_2"]
     resistance = STAGES / (modelruns.CLOCK_HZ * stage_f)
     level = modelruns.REGULATED_LEVEL_V
-    demand = modelruns.LOAD_A + level / params["divider_resistance_ohm"]
+    demand = load_a + level / params["divider_resistance_ohm"]
     guess = level + (pulse_c * modelruns.CLOCK_HZ - demand) * resistance
     return min(max(guess, GUESS_RANGE_V[0]), GUESS_RANGE_V[1])
 
 
+def heavy_comparison(env, params_path, binary, devices, guesses, tables, codes=(bench.RESET_CODE,)):
+    """Model against transistors at 200 uA for CODES, the transistors from GUESSES and TABLES."""
+    results = unregulated.rounds(env, devices, list(codes), guesses, tables, load_a=HEAVY_LOAD_A)
+    errors = {}
+    for code in codes:
+        if abs(results[code]["drift"]) > unregulated.DRIFT_LIMIT:
+            raise BenchError(f"the transistors' OUT still drifts at 200 uA, CODE {code}")
+        model = modelruns.run_model(binary, params_path, code, "unregulated", ["vout_mean_v"],
+                                    run_us=MODEL_RUN_US, window_us=MODEL_WINDOW_US,
+                                    load_a=HEAVY_LOAD_A)["vout_mean_v"]
+        errors[code] = model - results[code]["vout_v"]
+        bench.log(env, f"CODE {code} at 200 uA: model {model:.4f} V, transistors {results[code]['vout_v']:.4f} V, "
+                       f"error {errors[code] * 1e3:+.1f} mV")
+    print(f"error_200ua_mv = {max(abs(error) for error in errors.values()) * 1e3:.6g}")
+
+
+def heavy_only(env):
+    """The 200 uA comparison alone: block runs of the reset code, and transistors that start at a
+    level guessed from their own charge a cycle at 7.0 V."""
+    code = bench.RESET_CODE
+    params, pulses = modelruns.block_runs(env, codes=[code], pulse_codes=[code])
+    block_cpu = bench.cpu_seconds()
+    params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
+                                             f"Filkor model parameters at {env['corner']}, {env['temp']:g} C, CODE {code}")
+    binary = modelruns.compile_model(env["folder"])
+    devices = bench.rated_devices(env, unregulated.CIRCUIT)
+    guesses = {code: first_guess(pulses[code]["continuous_c"], params, HEAVY_LOAD_A)}
+    tables = {code: dict(bench.UNREGULATED_START)}
+    heavy_comparison(env, params_path, binary, devices, guesses, tables)
+    bench.log(env, f"CPU time in ngspice: {block_cpu:.1f} s block runs, {bench.cpu_seconds() - block_cpu:.1f} s transistor runs")
+    return 0
+
+
 def main():
     env = bench.environment()
+    if (env["corner"], env["temp"]) in HEAVY_ONLY_POINTS:
+        return heavy_only(env)
 
     # block runs, with the whole pump's pulse at 7.0 V as a check on the stages' sum
     params, pulses = modelruns.block_runs(env, pulse_codes=list(modelruns.CODES))
@@ -78,21 +115,10 @@ def main():
 
     # 200 uA at the reset code, warm-started from the transistors' own state at 100 uA
     if env["corner"] in HEAVY_CORNERS and not env["mismatch"]:
-        heavy_codes = [bench.RESET_CODE]
+        code = bench.RESET_CODE
         heavy = {code: heavy_guess(results[code]["vout_v"], pulses[code]["continuous_c"],
-                                   params["divider_resistance_ohm"]) for code in heavy_codes}
-        heavy_results = unregulated.rounds(env, devices, heavy_codes, heavy, tables, load_a=HEAVY_LOAD_A)
-        heavy_errors = {}
-        for code in heavy_codes:
-            if abs(heavy_results[code]["drift"]) > unregulated.DRIFT_LIMIT:
-                raise BenchError(f"the transistors' OUT still drifts at 200 uA, CODE {code}")
-            model = modelruns.run_model(binary, params_path, code, "unregulated", ["vout_mean_v"],
-                                        run_us=MODEL_RUN_US, window_us=MODEL_WINDOW_US,
-                                        load_a=HEAVY_LOAD_A)["vout_mean_v"]
-            heavy_errors[code] = model - heavy_results[code]["vout_v"]
-            bench.log(env, f"CODE {code} at 200 uA: model {model:.4f} V, transistors {heavy_results[code]['vout_v']:.4f} V, "
-                           f"error {heavy_errors[code] * 1e3:+.1f} mV")
-        print(f"error_200ua_mv = {max(abs(error) for error in heavy_errors.values()) * 1e3:.6g}")
+                                   params["divider_resistance_ohm"])}
+        heavy_comparison(env, params_path, binary, devices, heavy, tables)
     bench.log(env, f"CPU time in ngspice: {block_cpu:.1f} s block runs, {bench.cpu_seconds() - block_cpu:.1f} s transistor runs")
     return 0
 

@@ -7,6 +7,7 @@ import subprocess
 
 import numpy as np
 
+import blockstore
 import pumpbench as bench
 import slice
 from pumpbench import BenchError
@@ -226,13 +227,26 @@ def block_runs(env, codes=CODES, pulse_codes=()):
         header=env["header"], netlist=env["netlist"], cells=cells, taps=TAP_LINES, **MIM_SIDES_UM).splitlines())
     rest, offset = rest_deck(env), offset_deck(env)
     pulses = {code: pulse_deck(env, code) for code in pulse_codes}
-    jobs = [lambda deck=slices[code][0]: bench.simulate(env, deck) for code in codes]
-    jobs += [lambda deck=pulses[code]: bench.simulate(env, deck) for code in pulse_codes]
-    jobs += [lambda: bench.run_ngspice(env, op_deck), lambda: bench.run_ngspice(env, rest),
-             lambda: bench.run_ngspice(env, offset)]
+
+    # each run is made once for its inputs, by whichever bench asks first (blockstore)
+    def sliced(deck, table):
+        plot = bench.simulate(env, deck)
+        return {"rows": slice.charges(plot, table), "timing": list(slice.phase_timing(plot, env["vdd"]))}
+
+    def pulsed(deck):
+        plot = bench.simulate(env, deck)
+        return pulse_charges(plot["time"], bench.current(plot, "vprobe"), SETTLE_CYCLES, isolated=False)
+
+    def logged(deck):
+        return bench.run_ngspice(env, deck)
+
+    jobs = [lambda deck=slices[code][0], table=slices[code][1]:
+            blockstore.made_once(env, deck, lambda path: sliced(path, table)) for code in codes]
+    jobs += [lambda deck=pulses[code]: blockstore.made_once(env, deck, pulsed) for code in pulse_codes]
+    jobs += [lambda deck=deck: blockstore.made_once(env, deck, logged) for deck in (op_deck, rest, offset)]
     results = run_all(env, jobs)
-    slice_plots = dict(zip(codes, results[:len(codes)]))
-    pulse_plots = dict(zip(pulse_codes, results[len(codes):len(codes) + len(pulse_codes)]))
+    slice_runs = dict(zip(codes, results[:len(codes)]))
+    pulses_c = dict(zip(pulse_codes, results[len(codes):len(codes) + len(pulse_codes)]))
     op_text, rest_text, offset_text = results[-3:]
 
     params = {"supply_v": env["vdd"], "clock_frequency_hz": CLOCK_HZ}
@@ -262,9 +276,8 @@ def block_runs(env, codes=CODES, pulse_codes=()):
 
     on_times, slice_rows = [], {}
     for code in codes:
-        plot = slice_plots[code]
-        rows = slice_rows[code] = slice.charges(plot, slices[code][1])
-        on_times.append(slice.phase_timing(plot, env["vdd"]))
+        rows = slice_rows[code] = slice_runs[code]["rows"]
+        on_times.append(slice_runs[code]["timing"])
         params.update(slice.table(rows, code))
         for kind in ("even", "odd", "output", "input"):
             bench.log(env, f"slice CODE {code} {kind}: " + "; ".join(
@@ -278,9 +291,7 @@ def block_runs(env, codes=CODES, pulse_codes=()):
     params["on_time_s"] = float(np.mean([on for on, _ in on_times]))
     params["phase_delay_s"] = float(np.mean([delay for _, delay in on_times]))
 
-    pulses_c = {}
-    for code, plot in pulse_plots.items():
-        pulses_c[code] = pulse_charges(plot["time"], bench.current(plot, "vprobe"), SETTLE_CYCLES, isolated=False)
+    for code in pulse_codes:
         bench.log(env, f"whole pump CODE {code} at {REGULATED_LEVEL_V} V: {pulses_c[code]['continuous_c'] * 1e12:.3f} pC "
                        f"a cycle ({pulses_c[code]['earlier_c'] * 1e12:.3f} pC two cycles before)")
     return params, pulses_c
@@ -327,7 +338,8 @@ def compile_model(folder):
 def run_vvp(binary, params_path, plusargs):
     """The output of one run of a testbench around the model, which must end without an error."""
     command = ["vvp", "-n", str(binary), f"+filkor_params={params_path}"] + plusargs
-    result = subprocess.run(command, capture_output=True, text=True)
+    with bench.core_slot():
+        result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
     # Icarus can report a fatal error and still exit 0
     if result.returncode != 0 or re.search(r"FATAL|ERROR", text):

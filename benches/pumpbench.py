@@ -1,12 +1,15 @@
 """Shared pieces of the Filkor command benches: decks, starting states and ngspice runs."""
 
 import concurrent.futures
+import contextlib
+import fcntl
 import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -211,12 +214,41 @@ def write_deck(env, name, header, circuit, params, stop_s, saves, start=None, ho
     return deck
 
 
+# Sign-off runs up to one point a core side by side, and each bench runs several simulations at
+# once, so the simulations of every bench share one slot a core through lock files here. Eight
+# slices run side by side on this machine's eight cores took 38 s each, against 29 s alone and 45 s
+# in a sign-off run that had no slots.
+SLOTS = ROOT / "build" / "core_slots"
+SLOT_POLL_S = 0.2
+
+
+@contextlib.contextmanager
+def core_slot(slots=SLOTS):
+    """Hold one of as many slots as this process may use cores, while a simulation runs."""
+    count = len(os.sched_getaffinity(0))
+    pathlib.Path(slots).mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(pathlib.Path(slots) / f"slot{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
 def run_ngspice(env, deck):
     """Run ngspice on one deck in its own folder; returns its log, or raises if the run failed."""
     folder = deck.parent
     (folder / ".spiceinit").write_text(SPICEINIT)
     log_path = deck.with_suffix(".log")
-    with open(log_path, "w") as handle:
+    with open(log_path, "w") as handle, core_slot():
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

@@ -4,6 +4,7 @@
 import re
 import sys
 
+import blockstore
 import modelruns
 import pumpbench as bench
 from pumpbench import BenchError
@@ -135,14 +136,10 @@ class Run:
 
 
 def comparator_offset(env):
-    """Offset of the comparator at the corner, from its own bench under the run's header."""
-    body = (bench.ROOT / "benches" / "comparator_offset.sp").read_text().splitlines()
-    folder = env["folder"] / "comparator_offset"
-    folder.mkdir(exist_ok=True)
-    deck = folder / "comparator_offset.sp"
-    deck.write_text("\n".join(["Filkor comparator offset", f".include {env['header']}", f".include {env['netlist']}"]
-                              + body[1:]) + "\n")
-    found = re.findall(r"^offset_mv = (\S+)$", bench.run_ngspice(env, deck), re.M)
+    """Offset of the comparator at the corner, from its own bench under the run's header. The model's
+    block runs read the same run."""
+    text = blockstore.made_once(env, modelruns.offset_deck(env), lambda deck: bench.run_ngspice(env, deck))
+    found = re.findall(r"^offset_mv = (\S+)$", text, re.M)
     try:
         (offset_mv,) = [float(value) for value in found]
     except ValueError:

@@ -128,7 +128,7 @@ def steps(vdd):
             nodes = {"sa": level - rise, "sb": level, "sc": level + rise, "sd": level + 2 * rise,
                      "se": level + 3 * rise}
             out = level + OUTPUT_ABOVE_V
-            nodes.update({"o6": out - rise, "o5": out - 2 * rise, "out": out})
+            nodes.update({"o6": out - rise, "o5": out - 2 * rise, "so": out})
             nodes.update({"i1": vdd - on, "i2": vdd - on + rise})
             table.append({"on_v": on, "level_v": level, "nodes": nodes,
                           "levels": {"even": level, "odd": level + rise, "output": out - rise, "input": vdd - on}})
@@ -180,7 +180,7 @@ def deck(env, code, cells, netlist_text):
     table = steps(env["vdd"])
     loads = {flavor: drawn_loads(netlist_text, stage) for flavor, stage in DRAWN_STAGE.items()}
     phases = {"sa": "DRIVE1", "sb": "DRIVE2", "sc": "DRIVE1", "sd": "DRIVE2", "se": "DRIVE1",
-              "o5": "DRIVE1", "o6": "DRIVE2", "out": None, "i1": "DRIVE1", "i2": "DRIVE2"}
+              "o5": "DRIVE1", "o6": "DRIVE2", "so": None, "i1": "DRIVE1", "i2": "DRIVE2"}
     lines = [f".include {cells}", CIRCUIT]
     for node, phase in phases.items():
         lines += forced(node, (phase,) if phase else None, table)
@@ -190,7 +190,9 @@ def deck(env, code, cells, netlist_text):
     lines += switch("cd", "sc", "sd", "odd", loads["odd"])
     lines += switch("de", "sd", "se", "even", loads["even"])
     lines += switch("o56", "o5", "o6", "odd", loads["odd"])
-    lines += switch("out", "o6", "out", "even", loads["output"])
+    # the slice's output node is SO, apart from the fixture's OUT and its load; it carries OUT's 100 pF
+    lines += switch("out", "o6", "so", "even", loads["output"])
+    lines += ["Cso so 0 100p"]
     lines += [f"Xin vdd_in in_hi PHA PHB DPHB 0 slice_input", "Vin_lo VDD vdd_in 0", "Vin in_hi i1 0"]
     lines += switch("i12", "i1", "i2", "odd", loads["odd"])
     stop = step_end(len(table) - 1)

@@ -5,7 +5,9 @@
 // through every switch that conducts, integrating the switch's current against its on-drop from
 // the slice runs over the half cycle. Parameters come from the file PARAMS, or +filkor_params=PATH.
 module filkor_model #(
-    parameter string PARAMS = "filkor_tt.params"
+    parameter string PARAMS = "filkor_tt.params",
+    // how often the port OUT is refreshed between events, in ns (+filkor_out_step_ns)
+    parameter real   OUT_STEP_NS = 1.0
 ) (
     input  logic       CLK,
     input  logic       EN,
@@ -195,6 +197,7 @@ module filkor_model #(
     // switches that conduct while the PHA plates (nodes 2, 4, 6) are high
     task automatic half_a(input int code);
         real taken, added;
+        advance();
         for (int node = 1; node <= STAGES; node++)
             plate[node] = node % 2 == 0;
         conduct(3, code, supply_v, supply_v - node_now(1), node_c[1], 0.0, taken, added);
@@ -215,12 +218,14 @@ module filkor_model #(
         #(phase_delay_s * 1e9);
         for (int index = 0; index < SUBSTEPS; index++) begin
             #(on_time_s / SUBSTEPS * 1e9);
+            advance();
             if (!hold)
                 out_v += output_substeps[index] / output_c;
             output_offset_c -= output_substeps[index];
         end
         if (!hold)
             out_v += output_offset_c / output_c;
+        advance();
         delivered_c += added;
         pulse_count++;
     endtask
@@ -228,6 +233,7 @@ module filkor_model #(
     // switches that conduct while the PHB plates (nodes 1, 3, 5) are high
     task automatic half_b(input int code);
         real taken, added;
+        advance();
         for (int node = 1; node <= STAGES; node++)
             plate[node] = node % 2 == 1;
         for (int lower = 1; lower < STAGES; lower += 2) begin
@@ -238,25 +244,51 @@ module filkor_model #(
         end
     endtask
 
-    // loads, stepped every nanosecond: the host's sink stops at 0 V
-    real load_now_a, midpoint_ohm;
-    always #1 if (ready) begin
-        load_now_a = ILOAD * $tanh((out_v > 0.0 ? out_v : 0.0) / 50e-3)
-                   + out_v / divider_ohm
-                   + (CAL_LOAD === 1'b1 ? sink_a * $tanh((out_v > 0.0 ? out_v : 0.0) / 50e-3) : 0.0);
+    // Loads. Between events OUT falls under the load taken at the event before, and nodes 4 to 6
+    // leak through their midpoint resistors to their plates; advance() brings both to the present
+    // and takes the load anew. Every event that reads or moves OUT calls it, and so does a change of
+    // ILOAD or CAL_LOAD, so how often the port is refreshed moves the model's decisions only by
+    // rounding.
+    // The host's sink and the calibration sink stop at 0 V.
+    real     load_now_a = 0.0, midpoint_ohm, out_step_ns;
+    realtime advanced_ns = 0.0;
+
+    function automatic real load_a(input real level);
+        real above;
+        above = level > 0.0 ? level : 0.0;
+        return ILOAD * $tanh(above / 50e-3) + level / divider_ohm
+             + (CAL_LOAD === 1'b1 ? sink_a * $tanh(above / 50e-3) : 0.0);
+    endfunction
+
+    task automatic advance();
+        real elapsed_s;
+        elapsed_s = ($realtime - advanced_ns) * 1e-9;
         if (hold)
             out_v = hold_v;
         else
-            out_v = out_v - load_now_a * 1e-9 / output_c;
-        // nodes 4 to 6 leak through their midpoint resistors to their plates
+            out_v -= load_now_a * elapsed_s / output_c;
         for (int node = 4; node <= STAGES; node++)
-            node_v[node] -= node_v[node] / (2.0 * midpoint_ohm) * 1e-9 / node_c[node];
+            node_v[node] -= node_v[node] / (2.0 * midpoint_ohm) * elapsed_s / node_c[node];
+        advanced_ns = $realtime;
+        load_now_a = load_a(out_v);
         OUT = out_v;
+    endtask
+
+    always @(ILOAD or CAL_LOAD) if (ready) advance();
+
+    // the port, for observers, every OUT_STEP_NS (+filkor_out_step_ns)
+    initial begin
+        wait (ready);
+        forever begin
+            #(out_step_ns);
+            advance();
+        end
     end
 
     // comparator at the strobe
     always @(posedge CLK) if (ready) begin
         #(strobe_delay_s * 1e9);
+        advance();
         ABOVE <= (out_v * tap_ratio[TRIM] > REF + offset_v);
     end
 
@@ -300,7 +332,11 @@ module filkor_model #(
         end
         output_c = value("load_capacitance_f") + value("output_parasitic_f");
         out_v = value("rest_out_v");
-        OUT = out_v;
+        out_step_ns = OUT_STEP_NS;
+        void'($value$plusargs("filkor_out_step_ns=%g", out_step_ns));
+        if (!(out_step_ns > 0.0))
+            $fatal(1, "filkor_model: the port step must be above 0 ns, not %g", out_step_ns);
+        advance();
         ready = 1;
     end
 

@@ -76,16 +76,28 @@ module tb_calibration;
         $finish;
     end
 
-    // enabled cycles over the window, sampled mid-cycle as the logic samples them
+    // Enabled cycles over the window, sampled mid-cycle as the logic samples them. With +phases=N
+    // the window also opens one to N - 1 cycles later, each count printed as enabled_cycles_phase_K.
     task automatic count_window();
-        int enabled = 0;
+        int enabled = 0, phases = 1, cycle = 0;
+        bit on [];
+        void'($value$plusargs("phases=%d", phases));
+        if (phases < 1)
+            $fatal(1, "tb_calibration: +phases=%0d must be at least 1", phases);
+        on = new[window_cycles + phases - 1];
         repeat (settle_cycles) @(posedge CLK);
-        repeat (window_cycles) begin
+        repeat (window_cycles + phases - 1) begin
             @(posedge CLK);
-            if (PUMP_ON === 1'b1)
+            on[cycle] = PUMP_ON === 1'b1;
+            if (cycle < window_cycles && on[cycle])
                 enabled++;
+            cycle++;
         end
         $display("enabled_cycles = %0d", enabled);
+        for (int phase = 1; phase < phases; phase++) begin
+            enabled += on[phase + window_cycles - 1] - on[phase - 1];
+            $display("enabled_cycles_phase_%0d = %0d", phase, enabled);
+        end
         $display("vout_v = %.6f", OUT);
     endtask
 

@@ -295,3 +295,52 @@ def test_first_guess_from_own_charge():
     assert model_agreement.first_guess(15e-12, params) == pytest.approx(7.0 + 196.5e-6 * 15e3, rel=1e-6)
     assert model_agreement.first_guess(30e-12, params) == model_agreement.GUESS_RANGE_V[1]
     assert model_agreement.first_guess(1e-12, params) == model_agreement.GUESS_RANGE_V[0]
+    # at 200 uA the same charge leaves 96.5 uA across 15 kOhm
+    assert model_agreement.first_guess(15e-12, params, 200e-6) == pytest.approx(7.0 + 96.5e-6 * 15e3, rel=1e-6)
+
+
+def test_port_step_moves_decisions_only_by_rounding(binary, tmp_path):
+    # the model's decisions read OUT brought to each event, so a port refreshed once a half cycle
+    # gives the same regulation as one refreshed every nanosecond
+    path = modelruns.write_parameters(tmp_path / "linear.params", linear_params())
+    names = ["vout_mean_v", "enabled_share"]
+    fine = modelruns.run_model(binary, path, 2, "regulated", names, trim=8, run_us=40, window_us=20)
+    coarse = modelruns.run_model(binary, path, 2, "regulated", names, trim=8, run_us=40, window_us=20,
+                                 filkor_out_step_ns=25)
+    assert coarse["enabled_share"] == pytest.approx(fine["enabled_share"], abs=2 / 400)
+    assert coarse["vout_mean_v"] == pytest.approx(fine["vout_mean_v"], abs=0.03)
+
+
+def test_port_step_must_be_positive(binary, tmp_path):
+    path = modelruns.write_parameters(tmp_path / "linear.params", linear_params())
+    with pytest.raises(BenchError):
+        modelruns.run_model(binary, path, 2, "hold", ["continuous_charge_c"], hold_v=7.0, filkor_out_step_ns=0)
+
+
+@pytest.fixture(scope="module")
+def calibration_binary(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    sources = [ROOT / "model" / "filkor_model.sv", ROOT / "model" / "bench_clock.sv", ROOT / "rtl" / "filkor_cal.sv",
+               ROOT / "model" / "tb_calibration.sv"]
+    return modelruns.compile_sources(tmp_path_factory.mktemp("calibration") / "tb_calibration.vvp", sources)
+
+
+def test_window_phases_match_later_windows(calibration_binary, tmp_path):
+    # one run that counts four windows opened a cycle apart gives each later window's own count
+    path = modelruns.write_parameters(tmp_path / "linear.params", linear_params())
+    window = ["+code=1", "+sink", "+window_cycles=200"]
+    names = ["enabled_cycles"] + [f"enabled_cycles_phase_{phase}" for phase in range(1, 4)]
+    together = modelruns.printed(modelruns.run_vvp(calibration_binary, path, window + ["+settle_cycles=300", "+phases=4"]),
+                                 names, "the phased run")
+    apart = [modelruns.printed(modelruns.run_vvp(calibration_binary, path, window + [f"+settle_cycles={300 + phase}"]),
+                               ["enabled_cycles"], "a later window")["enabled_cycles"] for phase in range(4)]
+    assert list(together.values()) == apart
+    assert len(set(apart)) > 1 or apart[0] > 0
+
+
+def test_window_phases_must_be_positive(calibration_binary, tmp_path):
+    path = modelruns.write_parameters(tmp_path / "linear.params", linear_params())
+    with pytest.raises(BenchError):
+        modelruns.run_vvp(calibration_binary, path, ["+code=1", "+sink", "+window_cycles=20", "+settle_cycles=10",
+                                                     "+phases=0"])

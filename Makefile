@@ -4,7 +4,7 @@ CONFIG := signoff/filkor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REVIEW_BENCHES := stage_onestage startup_gates gated enable_cycle divider_step comparator_resolve clkgen_timing
 
-.PHONY: run test signoff review plots crossings model-sweeps model-params bank-sweep wiring-check
+.PHONY: run test signoff review plots crossings model-sweeps model-params heavy-check bank-sweep wiring-check
 
 # whole circuit at the typical corner
 run: layout
@@ -42,6 +42,11 @@ crossings: layout
 model-sweeps: layout
 	signoff sim benches/model_sweeps.toml model_load_sweep calibration_sweep --corner tt,slow,fast --out build/model_sweeps -j 3
 	$(PYTHON) scripts/model_sweeps.py collect build/model_sweeps
+
+# the 200 uA transistor runs' warm start against a run from the rest state, where the sign-off makes them
+heavy-check: layout
+	signoff sim benches/model_sweeps.toml heavy_check --corner tt,fast --out build/heavy_check -j 2
+	signoff sim benches/model_sweeps.toml heavy_check --corner slow --at temp=125 --out build/heavy_check_hot
 
 # committed model parameter files for each corner, and the best C_LK code at 20 to 200 uA on the model
 model-params: layout

@@ -280,10 +280,18 @@ def model_figures(env, trim, codes, judged, done, cold):
                                        run_us=MODEL_SETTLE_US + window_us, window_us=window_us) for code in codes}
     cycles = code_window(env) / modelruns.PERIOD_S
     share = {code: done[code].figures["cycles"] / cycles for code in codes}
+    # The model's share is its expected share, over MODEL_SHARE_US; over the transistors' 80 cycles
+    # it would add a count step of its own, 1.25 points, to theirs.
+    if env["corner"] == SHARE_CORNER:
+        for code in codes:
+            model[code]["enabled_share"] = modelruns.run_model(
+                binary, params_path, code, "regulated", ["enabled_share"], trim=trim,
+                run_us=MODEL_SETTLE_US + MODEL_SHARE_US, window_us=MODEL_SHARE_US)["enabled_share"]
     for code in codes:
         bench.log(env, f"model CODE {code}: mean {model[code]['vout_mean_v']:.4f} V, ripple "
                        f"{model[code]['ripple_v'] * 1e3:.1f} mV, enabled share {model[code]['enabled_share']:.4f} "
-                       f"(transistors {share[code]:.4f}), start-up {model[code]['startup_us']:.3f} us")
+                       f"(transistors {share[code]:.4f} over {cycles:.0f} cycles), start-up "
+                       f"{model[code]['startup_us']:.3f} us")
     startup = {code: 100 * (model[code]["startup_us"] / cold[code]["startup_us"] - 1) for code in judged}
     ripple = {code: model[code]["ripple_v"] * 1e3 - done[code].figures["ripple_mv"] for code in judged}
     shares = {code: 100 * (model[code]["enabled_share"] - share[code]) for code in codes}
@@ -301,6 +309,7 @@ def model_figures(env, trim, codes, judged, done, cold):
 
 # the model's regulated runs start from its rest state, so they settle first
 MODEL_SETTLE_US = 10.0
+MODEL_SHARE_US = 100.0
 ORDER_SHARE = 0.02
 
 

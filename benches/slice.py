@@ -176,6 +176,17 @@ def step_end(index):
     return FIRST_STEP_S + index * STEP_S
 
 
+def clock_generator(env, netlist_text):
+    """The run's clock generator alone, so that a slice reads no other block of the netlist and is
+    the same run whatever the rest of the netlist holds."""
+    match = re.search(r"^\.subckt\s+filkor_clkgen\b.*?^\.ends\b[^\n]*", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("the netlist lacks filkor_clkgen")
+    path = env["folder"] / "slice_clkgen.spice"
+    path.write_text("* The run's clock generator, for the slice runs\n" + match.group(0) + "\n")
+    return path
+
+
 def deck(env, code, cells, netlist_text):
     table = steps(env["vdd"])
     loads = {flavor: drawn_loads(netlist_text, stage) for flavor, stage in DRAWN_STAGE.items()}
@@ -202,7 +213,7 @@ def deck(env, code, cells, netlist_text):
     # with the supply already up.
     name = f"slice_code{code}"
     params = bench.DECK_DEFAULTS | {"code": code, "trim": 8, "enable_time": 5e-9}
-    text = [f"Filkor {name}", f".include {env['header']}", f".include {env['netlist']}",
+    text = [f"Filkor {name}", f".include {env['header']}", f".include {clock_generator(env, netlist_text)}",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
             ".param " + " ".join(f"{key}={value}" for key, value in params.items())] + lines
     text += [".save " + " ".join(saves), f".ic v(VDD)={env['vdd']:g} v(vdd_source)={env['vdd']:g}", f".tran {bench.PRINT_STEP} {stop:g} 0 {SLICE_MAX_STEP} uic",

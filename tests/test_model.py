@@ -344,3 +344,14 @@ def test_window_phases_must_be_positive(calibration_binary, tmp_path):
     with pytest.raises(BenchError):
         modelruns.run_vvp(calibration_binary, path, ["+code=1", "+sink", "+window_cycles=20", "+settle_cycles=10",
                                                      "+phases=0"])
+
+
+def test_slice_reads_the_clock_generator_alone(tmp_path):
+    netlist = ("* cells\n.subckt filkor_pump A B\nR1 A B 1k\n.ends filkor_pump\n"
+               ".subckt filkor_clkgen VDD VSS CLK\nR2 CLK VSS 2k\n.ends filkor_clkgen\n"
+               ".subckt filkor_divider OUT FB\nR3 OUT FB 3k\n.ends filkor_divider\n")
+    text = slices.clock_generator({"folder": tmp_path}, netlist).read_text()
+    assert "R2 CLK VSS 2k" in text and ".ends filkor_clkgen" in text
+    assert "R1" not in text and "R3" not in text
+    with pytest.raises(BenchError):
+        slices.clock_generator({"folder": tmp_path}, netlist.replace("filkor_clkgen", "other"))

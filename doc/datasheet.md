@@ -218,8 +218,11 @@ below), so the figures hold the logic and not the choice of code on silicon. The
 29.5% behind the best at fast on the model. The counts in the logic's own window were repeated over
 eight start phases, one cycle apart, under the sink: each code's count moved by at most one, while the
 best code led the next by 5.5 counts at tt, 16 at slow and 1.4 at fast, where CODE 2 and 3 lie within
-0.5% of each other. `make model-sweeps`, which repeats the calibration against the sink's level and the
-host load, was not rerun on the present model.
+0.5% of each other. `make model-sweeps` (at e243669) repeats the calibration with the sink at 80, 100 and 120% of
+its level and with 0 or 100 uA of host load during the calibration. The logic keeps the model's best
+code in 17 of the 18 cases. At slow with the sink at 111 uA and the host's 100 uA on during the
+calibration, every code's window is full, so every code is dropped, CAL_OK stays low and CODE 0 stays,
+3.8% over the best; this is the misuse that the next paragraph rules out.
 
 The host must apply its programming load only after DONE. The calibration ranks the codes under the
 sink, which stands for the programming load, and a load that changes during the windows can rank them
@@ -291,22 +294,22 @@ whole-circuit run at tt with TRIM 8 and the reset code, extracted pump.
 
 ![Mean output, ripple and enabled share against load on the model](model_load.png)
 
-From `make model-sweeps` at commit b032074 (`scripts/model_sweeps.py`, which also draws the plot),
-on the earlier model whose charge was fitted at two held levels, with nominal TRIM, each corner's
-parameters from its own block runs and every code held. It was not rerun on the present model. The
-sweep is on a model only, so it shows the loop's behaviour and not the transistors' stress.
+From `make model-sweeps` at commit e243669 (`scripts/model_sweeps.py`, which also draws the plot), on
+the present model with nominal TRIM, each corner's parameters from its own block runs and every code
+held. The sweep is on a model only, so it shows the loop's behaviour and not the transistors' stress.
 
 | Load | tt mean, ripple | slow mean, ripple | fast mean, ripple |
 |---|---|---|---|
-| 0 uA | 7.069 to 7.085 V, 150 to 162 mV | 7.042 to 7.056 V, 82 to 109 mV | 7.083 to 7.111 V, 169 to 202 mV |
-| 100 uA | 7.021 to 7.033 V, 154 to 208 mV | 6.990 to 7.006 V, 132 to 158 mV | 7.034 to 7.049 V, 219 to 251 mV |
-| 150 uA | 6.991 to 7.011 V, 225 to 238 mV | 6.967 to 6.976 V, 157 to 178 mV | 7.011 to 7.036 V, 239 to 274 mV |
-| 200 uA | 6.967 to 6.979 V, 201 to 258 mV | 6.388 to 6.970 V, 100 to 206 mV | 6.973 to 7.017 V, 201 to 302 mV |
-| 250 uA | 6.946 to 6.963 V, 251 to 278 mV | 5.62 to 6.36 V, not regulating | 6.943 to 6.979 V, 250 to 326 mV |
+| 0 uA | 7.060 to 7.061 V, 113 to 120 mV | 7.041 to 7.042 V, 78 to 85 mV | 7.053 to 7.075 V, 112 to 146 mV |
+| 100 uA | 7.017 to 7.039 V, 136 to 188 mV | 6.986 to 6.999 V, 127 to 137 mV | 7.016 to 7.042 V, 176 to 220 mV |
+| 150 uA | 6.981 to 7.008 V, 190 to 203 mV | 6.960 to 6.967 V, 125 to 147 mV | 6.980 to 7.017 V, 190 to 237 mV |
+| 200 uA | 6.952 to 6.972 V, 164 to 213 mV | 6.934 to 6.966 V, 71 to 165 mV | 6.950 to 6.978 V, 165 to 246 mV |
+| 250 uA | 6.939 to 6.956 V, 204 to 231 mV | 6.04 to 6.13 V, not regulating | 6.940 to 6.963 V, 224 to 264 mV |
 
-The ranges are over the four codes. The pump runs out of charge at slow between 150 and 200 uA with the
-weaker codes. The model's ripple runs 10 to 20% above the transistors' (214 mV at fast and 100 uA in
-`regulation` against up to 251 mV here), because its pulse is a single step into OUT.
+The ranges are over the four codes. On the model the pump runs out of charge at slow between 200 and
+225 uA (6.50 to 6.60 V at 225 uA); the transistors give less at slow than the model (Model, below), so
+the transistors' edge lies lower. The model's ripple is compared with the transistors' in `regulation`
+(Model, Accuracy).
 
 ## Model
 
@@ -318,14 +321,16 @@ level of its lower node and its drop at turn-on, taken from the upper node's sid
 side separately, so the C_LK leak and the backward conduction at turn-off are in it. The output switch's
 charge reaches OUT over the phase's on-time. The comparator decides 10 ns after each rising CLK edge
 from OUT times the tap ratio of TRIM against REF plus its offset, and the gate decides at each falling
-edge. The loads are stepped every nanosecond.
+edge. Between events OUT falls under the load taken at the event before, and nodes 4 to 6 leak through
+their midpoint resistors; every event that reads or moves OUT first brings both to its time, so the
+comparator reads OUT exact at the strobe however often the port is refreshed.
 
 ### Where the parameters come from
 
 No parameter is fitted to a figure that the model is judged on. The switches' charges come from slice
 runs (`benches/slice.py`): three of the pump's own stages in a row, every node driven by its own phase
 through its own 20 pF MIM and held at a set level through 10 Ohm, the clock generator driving, and the
-middle switch measured on both sides. Holding the outer nodes alone would lose the gate coupling at
+middle switch measured on both sides. The output switch's upper node carries OUT's 100 pF. Holding the outer nodes alone would lose the gate coupling at
 turn-on and the gate reset at turn-off. Each run steps the lower node's level over 2.0, 5.5 and 9.0 V and
 the on-drop over 0, 0.25, 0.7 and 1.6 V, the same at every corner. The model integrates the switch's
 current (the slice's charge over the on-time) as the drop falls with the pump's own node capacitance.
@@ -342,6 +347,11 @@ current (the slice's charge over the on-time) as the drop falls with the pump's 
 | comparator offset | `comparator_offset.sp` at the corner |
 | calibration sink | operating point of `filkor_calload` at 7.0 V with CAL_LOAD high (`calibration` only) |
 
+Each block run is made once for its inputs in a sign-off run. `benches/blockstore.py` keeps its result
+under a digest of the deck, every file the deck includes outside the kit, ngspice and the sources that
+write and measure it, so `model_agreement`, `calibration` and `regulation` at one corner share one set
+of slice runs, whichever of them asks first, and each bench's log says which runs it read.
+
 ### Ports
 
 | Port | Direction | Type | Description |
@@ -353,16 +363,19 @@ current (the slice's charge over the on-time) as the drop falls with the pump's 
 | CAL_LOAD | input | logic | calibration sink on |
 | REF | input | real | reference, V |
 | ILOAD | input | real | the host's load on OUT, A; it stops at 0 V |
-| OUT | output | real | output voltage, V, updated every 1 ns |
+| OUT | output | real | output voltage, V, refreshed every OUT_STEP_NS and at each of the model's events |
 | ABOVE | output | logic | comparator decision |
 | PUMP_ON | output | logic | high for every enabled pump cycle |
 
 The parameter file is named by the module parameter PARAMS (default `filkor_tt.params`, relative to
 the simulator's working directory) and `+filkor_params=PATH` overrides it. `model/params/` holds one
 file for each corner, written by `make model-params` from the block runs and naming the commit that
-made them. The host's load capacitance is `load_capacitance_f` in the file (100 pF). The model's time
-step is 1 ns for the loads, and its pump moves at the clock's edges, so it runs about 40 us of a
-regulated pump a second in Icarus. `model/tb_soc.sv` runs it through its ports alone: enable, a load
+made them. The host's load capacitance is `load_capacitance_f` in the file (100 pF). The module
+parameter OUT_STEP_NS (1 ns by default, `+filkor_out_step_ns=` overrides it) sets how often the port OUT
+is refreshed between events; the pump moves at the clock's edges and eight sub-steps of each output
+pulse. At 1 ns the model runs about 140 us of a regulated pump a second in Icarus, and at 25 ns, which
+the calibration bench uses since the logic reads PUMP_ON alone, about 230 us; a coarser port moves the
+counts only by rounding, one enabled cycle in 20,000 at tt. `model/tb_soc.sv` runs it through its ports alone: enable, a load
 step from 100 to 200 uA, a code change, a lower REF and disable; `tests/test_soc.py` runs it on every
 corner's file.
 
@@ -395,10 +408,11 @@ condition was its own fit point; it is not kept.
 
 ### C_LK code against load
 
-`make model-params` also runs the model at every code and corner with 20, 50, 100 and 200 uA, nominal
-TRIM, over 10,000 cycles after 20 us, and counts the enabled cycles. On the model the best code does not
-move with load: CODE 2 at tt and fast and CODE 1 at slow at every load (at slow and 200 uA CODE 3 no
-longer regulates). The transistors' best code at 100 uA is CODE 1 at tt, with the most enabled cycles
+`make model-params` (at c379efa, the run that wrote the committed parameter files) also runs the model
+at every code and corner with 20, 50, 100 and 200 uA, nominal TRIM, over 10,000 cycles after 20 us, and
+counts the enabled cycles. On the model the best code does not move with load: CODE 2 at tt and fast
+and CODE 1 at slow at every load (at slow and 200 uA CODE 0 and 3 pump every cycle and no longer
+regulate). The transistors' best code at 100 uA is CODE 1 at tt, with the most enabled cycles
 for CODE 2 and 3 (`regulation`, sign-off run), so the model's choice of code is not yet the
 transistors'; whether the optimum moves with load is therefore not shown.
 

@@ -413,10 +413,10 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - The model steps the six nodes with each switch's charge from slice runs at fixed levels, the
        same at every corner, and every transistor run starts from its own state. The code order is
        now the enabled share in regulation, model against transistors.
-     - ``model_agreement``: 51.0 mV at tt, 202.7 mV at slow and 195.3 mV at fast, missed at slow and
-       fast and listed after three attempts; ``review_model_share`` 2.5 points at tt, met;
-       ``review_model_code_order`` 3 pairs at tt, missed and listed (sign-off run at 45972ba,
-       extracted pump).
+     - ``model_agreement``: 49.4 mV at tt, 200.3 mV at slow and 198.3 mV at fast, missed at slow and
+       fast and listed after three attempts; ``review_model_share`` 2.95 points at tt, met, with the
+       model's own share over 2000 cycles; ``review_model_code_order`` 3 pairs at tt, missed and
+       listed (sign-off run at 3a0effc, extracted pump).
    * - V3
      - Extracted figures carried no wiring resistance: 0.5 um met2 globals with 139 Ohm on P6 and 108 Ohm
        on OUT.

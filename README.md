@@ -43,7 +43,8 @@ supply means for it.
 
 A real-number SystemVerilog model of the pump, divider, comparator and clock gate (`model/`) steps the
 six pump nodes half cycle by half cycle, with each switch's charge from slice runs of the pump's own
-stages that each model bench makes at its own corner, so every figure it is judged on is a prediction.
+stages at the bench's own corner, so every figure it is judged on is a prediction. Each block run is
+made once a sign-off run for its inputs and shared by the benches that need it (`benches/blockstore.py`).
 It has real ports for OUT, the host's load, REF and TRIM, and `model/params/` holds a parameter file
 for each corner (`make model-params`). It carries the records too long for ngspice: the calibration in
 a long run, the output against load and the best C_LK code against load.
@@ -68,7 +69,7 @@ CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 
 ## Results
 
-Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit 45972ba, the
+Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit 3a0effc, the
 same run that CI makes. The drawn pump is extracted, the other blocks are schematics, and rows marked
 model come from the real-number model with each corner's own block runs. At points without mismatch the
 regulation bench runs every C_LK code and judges the reset code (CODE 0), the code with the fewest
@@ -91,9 +92,9 @@ Rows of the specification:
 | Ripple, peak to peak | 250 mV | 175 mV | 128 mV | 214 mV | met |
 | Supply power in regulation, worst code | 3.4 mW | 2.67 mW | | | met |
 | Least margin to a device rating, every code | 0 V | 1.12 V | 1.28 V | 0.53 V | met |
-| Model against transistors, unregulated | 150 mV | 51.0 mV | 202.7 mV | 195.3 mV | missed at slow and fast, pending (three attempts) |
+| Model against transistors, unregulated | 150 mV | 49.4 mV | 200.3 mV | 198.3 mV | missed at slow and fast, pending (three attempts) |
 | Calibrated code's enabled cycles over the best code's (model) | 5% | 0.00% | 0.00% | 0.00% | met |
-| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.953 V | | | stretch, met |
+| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.952 V | | | stretch, met |
 | Calibration testbench failures (Icarus) | 0 | 0 | | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | Setup slack at slow and fast, 5% derate | 0 ns | 19.72 ns | | | met |
@@ -122,11 +123,11 @@ Rows of the project's own, from the design review:
 | Calibration sink's rating margin | 0 V | 0.86 V | 0.55 V | 0.98 V | met |
 | Calibration sink from any state, error after 1 us | 1% | 0.013% | 0.014% | 0.012% | met |
 | Mean output at 100 uA (model) | 7.00 V +/-2% | 7.017 V | | | met |
-| Model against transistors, unregulated at 200 uA, reset code | 150 mV | 20.5 mV | | 357.6 mV | missed at fast, pending |
-| Model's stages against the whole pump at 7.0 V, every code | 10% | 7.5% | 26.8% | 8.6% | missed at slow, pending |
-| Model's start-up against the transistors' | 15% | 7.3% | 8.3% | 5.1% | met |
-| Model's ripple against the transistors' | 25 mV | 20.9 mV | 31.6 mV | 14.6 mV | missed at slow, pending |
-| Model's enabled share per code against the transistors' | 3 points | 2.5 points | | | met |
+| Model against transistors, unregulated at 200 uA, reset code | 150 mV | 22.0 mV | 101.2 mV (125 C) | 360.2 mV | missed at fast, pending |
+| Model's stages against the whole pump at 7.0 V, every code | 10% | 7.4% | 26.6% | 8.6% | missed at slow, pending |
+| Model's start-up against the transistors' | 15% | 7.2% | 8.1% | 5.1% | met |
+| Model's ripple against the transistors' | 25 mV | 19.5 mV | 32.2 mV | 16.7 mV | missed at slow, pending |
+| Model's enabled share per code against the transistors' | 3 points | 2.95 points | | | met, within the transistors' count step of 1.25 points |
 | Pairs of codes the model orders the other way | 0 | 3 | | | missed, pending |
 
 On the model the calibration keeps CODE 2 at tt, CODE 1 at slow and CODE 2 at fast, its own best code
@@ -156,33 +157,40 @@ the ranges that `make crossings` runs outside CI.
 ## CPU time of the sign-off
 
 One core each, on this machine. The command benches' figures and the whole `.ci/run` come from the CI
-run at commit 45972ba, where the command benches log the ngspice time of each run. The deck benches,
+run at commit 3a0effc, where the command benches log the ngspice time of each run. The deck benches,
 the flow and the logic bench were timed at commit b032074 by running each of that run's decks or
 scripts again alone; they have not changed since. The whole `.ci/run` must stay within 150
-core-minutes, because a later machine may have two cores and CI stops at 120 minutes. At 164.6 it does
-not, and the overrun is on the pending list: the model's slice runs are made by three benches at each
-corner.
+core-minutes, because a later machine may have two cores and CI stops at 120 minutes; it took 137.6.
+The CI run at e81c677 one commit earlier, whose slices also read the rest of the netlist and
+whose fault run therefore made its own, took 146.0, with `regulation` at 61.4: the same runs move by
+some 10 to 20% from one CI run to the next with what runs beside them.
+
+The model's block runs at a corner are made once: `benches/blockstore.py` keeps each result under a
+digest of its inputs, and whichever of `regulation`, `model_agreement`, `calibration` and
+`model_regulation` asks first makes it, so the figures below charge each slice run to that bench. The
+simulations of every bench share one slot a core (`core_slot` in `benches/pumpbench.py`), since
+sign-off runs up to one point a core and each bench runs several simulations at once.
 
 | Bench | Points | Core-minutes |
 |---|---|---|
-| `regulation` | tt, slow, fast, and 8 mismatch samples at each; the model's slice runs at each corner | 61.9 |
-| `unregulated` | slow at -40 and 125 C, four codes | 12.6 |
-| `model_agreement` | tt, slow, fast: slice runs, four whole-pump pulses, transistor runs at 100 uA and, at tt and fast, 200 uA | 25.1 |
-| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 9.2 |
-| `calibration` | tt, slow, fast: slice runs and sink (ngspice; the model's long runs in Icarus add about 6) | 9.0 |
+| `regulation` | tt, slow, fast, and 8 mismatch samples at each; slice runs where it asked first | 49.4 |
+| `model_agreement` | tt, slow, fast and slow 125 C: slice runs where it asked first, whole-pump pulses, transistor runs at 100 uA and, at tt, fast and slow 125 C, 200 uA | 20.1 |
+| `unregulated` | slow at -40 and 125 C, four codes | 10.8 |
+| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 8.4 |
+| `gated` | tt, four codes | 6.3 |
+| `enable_cycle` | tt | 5.3 |
+| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 5.0 |
+| `stage_onestage` | tt, slow, fast, four codes | 5.3 |
 | `function`, and its run under the planted trim fault | tt | 3.8 |
 | `dickson` | tt | 3.8 |
-| `stage_onestage` | tt, slow, fast, four codes | 5.3 |
-| `enable_cycle` | tt | 5.0 |
-| `gated` | tt, four codes | 4.9 |
-| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 3.6 |
 | `cal_flow` | stock flow and three timing runs | 3.0 |
 | `clkgen_timing` | tt, slow, fast, into the pump | 1.6 |
+| `calibration` | tt, slow, fast: the sink's operating point, every block run read; the model's runs in Icarus, about 1.5 | 0.0 |
+| `model_regulation`, and its run under the planted divider fault | tt; block runs read | 0.0 |
 | `divider_step` | tt, slow, fast | 0.7 |
-| `model_regulation`, and its run under the planted divider fault | tt | 0.8 |
 | `comparator_resolve`, `calload`, `calload_start`, `cal_logic` and its fault | | 0.3 |
-| the rest: installs, tests, layout, DRC, LVS, extraction and the measurements' Python | | about 11 |
-| whole `.ci/run` | | 164.6 (user and system, 27.5 minutes on 8 cores), over the 150 budget and on the pending list |
+| the rest: installs, tests, layout, DRC, LVS, extraction, Icarus and the measurements' Python | | about 14 |
+| whole `.ci/run` | | 137.6 (136.3 user and 1.3 system, 25.3 minutes on 8 cores) |
 
 The command benches hold ngspice's time step to 1 ns, because longer steps let the comparator resolve
 the wrong way in quiet cycles (see the failure notes). The clock generator's bench drives the drawn
@@ -204,10 +212,13 @@ make test
 `make test` installs pytest and NumPy when they are missing. `make signoff` runs the whole sign-off,
 which is what CI does after the tests. `make layout` also writes the worst-path resistance of every
 strapped net of the pump next to its GDS, and `make plots` redraws the start-up plot and the layout
-picture. Five more targets run records too long for CI and leave their results under `build/`: `make crossings` runs each block's shortest bench at the crossings of the
-ranges, `make model-params` rewrites the model's parameter files in `model/params/` from the block runs
-and finds the best C_LK code at 20 to 200 uA on the model, `make model-sweeps` runs the model against load and the calibration against its sink and
-host load at every corner, and redraws `doc/model_load.png`, and `make bank-sweep` runs the charge per
+picture. Six more targets run records too long for CI and leave their results under `build/`: `make
+crossings` runs each block's shortest bench at the crossings of the ranges, `make model-params` rewrites
+the model's parameter files in `model/params/` from the block runs and finds the best C_LK code at 20 to
+200 uA on the model, `make model-sweeps` runs the model against load and the calibration against its
+sink and host load at every corner, and redraws `doc/model_load.png`, `make heavy-check` runs the
+200 uA transistor runs' warm start against a 30 us run from the rest state at tt, fast and slow 125 C,
+and `make bank-sweep` runs the charge per
 cycle at 7.0 V against the size of the always-on C_LK segment at four corners, and redraws
 `doc/bank_sweep.png` (`BANK_SWEEP_FLAGS=--schematic` runs it on the pump's schematic), and
 `make wiring-check` runs the one-stage bench on the pump's schematic with and without the drawn

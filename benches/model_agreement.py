@@ -55,18 +55,24 @@ def heavy_comparison(env, params_path, binary, devices, guesses, tables, codes=(
     print(f"error_200ua_mv = {max(abs(error) for error in errors.values()) * 1e3:.6g}")
 
 
-def heavy_only(env):
-    """The 200 uA comparison alone: block runs of the reset code, and transistors that start at a
-    level guessed from their own charge a cycle at 7.0 V."""
+def heavy_start(env):
+    """Block runs of the reset code, and where its transistors start at 200 uA without a run at
+    100 uA: a level guessed from their own charge a cycle at 7.0 V, and the unregulated start table."""
     code = bench.RESET_CODE
     params, pulses = modelruns.block_runs(env, codes=[code], pulse_codes=[code])
+    guesses = {code: first_guess(pulses[code]["continuous_c"], params, HEAVY_LOAD_A)}
+    return params, guesses, {code: dict(bench.UNREGULATED_START)}
+
+
+def heavy_only(env):
+    """The 200 uA comparison alone, from heavy_start."""
+    params, guesses, tables = heavy_start(env)
     block_cpu = bench.cpu_seconds()
     params_path = modelruns.write_parameters(env["folder"] / "model.params", params,
-                                             f"Filkor model parameters at {env['corner']}, {env['temp']:g} C, CODE {code}")
+                                             f"Filkor model parameters at {env['corner']}, {env['temp']:g} C, "
+                                             f"CODE {bench.RESET_CODE}")
     binary = modelruns.compile_model(env["folder"])
     devices = bench.rated_devices(env, unregulated.CIRCUIT)
-    guesses = {code: first_guess(pulses[code]["continuous_c"], params, HEAVY_LOAD_A)}
-    tables = {code: dict(bench.UNREGULATED_START)}
     heavy_comparison(env, params_path, binary, devices, guesses, tables)
     bench.log(env, f"CPU time in ngspice: {block_cpu:.1f} s block runs, {bench.cpu_seconds() - block_cpu:.1f} s transistor runs")
     return 0

@@ -11,7 +11,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_agreement  # noqa: E402
-import modelruns  # noqa: E402
 import pumpbench as bench  # noqa: E402
 import unregulated  # noqa: E402
 from measure import waves  # noqa: E402
@@ -35,12 +34,10 @@ def cold(env, devices):
 
 
 def warm(env, devices):
-    """The sign-off's own warm start at the reset code: a level from the transistors' charge a cycle
-    at 7.0 V, the unregulated start table, then rounds until OUT stops drifting."""
+    """The sign-off's own warm start at the reset code (model_agreement.heavy_start), then rounds
+    until OUT stops drifting."""
     code = bench.RESET_CODE
-    params, pulses = modelruns.block_runs(env, codes=[code], pulse_codes=[code])
-    guesses = {code: model_agreement.first_guess(pulses[code]["continuous_c"], params, LOAD_A)}
-    tables = {code: dict(bench.UNREGULATED_START)}
+    _, guesses, tables = model_agreement.heavy_start(env)
     result = unregulated.rounds(env, devices, [code], guesses, tables, load_a=LOAD_A)[code]
     return result["vout_v"], result["drift"]
 

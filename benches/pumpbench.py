@@ -215,17 +215,22 @@ def write_deck(env, name, header, circuit, params, stop_s, saves, start=None, ho
 
 
 # Sign-off runs up to one point a core side by side, and each bench runs several simulations at
-# once, so the simulations of every bench share one slot a core through lock files here. Eight
-# slices run side by side on this machine's eight cores took 38 s each, against 29 s alone and 45 s
-# in a sign-off run that had no slots.
+# once, so the simulations of every bench share slots through lock files here. Simulations side by
+# side slow one another: a slice run took 29 s of CPU alone, 34 s four at a time and 38 s eight at a
+# time on this machine's eight cores, and 45 s in a sign-off run that had no slots. So there is a
+# slot for every two cores the process may use, and at least two.
 SLOTS = ROOT / "build" / "core_slots"
 SLOT_POLL_S = 0.2
 
 
+def slot_count():
+    return max(2, len(os.sched_getaffinity(0)) // 2)
+
+
 @contextlib.contextmanager
 def core_slot(slots=SLOTS):
-    """Hold one of as many slots as this process may use cores, while a simulation runs."""
-    count = len(os.sched_getaffinity(0))
+    """Hold one of slot_count() slots while a simulation runs."""
+    count = slot_count()
     pathlib.Path(slots).mkdir(parents=True, exist_ok=True)
     while True:
         for index in range(count):

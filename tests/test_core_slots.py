@@ -1,12 +1,11 @@
 import contextlib
-import os
 import threading
 
 from benches import pumpbench
 
 
 def test_slots_are_distinct_and_a_further_run_waits(tmp_path):
-    count = len(os.sched_getaffinity(0))
+    count = pumpbench.slot_count()
     taken = threading.Event()
     with contextlib.ExitStack() as stack:
         held = [stack.enter_context(pumpbench.core_slot(tmp_path)) for _ in range(count)]
@@ -33,3 +32,9 @@ def test_a_slot_is_freed_when_its_run_fails(tmp_path):
         pass
     with pumpbench.core_slot(tmp_path) as again:
         assert again == index == 0
+
+
+def test_a_slot_for_every_two_cores_and_at_least_two(monkeypatch):
+    for cores, slots in ((8, 4), (2, 2), (1, 2), (7, 3)):
+        monkeypatch.setattr(pumpbench.os, "sched_getaffinity", lambda pid, cores=cores: set(range(cores)))
+        assert pumpbench.slot_count() == slots

@@ -70,7 +70,7 @@ CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 ## Results
 
 Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit 3a0effc, the
-same run that CI makes. The drawn pump is extracted, the other blocks are schematics, and rows marked
+same run that CI makes; the CI run at 4659ff3 gave the same figures. The drawn pump is extracted, the other blocks are schematics, and rows marked
 model come from the real-number model with each corner's own block runs. At points without mismatch the
 regulation bench runs every C_LK code and judges the reset code (CODE 0), the code with the fewest
 enabled cycles and any code within 5% of its count. Mismatch samples hold the reset code. Both
@@ -157,40 +157,40 @@ the ranges that `make crossings` runs outside CI.
 ## CPU time of the sign-off
 
 One core each, on this machine. The command benches' figures and the whole `.ci/run` come from the CI
-run at commit 3a0effc, where the command benches log the ngspice time of each run. The deck benches,
+run at commit 4659ff3, where the command benches log the ngspice time of each run. The deck benches,
 the flow and the logic bench were timed at commit b032074 by running each of that run's decks or
 scripts again alone; they have not changed since. The whole `.ci/run` must stay within 150
-core-minutes, because a later machine may have two cores and CI stops at 120 minutes; it took 137.6.
-The CI run at e81c677 one commit earlier, whose slices also read the rest of the netlist and
-whose fault run therefore made its own, took 146.0, with `regulation` at 61.4: the same runs move by
-some 10 to 20% from one CI run to the next with what runs beside them.
+core-minutes, because a later machine may have two cores and CI stops at 120 minutes; it took 128.4,
+in 31.9 minutes.
 
 The model's block runs at a corner are made once: `benches/blockstore.py` keeps each result under a
 digest of its inputs, and whichever of `regulation`, `model_agreement`, `calibration` and
-`model_regulation` asks first makes it, so the figures below charge each slice run to that bench. The
-simulations of every bench share one slot a core (`core_slot` in `benches/pumpbench.py`), since
-sign-off runs up to one point a core and each bench runs several simulations at once.
+`model_regulation` asks first makes it, so the figures below charge each slice run to that bench.
+Simulations side by side slow one another (a slice run took 29 s of CPU alone, 34 s four at a time and
+38 s eight at a time), so the simulations of every bench share a slot for every two cores, and at least
+two (`core_slot` in `benches/pumpbench.py`). With a slot a core the same runs took 137.6 core-minutes
+at 3a0effc and 151.3 at 7ac08e6, over the budget, as the load beside them varied.
 
 | Bench | Points | Core-minutes |
 |---|---|---|
-| `regulation` | tt, slow, fast, and 8 mismatch samples at each; slice runs where it asked first | 49.4 |
-| `model_agreement` | tt, slow, fast and slow 125 C: slice runs where it asked first, whole-pump pulses, transistor runs at 100 uA and, at tt, fast and slow 125 C, 200 uA | 20.1 |
-| `unregulated` | slow at -40 and 125 C, four codes | 10.8 |
-| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 8.4 |
-| `gated` | tt, four codes | 6.3 |
+| `regulation` | tt, slow, fast, and 8 mismatch samples at each; slice runs where it asked first | 48.5 |
+| `model_agreement` | tt, slow, fast and slow 125 C: slice runs where it asked first, whole-pump pulses, transistor runs at 100 uA and, at tt, fast and slow 125 C, 200 uA | 18.4 |
+| `unregulated` | slow at -40 and 125 C, four codes | 9.0 |
+| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 7.3 |
 | `enable_cycle` | tt | 5.3 |
-| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 5.0 |
 | `stage_onestage` | tt, slow, fast, four codes | 5.3 |
+| `gated` | tt, four codes | 4.5 |
+| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 4.5 |
 | `function`, and its run under the planted trim fault | tt | 3.8 |
 | `dickson` | tt | 3.8 |
 | `cal_flow` | stock flow and three timing runs | 3.0 |
 | `clkgen_timing` | tt, slow, fast, into the pump | 1.6 |
-| `calibration` | tt, slow, fast: the sink's operating point, every block run read; the model's runs in Icarus, about 1.5 | 0.0 |
-| `model_regulation`, and its run under the planted divider fault | tt; block runs read | 0.0 |
 | `divider_step` | tt, slow, fast | 0.7 |
 | `comparator_resolve`, `calload`, `calload_start`, `cal_logic` and its fault | | 0.3 |
-| the rest: installs, tests, layout, DRC, LVS, extraction, Icarus and the measurements' Python | | about 14 |
-| whole `.ci/run` | | 137.6 (136.3 user and 1.3 system, 25.3 minutes on 8 cores) |
+| `calibration` | tt, slow, fast: the sink's operating point, every block run read; the model's runs in Icarus, about 1.5 | 0.0 |
+| `model_regulation`, and its run under the planted divider fault | tt; block runs read | 0.1 |
+| the rest: installs, tests, layout, DRC, LVS, extraction, Icarus and the measurements' Python | | about 12 |
+| whole `.ci/run` | | 128.4 (127.1 user and 1.3 system, 31.9 minutes on 8 cores) |
 
 The command benches hold ngspice's time step to 1 ns, because longer steps let the comparator resolve
 the wrong way in quiet cycles (see the failure notes). The clock generator's bench drives the drawn

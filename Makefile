@@ -4,7 +4,7 @@ CONFIG := signoff/filkor.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REVIEW_BENCHES := stage_onestage startup_gates gated enable_cycle divider_step comparator_resolve clkgen_timing
 
-.PHONY: run test signoff review plots crossings model-sweeps model-params heavy-check bank-sweep wiring-check
+.PHONY: run test signoff review plots crossings ripple-crossings model-sweeps model-params heavy-check bank-sweep wiring-check
 
 # whole circuit at the typical corner
 run: layout
@@ -37,6 +37,11 @@ layout:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: layout
 	signoff sim benches/crossings.toml clkgen_timing divider_step comparator_resolve stage_onestage --out build/crossings -j 3
+
+# whole circuit in regulation at the crossings of supply, temperature and silicon that the sign-off
+# leaves out, every code, outside CI
+ripple-crossings: layout
+	signoff sim benches/ripple_crossings.toml regulation --out build/ripple_crossings -j 3
 
 # model against load, and calibration against the sink and host load, at each corner, outside CI
 model-sweeps: layout

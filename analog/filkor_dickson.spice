@@ -49,6 +49,10 @@ XC5B m5 P5 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 XC6A n6 m6 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 XC6B m6 P6 sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
 
+* 20 pF on OUT, as in the L-type pump
+XCOA OUT mout sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
+XCOB mout VSS sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
+
 * midpoints held halfway
 XR4A n4 m4 VSS sky130_fd_pr__res_high_po_0p35 l=5000
 XR4B m4 P4 VSS sky130_fd_pr__res_high_po_0p35 l=5000
@@ -56,6 +60,8 @@ XR5A n5 m5 VSS sky130_fd_pr__res_high_po_0p35 l=5000
 XR5B m5 P5 VSS sky130_fd_pr__res_high_po_0p35 l=5000
 XR6A n6 m6 VSS sky130_fd_pr__res_high_po_0p35 l=5000
 XR6B m6 P6 VSS sky130_fd_pr__res_high_po_0p35 l=5000
+XROA OUT mout VSS sky130_fd_pr__res_high_po_0p35 l=5000
+XROB mout VSS VSS sky130_fd_pr__res_high_po_0p35 l=5000
 
 * bottom plates, 5% to VSS (the kit's MIM has none)
 Cb1 P1 VSS 3p
@@ -67,6 +73,7 @@ Cb5a m5 VSS 2p
 Cb5b P5 VSS 2p
 Cb6a m6 VSS 2p
 Cb6b P6 VSS 2p
+Cboa mout VSS 2p
 
 * wires
 Cwn1 n1 VSS 20f

@@ -195,6 +195,10 @@ XD4 DRIVE4 P4 VDD VSS filkor_pump_driver
 XD5 DRIVE5 P5 VDD VSS filkor_pump_driver
 XD6 DRIVE6 P6 VDD VSS filkor_pump_driver
 
-* No capacitor on OUT. 40 pF there held 28% of the start-up charge, and start-up at slow took
-* 10.25 us with it, while the 100 pF load alone keeps the ripple under 250 mV.
+* 20 pF on OUT, two 40 pF in series like the upper stages. At ff, 1.98 V and -40 C one pulse
+* is about 24 pC, which with the droop of a skipped cycle passes 250 mV on the 100 pF load alone.
+XCOA OUT mout sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
+XCOB mout VSS sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3
+XROA OUT mout VSS filkor_pump_midres
+XROB mout VSS VSS filkor_pump_midres
 .ends filkor_pump

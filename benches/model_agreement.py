@@ -18,6 +18,11 @@ STAGES = 6
 GUESS_RANGE_V = (7.5, 12.0)
 
 
+def load_ohm(params):
+    """OUT's resistive load to VSS: the divider, and the midpoint resistors of OUT's capacitor pair."""
+    return 1 / (1 / params["divider_resistance_ohm"] + 1 / (2 * params["midpoint_resistance_ohm"]))
+
+
 def heavy_guess(transistor_v, pulse_c, divider_ohm, load_a=HEAVY_LOAD_A):
     """Where the transistors' own line through their charge a cycle at 7.0 V and their unregulated
     output at 100 uA meets the demand at LOAD_A. Only transistor figures go in."""
@@ -34,7 +39,7 @@ def first_guess(pulse_c, params, load_a=modelruns.LOAD_A):
     stage_f = params["node_capacitance_f_2"] + params["node_parasitic_f_2"]
     resistance = STAGES / (modelruns.CLOCK_HZ * stage_f)
     level = modelruns.REGULATED_LEVEL_V
-    demand = load_a + level / params["divider_resistance_ohm"]
+    demand = load_a + level / load_ohm(params)
     guess = level + (pulse_c * modelruns.CLOCK_HZ - demand) * resistance
     return min(max(guess, GUESS_RANGE_V[0]), GUESS_RANGE_V[1])
 
@@ -122,8 +127,7 @@ def main():
     # 200 uA at the reset code, warm-started from the transistors' own state at 100 uA
     if env["corner"] in HEAVY_CORNERS and not env["mismatch"]:
         code = bench.RESET_CODE
-        heavy = {code: heavy_guess(results[code]["vout_v"], pulses[code]["continuous_c"],
-                                   params["divider_resistance_ohm"])}
+        heavy = {code: heavy_guess(results[code]["vout_v"], pulses[code]["continuous_c"], load_ohm(params))}
         heavy_comparison(env, params_path, binary, devices, heavy, tables)
     bench.log(env, f"CPU time in ngspice: {block_cpu:.1f} s block runs, {bench.cpu_seconds() - block_cpu:.1f} s transistor runs")
     return 0

@@ -39,7 +39,7 @@ MEASURED_CYCLES = 2
 STOPPED_CYCLES = 2
 
 # MIMs of the stage capacitors, as drawn in the pump's schematic: node 1, nodes 2 and 3, and one
-# of the series pair of nodes 4 to 6
+# of the series pair of nodes 4 to 6 and of OUT
 MIM_SIDES_UM = {"first": 173.24, "single": 100, "pair": 141.3}
 
 PULSE_CIRCUIT = """\
@@ -263,6 +263,7 @@ def block_runs(env, codes=CODES, pulse_codes=()):
         params[f"node_capacitance_f_{stage}"] = stage_c[stage - 1]
         params[f"node_parasitic_f_{stage}"] = parasitics[f"n{stage}"]
     params["output_parasitic_f"] = node_output(netlist)
+    params["output_capacitor_f"] = op["mim_pair_f"] / 2
     params["load_capacitance_f"] = LOAD_CAPACITANCE_F
     rest_values = printed(rest_text, [f"rest_n{stage}_v" for stage in range(1, STAGES + 1)] + ["rest_out_v"],
                           "the rest state")

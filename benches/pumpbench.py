@@ -215,16 +215,15 @@ def write_deck(env, name, header, circuit, params, stop_s, saves, start=None, ho
 
 
 # Sign-off runs up to one point a core side by side, and each bench runs several simulations at
-# once, so the simulations of every bench share slots through lock files here. Simulations side by
-# side slow one another: a slice run took 29 s of CPU alone, 34 s four at a time and 38 s eight at a
-# time on this machine's eight cores, and 45 s in a sign-off run that had no slots. So there is a
-# slot for every two cores the process may use, and at least two.
+# once, so the simulations of every bench share slots through lock files here, one for each core
+# the process may use. Simulations side by side slow one another (a slice run took 29 s of CPU
+# alone and 38 s eight at a time on eight cores), but CI is held to its wall time.
 SLOTS = ROOT / "build" / "core_slots"
 SLOT_POLL_S = 0.2
 
 
 def slot_count():
-    return max(2, len(os.sched_getaffinity(0)) // 2)
+    return len(os.sched_getaffinity(0))
 
 
 @contextlib.contextmanager

@@ -17,9 +17,13 @@ SHARE = 0.05
 
 # Runs that start near regulation hold EN low for two clock cycles. Their window opens once the
 # mean over the last SETTLE_WIDTH_S has entered the band and stays there, by SETTLE_S at the latest.
+# A full run's ripple needs the limit cycle, which the chain takes longer to reach from its start
+# table: at fast silicon and -40 C a window from 0.6 us read 241 mV against 251 to 256 mV in every
+# 2 us window from 1.6 us on, so full runs open theirs at FULL_SETTLE_S.
 WARM_ENABLE_S = 0.1e-6
 SETTLE_WIDTH_S = 0.5e-6
 SETTLE_S = 0.6e-6
+FULL_SETTLE_S = 2.0e-6
 MEAN_WINDOW_S = 0.6e-6
 CODE_WINDOW_S = 2e-6
 # At tt the model's enabled share per code is held to these runs, so their window is longer.
@@ -79,7 +83,7 @@ class Run:
         self.env, self.devices, self.name = env, devices, name
         self.vdd, self.trim, self.code, self.full = vdd, trim, code, full
         self.window = code_window(env) if full else MEAN_WINDOW_S
-        self.stop = SETTLE_S + self.window
+        self.stop = (FULL_SETTLE_S if full else SETTLE_S) + self.window
         start = bench.start_near(PREFIX, bench.REGULATED_START, vdd, expected)
         bench.check_start(devices, start)
         saves = ["v(OUT)"]
@@ -259,7 +263,11 @@ def main():
               file=sys.stderr)
         return 0
     print(f"startup_us = {max(startups):.4g}")
-    model_figures(env, trim, codes, judged, done, cold)
+    if (env["corner"], env["temp"]) in MODEL_POINTS:
+        model_figures(env, trim, codes, judged, done, cold)
+    else:
+        bench.log(env, f"no model figures at {env['corner']}, {env['temp']:g} C: the model's rows are judged at the "
+                       "sign-off corners only")
     return 0
 
 
@@ -307,6 +315,8 @@ def model_figures(env, trim, codes, judged, done, cold):
         print(f"model_order_misses = {len(misses)}")
 
 
+# the model's rows are judged at the sign-off corners, so a point added for another row makes no block runs
+MODEL_POINTS = {("tt", 27.0), ("slow", -40.0), ("fast", 125.0)}
 # the model's regulated runs start from its rest state, so they settle first
 MODEL_SETTLE_US = 10.0
 MODEL_SHARE_US = 100.0

@@ -12,7 +12,8 @@ DECK = bench.ROOT / "benches" / "stage_onestage.sp"
 CODES = range(4)
 STAGES = {"XS1": ("n1", "n2"), "XS2": ("n2", "n3"), "XS3": ("n3", "n4"), "XS4": ("n4", "n5"), "XS5": ("n5", "n6"),
           "XSOUT": ("n6", "OUT")}
-NETS = [f"P{k}" for k in range(1, 7)] + [f"n{k}" for k in range(1, 7)] + [f"m{k}" for k in (4, 5, 6)] + ["OUT", "VDD", "VSS"]
+NETS = ([f"P{k}" for k in range(1, 7)] + [f"n{k}" for k in range(1, 7)] + [f"m{k}" for k in (4, 5, 6)]
+        + ["mout", "OUT", "VDD", "VSS"])
 
 
 def read_wiring(path=WIRING):
@@ -63,15 +64,15 @@ def wired(text, ohms):
                 fields[position] = f"{net.lower()}_{name.lower()}"
                 added.append(f"Rwire_{name.lower()}_{net} {fields[position]} {net} {ohms[net]:.4g}")
             split += 1
-        elif re.fullmatch(r"XC[456]B", name):
+        elif re.fullmatch(r"XC[456O]B", name):
             midpoint = fields[1]
             fields[1] = f"{midpoint}_b"
             added.append(f"Rwire_{midpoint} {midpoint}_b {midpoint} {ohms[midpoint]:.4g}")
             split += 1
         lines.append(" ".join(fields) if name else line)
-    # two nodes of the input switch and six stages, eight drivers, three midpoints
-    if split != 2 * 7 + 8 + 3:
-        raise BenchError(f"split {split} connections in filkor_pump, not 25")
+    # two nodes of the input switch and six stages, eight drivers, four midpoints
+    if split != 2 * 7 + 8 + 4:
+        raise BenchError(f"split {split} connections in filkor_pump, not 26")
     lines.insert(-1, "* drawn wiring, worst path of each net")
     for resistor in added:
         lines.insert(-1, resistor)

@@ -13,7 +13,7 @@ FIRST_GUESS_V = 8.6
 # cycle pumps, so it starts higher by that much; a deficit here is refilled through the whole
 # chain, which takes microseconds.
 ENABLE_S = 10e-9
-DROOP_V = 104e-6 * 35e-9 / 145e-12
+DROOP_V = 104e-6 * 35e-9 / 122e-12
 SETTLE_S = 0.6e-6
 WINDOW_S = 1.0e-6
 DRIFT_LIMIT = 10e-3 / 1e-6

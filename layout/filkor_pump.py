@@ -685,8 +685,10 @@ step = unit + 0.84
 ARRAY_TOP = ARRAY_BOTTOM + array_rows * step - 0.84
 SHEETS = [("dummy", None, None, 9, 2.0), ("C1", "n1", "P1", 27, 2.0), ("C2", "n2", "P2", 9, 2.0),
           ("C3", "n3", "P3", 9, 2.0)]
-for k in (4, 5, 6):
-    SHEETS += [(f"C{k}A", f"n{k}", f"m{k}", 18, 3.4), (f"C{k}B", f"m{k}", f"P{k}", 18, 2.0)]
+# series pairs: nodes 4 to 6 to their plates, and OUT to VSS
+PAIRS = [(f"C{k}", f"n{k}", f"m{k}", f"P{k}") for k in (4, 5, 6)] + [("CO", "OUT", "mout", "VSS")]
+for name, upper, middle, lower in PAIRS:
+    SHEETS += [(name + "A", upper, middle, 18, 3.4), (name + "B", middle, lower, 18, 2.0)]
 SHEETS += [("dummy", None, None, 9, 0)]
 sheet = {}
 x = 8.0
@@ -705,11 +707,14 @@ for name in ("dummy0", f"dummy{len(SHEETS) - 1}"):
     via_array(top, "via3", middle - 4.0, VSS_STRAP[0] + 0.5, middle + 4.0, VSS_STRAP[1] - 0.5)
 
 # series pairs: A's bottom plate joined to B's top plate through via3 in the gap between them
-for k in (4, 5, 6):
-    a_right, b_left = sheet[f"C{k}A"][1], sheet[f"C{k}B"][0]
+for name, *_ in PAIRS:
+    a_right, b_left = sheet[name + "A"][1], sheet[name + "B"][0]
     rect(top, "met3", a_right, ARRAY_BOTTOM - 0.14, a_right + 1.74, ARRAY_TOP + 0.14)
     rect(top, "met4", a_right + 0.6, ARRAY_BOTTOM + 0.15, b_left + 0.15, ARRAY_TOP - 0.15)
     JOIN_CUTS = via_array(top, "via3", a_right + 0.7, ARRAY_BOTTOM, a_right + 1.3, ARRAY_TOP, pitch=0.5)
+
+# the OUT pair's lower plate is VSS, so it joins the dummy sheet beside it
+rect(top, "met3", sheet["COB"][1], ARRAY_BOTTOM - 0.14, sheet[f"dummy{len(SHEETS) - 1}"][0], ARRAY_TOP + 0.14)
 
 
 def centre(name):
@@ -764,7 +769,7 @@ for name, _, _ in DRIVERS:
 # above it, fed from its plate by a riser; OUT runs on to the right edge
 LANE = (LANE_Y - LANE_W / 2, LANE_Y + LANE_W / 2)
 RISER_W = 16.0
-TOP_PLATE = {1: "C1", 2: "C2", 3: "C3", 4: "C4A", 5: "C5A", 6: "C6A"}
+TOP_PLATE = {"n1": "C1", "n2": "C2", "n3": "C3", "n4": "C4A", "n5": "C5A", "n6": "C6A", "OUT": "COA"}
 lane_span, riser_x, lane_cuts = {}, {}, {}
 for net, pieces in lifts.items():
     if net == "VDD":
@@ -774,8 +779,7 @@ for net, pieces in lifts.items():
         lane_cuts[net, x1] = via_array(top, "via3", x1, LANE[0], x2, LANE[1])
         verticals.append((net, "met3", (x1 + x2) / 2, y, LANE[1], x2 - x1))
         lane_span.setdefault(net, []).extend([x1, x2])
-for k, plate in TOP_PLATE.items():
-    net = f"n{k}"
+for net, plate in TOP_PLATE.items():
     left, right = sheet[plate]
     low, high = min(lane_span[net]), max(lane_span[net])
     # the riser sits where the plate and the lane segment overlap, or at the plate's nearer edge
@@ -783,7 +787,7 @@ for k, plate in TOP_PLATE.items():
     x1 = max(x1, left + 1.0)
     rect(top, "met4", x1, LANE[0], x1 + RISER_W, ARRAY_BOTTOM + 1.0)
     lane_span[net].extend([x1, x1 + RISER_W])
-    riser_x[k] = x1
+    riser_x[net] = x1
 OUT_RIGHT = ARRAY_RIGHT + 2.0
 lane_span["OUT"].append(OUT_RIGHT)
 for net, xs in lane_span.items():
@@ -857,9 +861,9 @@ for plate, names in (("C1", ["P1a", "P1b", "P1c"]), ("C2", ["P2"]), ("C3", ["P3"
 
 # midpoint resistors under the series pairs, at the bottom row of the array
 ends_y = ARRAY_BOTTOM + 3.0 + midres_ends[0][1]
-for k in (4, 5, 6):
-    a_left, a_right = sheet[f"C{k}A"]
-    b_left, b_right = sheet[f"C{k}B"]
+for name, upper, *_ in PAIRS:
+    a_left, a_right = sheet[name + "A"]
+    b_left, b_right = sheet[name + "B"]
     a_x, b_x = a_left + 2.0, b_left + 2.0
     for x in (a_x, b_x):
         top.insert(db.CellInstArray(midres.cell_index(), db.Trans(nm(x), nm(ARRAY_BOTTOM + 3.0))))
@@ -871,11 +875,11 @@ for k in (4, 5, 6):
     # m: A's far end and B's near end, up into A's bottom plate between its columns
     wire(top, "met2", a_ends[1], ends_y, b_ends[0], ends_y, 0.4)
     via2(top, a_gap, ends_y)
-    # P: B's far end up into B's bottom plate
+    # P or VSS: B's far end up into B's bottom plate
     wire(top, "met2", b_ends[1], ends_y, b_gap, ends_y, 0.4)
     via2(top, b_gap, ends_y)
     # n: A's near end down out of the array and across onto the node riser
-    island, landing = ARRAY_BOTTOM - 2.5, riser_x[k] + RISER_W / 2
+    island, landing = ARRAY_BOTTOM - 2.5, riser_x[upper] + RISER_W / 2
     wire(top, "met2", a_ends[0], ends_y, a_ends[0], island, 0.4)
     wire(top, "met2", a_ends[0], island, landing, island, 0.4)
     rect(top, "met3", landing - 0.4, island - 0.4, landing + 0.4, island + 0.4)
@@ -932,15 +936,14 @@ def driver_path(drain):
 
 
 def node_path(net):
-    """Plate, riser, lane, lift, the cell's wide track and the landing of its transfer switch."""
-    k = int(net[1:]) if net != "OUT" else None
+    """Plate, riser, lane, lift, the cell's wide track and the landing of its transfer switch.
+    OUT's worst path is the longer of those to its pin at the right edge and to its capacitor."""
     worst = 0.0
-    for x1, x2, y, count in lifts[net] + lifts.get({1: "n1"}.get(k, ""), []):
-        if k:
-            middle = riser_x[k] + RISER_W / 2
-            ohm = metal("met4", ARRAY_BOTTOM - LANE_Y, RISER_W) + metal("met4", abs((x1 + x2) / 2 - middle) + (x2 - x1) / 2, LANE_W)
-        else:
-            ohm = metal("met4", OUT_RIGHT - x1, LANE_W)
+    for x1, x2, y, count in lifts[net]:
+        middle = riser_x[net] + RISER_W / 2
+        ohm = metal("met4", ARRAY_BOTTOM - LANE_Y, RISER_W) + metal("met4", abs((x1 + x2) / 2 - middle) + (x2 - x1) / 2, LANE_W)
+        if net == "OUT":
+            ohm = max(ohm, metal("met4", OUT_RIGHT - x1, LANE_W))
         ohm += cuts("via3", lane_cuts[net, x1]) + metal("met3", LANE_Y - y + 12.0, x2 - x1) + cuts("via2", count)
         # the stage's 2 um track to the far column of M1, and that column's landing and via1 rows
         ohm += metal("met2", 10.0, 2.0) + metal("met1", 3.0, 0.32) + cuts("via1", 5)
@@ -956,8 +959,8 @@ for k in range(1, 7):
     WIRING[f"P{k}"] = metal("met3", ARRAY_BOTTOM - DRIVER_Y - DRIVER_H + 0.5, x2 - x1) + driver_path(True) / drivers
     WIRING[f"n{k}"] = node_path(f"n{k}")
 WIRING["OUT"] = node_path("OUT")
-for k in (4, 5, 6):
-    WIRING[f"m{k}"] = cuts("via3", JOIN_CUTS) + metal("met3", 2 * step, ARRAY_TOP - ARRAY_BOTTOM)
+for _, _, middle, _ in PAIRS:
+    WIRING[middle] = cuts("via3", JOIN_CUTS) + metal("met3", 2 * step, ARRAY_TOP - ARRAY_BOTTOM)
 far = max(driver_x.values()) + DRIVER_W
 WIRING["VDD"] = (metal("met3", far - STRAP_LEFT, VDD_STRAP[1] - VDD_STRAP[0]) + metal("met3", 4.0, 10.0)
                  + cuts("via2", 4 * 4) + stripes(SIZES["driver_p_w"] / SIZES["driver_p_fingers"], 4, ["met1", "met2"]))

@@ -245,7 +245,8 @@ module filkor_model #(
     endtask
 
     // Loads. Between events OUT falls under the load taken at the event before, and nodes 4 to 6
-    // leak through their midpoint resistors to their plates; advance() brings both to the present
+    // leak through their midpoint resistors to their plates, as OUT does through its own capacitor
+    // pair's; advance() brings both to the present
     // and takes the load anew. Every event that reads or moves OUT calls it, and so does a change of
     // ILOAD or CAL_LOAD, so how often the port is refreshed moves the model's decisions only by
     // rounding.
@@ -256,7 +257,7 @@ module filkor_model #(
     function automatic real load_a(input real level);
         real above;
         above = level > 0.0 ? level : 0.0;
-        return ILOAD * $tanh(above / 50e-3) + level / divider_ohm
+        return ILOAD * $tanh(above / 50e-3) + level / divider_ohm + level / (2.0 * midpoint_ohm)
              + (CAL_LOAD === 1'b1 ? sink_a * $tanh(above / 50e-3) : 0.0);
     endfunction
 
@@ -330,7 +331,7 @@ module filkor_model #(
             node_v[node] = value($sformatf("rest_v_%0d", node));
             plate[node]  = 0;
         end
-        output_c = value("load_capacitance_f") + value("output_parasitic_f");
+        output_c = value("load_capacitance_f") + value("output_capacitor_f") + value("output_parasitic_f");
         out_v = value("rest_out_v");
         out_step_ns = OUT_STEP_NS;
         void'($value$plusargs("filkor_out_step_ns=%g", out_step_ns));

@@ -32,8 +32,8 @@ CASES = {
 def case_params(codes):
     params = {"supply_v": 1.8, "clock_frequency_hz": 20e6, "on_time_s": 22e-9, "phase_delay_s": 6e-9,
               "divider_resistance_ohm": 2e6, "midpoint_resistance_ohm": 5e6, "load_capacitance_f": 100e-12,
-              "output_parasitic_f": 0.0, "reference_v": 1.2, "comparator_offset_v": 0.0, "strobe_delay_s": 10e-9,
-              "calibration_sink_a": 100e-6, "load_a": 100e-6, "rest_out_v": 0.0}
+              "output_parasitic_f": 0.0, "output_capacitor_f": 0.0, "reference_v": 1.2, "comparator_offset_v": 0.0,
+              "strobe_delay_s": 10e-9, "calibration_sink_a": 100e-6, "load_a": 100e-6, "rest_out_v": 0.0}
     params.update({f"tap_ratio_{trim}": 0.1714 for trim in range(16)})
     for stage in range(1, 7):
         params[f"node_capacitance_f_{stage}"] = 60e-12 if stage == 1 else 20e-12

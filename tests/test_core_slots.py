@@ -34,7 +34,7 @@ def test_a_slot_is_freed_when_its_run_fails(tmp_path):
         assert again == index == 0
 
 
-def test_a_slot_for_every_two_cores_and_at_least_two(monkeypatch):
-    for cores, slots in ((8, 4), (2, 2), (1, 2), (7, 3)):
+def test_a_slot_for_every_core(monkeypatch):
+    for cores, slots in ((8, 8), (2, 2), (1, 1), (7, 7)):
         monkeypatch.setattr(pumpbench.os, "sched_getaffinity", lambda pid, cores=cores: set(range(cores)))
         assert pumpbench.slot_count() == slots

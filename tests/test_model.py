@@ -31,8 +31,8 @@ def linear_params(conductance_f=10e-12, input_f=60e-12, leak_c=0.0):
     every level and code, and whose lower nodes lose LEAK_C more each cycle."""
     params = {"supply_v": 1.8, "clock_frequency_hz": 20e6, "on_time_s": 22e-9, "phase_delay_s": 6e-9,
               "divider_resistance_ohm": 2e6, "midpoint_resistance_ohm": 1e18, "load_capacitance_f": 100e-12,
-              "output_parasitic_f": 0.0, "reference_v": 1.2, "comparator_offset_v": 0.0, "strobe_delay_s": 10e-9,
-              "calibration_sink_a": 100e-6, "load_a": 100e-6, "rest_out_v": 0.0}
+              "output_parasitic_f": 0.0, "output_capacitor_f": 0.0, "reference_v": 1.2, "comparator_offset_v": 0.0,
+              "strobe_delay_s": 10e-9, "calibration_sink_a": 100e-6, "load_a": 100e-6, "rest_out_v": 0.0}
     params.update({f"tap_ratio_{trim}": 0.18 - 0.001 * trim for trim in range(16)})
     for stage in range(1, 7):
         params[f"node_capacitance_f_{stage}"] = STAGE_F[stage - 1]
@@ -119,6 +119,20 @@ def test_trim_moves_the_output(binary, tmp_path):
     high = modelruns.run_model(binary, path, 1, "regulated", ["vout_mean_v"], trim=15, run_us=40, window_us=10)
     # OUT regulates near REF / tap, and the tap falls as TRIM rises
     assert high["vout_mean_v"] - low["vout_mean_v"] == pytest.approx(1.2 / 0.165 - 1.2 / 0.18, abs=0.1)
+
+
+def test_output_droops_into_its_capacitor_pair(binary, tmp_path):
+    # no pulse (REF far below the tap), no host load: OUT falls through the divider and the pair's
+    # midpoint resistors into the load, the pair and the parasitic
+    params = linear_params() | {"rest_out_v": 6.5, "midpoint_resistance_ohm": 5e6, "output_capacitor_f": 20e-12,
+                                "output_parasitic_f": 1e-12}
+    path = modelruns.write_parameters(tmp_path / "droop.params", params)
+    figures = modelruns.run_model(binary, path, 0, "regulated", ["ripple_v"], load_a=0.0, ref_v=0.1, run_us=3.0,
+                                  window_us=2.0, enable_ns=500.0)
+    ohm = 1 / (1 / params["divider_resistance_ohm"] + 1 / (2 * params["midpoint_resistance_ohm"]))
+    tau_s = ohm * (100e-12 + 20e-12 + 1e-12)
+    expected = 6.5 * (math.exp(-1e-6 / tau_s) - math.exp(-3e-6 / tau_s))
+    assert figures["ripple_v"] == pytest.approx(expected, rel=0.02)
 
 
 # broken parameter files
@@ -290,13 +304,17 @@ def test_order_within_two_percent_is_no_miss():
 
 
 def test_first_guess_from_own_charge():
-    params = {"node_capacitance_f_2": 20e-12, "node_parasitic_f_2": 0.0, "divider_resistance_ohm": 2e6}
+    params = {"node_capacitance_f_2": 20e-12, "node_parasitic_f_2": 0.0, "divider_resistance_ohm": 2e6,
+              "midpoint_resistance_ohm": 1e18}
     # 15 pC a cycle is 300 uA; 103.5 uA go to the load and divider, the rest across 15 kOhm
     assert model_agreement.first_guess(15e-12, params) == pytest.approx(7.0 + 196.5e-6 * 15e3, rel=1e-6)
     assert model_agreement.first_guess(30e-12, params) == model_agreement.GUESS_RANGE_V[1]
     assert model_agreement.first_guess(1e-12, params) == model_agreement.GUESS_RANGE_V[0]
     # at 200 uA the same charge leaves 96.5 uA across 15 kOhm
     assert model_agreement.first_guess(15e-12, params, 200e-6) == pytest.approx(7.0 + 96.5e-6 * 15e3, rel=1e-6)
+    # OUT's capacitor pair on 5 MOhm midpoint resistors takes 0.7 uA more
+    params["midpoint_resistance_ohm"] = 5e6
+    assert model_agreement.first_guess(15e-12, params) == pytest.approx(7.0 + 195.8e-6 * 15e3, rel=1e-6)
 
 
 def test_port_step_moves_decisions_only_by_rounding(binary, tmp_path):

@@ -18,12 +18,13 @@ def resistors(text):
 
 def test_every_connection_split():
     found = resistors(stage_wiring.wired(SCHEMATIC, OHMS))
-    assert len(found) == 2 * 7 + 3 * 8 + 3
+    assert len(found) == 2 * 7 + 3 * 8 + 4
     assert found["Rwire_xs3_n3"] == ["n3_xs3", "n3", f"{OHMS['n3']:.4g}"]
     assert found["Rwire_xs3_n4"] == ["n4_xs3", "n4", f"{OHMS['n4']:.4g}"]
     assert found["Rwire_xsout_OUT"] == ["OUT_xsout", "OUT", f"{OHMS['OUT']:.4g}"]
     assert found["Rwire_xsin_VDD"] == ["VDD_xsin", "VDD", f"{OHMS['VDD']:.4g}"]
     assert found["Rwire_m5"] == ["m5_b", "m5", f"{OHMS['m5']:.4g}"]
+    assert found["Rwire_mout"] == ["mout_b", "mout", f"{OHMS['mout']:.4g}"]
 
 
 def test_three_drivers_share_their_plate():

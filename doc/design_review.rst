@@ -62,16 +62,17 @@ Findings on the plan
    * - 6
      - Ripple at fast has no margin, and the calibration picks the code with the largest pulse.
      - medium
-     - 40 pF on OUT at review; it was removed later for start-up (R3), and the 100 pF load alone holds
-       the ripple. Every CODE runs at each point without mismatch and the judged codes are printed (F3).
-     - ``regulation`` at every corner and CODE, design target 230 mV. Met (sign-off run at b032074, extracted pump): worst over the
-       judged codes 166, 128 and 214 mV at tt, slow and fast.
+     - 40 pF on OUT at review; it was removed later for start-up (R3), and 20 pF came back for fast
+       silicon at -40 C (O1). Every CODE runs at each point without mismatch and the judged codes are
+       printed (F3).
+     - ``regulation`` at every corner and CODE, design target 230 mV. Met (sign-off run at @RUN@, extracted pump): worst over the
+       judged codes 147, 110 and 172 mV at tt, slow and fast.
    * - 7
      - The unregulated budget left out the divider, the low MIM corner and the output switch at 125 C.
      - medium
      - 2 MOhm compensated divider, strong output switch, budget recomputed.
-     - ``unregulated`` at slow, -40 and 125 C, every CODE. Met (sign-off run at b032074, extracted pump): 8.70 V at -40 C and 8.52 V
-       at 125 C on the reset code, and 7.93 V or more on every code.
+     - ``unregulated`` at slow, -40 and 125 C, every CODE. Met (sign-off run at @RUN@, extracted pump): 8.69 V at -40 C and 8.51 V
+       at 125 C on the reset code, and 7.92 V or more on every code.
    * - 8
      - The power budget left out about 0.5 mW of C_LK drive, leak charge and well swing.
      - low
@@ -295,9 +296,9 @@ both configurations that CI makes.
      - Third recorded attempt (failure notes): bank, M1, M3 and gap studied at slow -40 C with the
        charge at 7 and 8 V. Design targets were start-up at slow within 8 us and the unregulated
        output at slow at least 8.0 V at both temperatures.
-     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow. Met (sign-off run at b032074, extracted pump):
-       unregulated at slow 8.70 V (-40 C) and 8.52 V (125 C), 8.70 V in the drawn pump's own
-       configuration, start-up at slow 4.69 us.
+     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow. Met (sign-off run at @RUN@, extracted pump):
+       unregulated at slow 8.69 V (-40 C) and 8.51 V (125 C), @PUMPV@ V in the drawn pump's own
+       configuration, start-up at slow 5.23 us.
    * - R4
      - GT and D of the output switch reach -0.7 V while OUT is below about 1.6 V, which forward-biases
        the leak switches' drains into the substrate.
@@ -413,10 +414,10 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - The model steps the six nodes with each switch's charge from slice runs at fixed levels, the
        same at every corner, and every transistor run starts from its own state. The code order is
        now the enabled share in regulation, model against transistors.
-     - ``model_agreement``: 49.4 mV at tt, 200.3 mV at slow and 198.3 mV at fast, missed at slow and
-       fast and listed after three attempts; ``review_model_share`` 2.95 points at tt, met, with the
-       model's own share over 2000 cycles; ``review_model_code_order`` 3 pairs at tt, missed and
-       listed (sign-off run at 3a0effc, extracted pump).
+     - ``model_agreement``: 50.3 mV at tt, 202.3 mV at slow and 196.3 mV at fast, missed at slow and
+       fast and listed after three attempts; ``review_model_share`` 4.15 points at tt, missed and
+       listed, with the model's own share over 2000 cycles; ``review_model_code_order`` 4 pairs at tt,
+       missed and listed (sign-off run at @RUN@, extracted pump).
    * - V3
      - Extracted figures carried no wiring resistance: 0.5 um met2 globals with 139 Ohm on P6 and 108 Ohm
        on OUT.
@@ -424,9 +425,9 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - The final two stages of every plate driver sit in the pump beside their plate; plates, nodes,
        midpoints, OUT, VDD and VSS run on met3 and met4 straps, each under 5 Ohm on its worst path.
        ``filkor_top.spice`` carries estimated R and C on every net between the blocks.
-     - ``make layout`` writes the table (worst 4.87 Ohm, on n5); ``make wiring-check`` adds those
+     - ``make layout`` writes the table (worst 4.95 Ohm, on OUT); ``make wiring-check`` adds those
        resistances to the pump schematic: the one-stage charge falls by 1.4 to 1.6% at tt, 1.8 to 2.9% at
-       slow and 1.2 to 1.7% at fast, within 3%.
+       slow and 1.2 to 1.8% at fast, within 3% (commit 455045f).
    * - V4
      - Nothing bounds OUT: open loop at fast gave 11.18 V and device pairs over their ratings.
      - high
@@ -496,6 +497,11 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - high
      - Later steps.
      - None yet.
+   * - O1
+     - Ripple 254 mV at ff, 1.98 V, -40 C.
+     - high
+     - 20 pF on OUT; window opens at 2 us. Its review found CI past 30 minutes: a simulation a core.
+     - ``ripple_fast_cold``: 208.1 mV (sign-off run at @RUN@).
 
 
 Crossings of the ranges

@@ -34,7 +34,7 @@ supply means for it.
 | Block | Contents |
 |---|---|
 | `filkor_clkgen` | CLK buffer, clock-gate flip-flop, RC-timed non-overlap, delayed phases DPHA and DPHB, a predriver for each coupling capacitor, comparator strobe |
-| `filkor_pump` | input switch from VDD, five inner stages, output switch, a C_LK bank at every switch, the final two stages of each plate driver, coupling capacitors; drawn by `layout/filkor_pump.py` |
+| `filkor_pump` | input switch from VDD, five inner stages, output switch, a C_LK bank at every switch, the final two stages of each plate driver, coupling capacitors, 20 pF on OUT; drawn by `layout/filkor_pump.py` |
 | `filkor_divider` | res_high_po string with the fixed tap FB, binary trim at the VSS end, compensation capacitors trimmed with the string |
 | `filkor_comparator` | StrongARM latch with an nMOS input pair and an SR latch |
 | `filkor_dickson` | pMOS Dickson pump with the same capacitors and well bias, for the comparison bench only |
@@ -69,42 +69,49 @@ CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 
 ## Results
 
-Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` at commit 3a0effc, the
-same run that CI makes; the CI run at 4659ff3 gave the same figures. The drawn pump is extracted, the other blocks are schematics, and rows marked
-model come from the real-number model with each corner's own block runs. At points without mismatch the
-regulation bench runs every C_LK code and judges the reset code (CODE 0), the code with the fewest
-enabled cycles and any code within 5% of its count. Mismatch samples hold the reset code. Both
-configurations end in SIGNOFF OPEN, with every failing item on the pending list.
+Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` in the CI run at commit
+@RUN@. The drawn pump is extracted, the other blocks are schematics, and rows marked model come from the
+real-number model with each corner's own block runs. At points without mismatch the regulation bench
+runs every C_LK code and judges the reset code (CODE 0), the code with the fewest enabled cycles and
+any code within 5% of its count. Mismatch samples hold the reset code. Both configurations end in
+SIGNOFF OPEN, with every failing item on the pending list.
 
 Rows of the specification:
 
 | Row | Limit | tt (1.8 V, 27 C) | slow (ss, 1.62 V, -40 C) | fast (ff, 1.98 V, 125 C) | Status |
 |---|---|---|---|---|---|
-| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.017 V | | | met |
-| Mean output after trim, judged codes | 7.00 V +/-2% | 7.017 V | 6.990 V | 7.008 V | met |
-| Mean output after trim, 8 mismatch samples, CODE 0 | 7.00 V +/-2% | 6.950 to 7.008 V over the three corners | | | met |
-| Error before trim, 8 samples | reported | -0.41 to +0.93% over the three corners | | | stretch |
-| Unregulated output | 7.6 V | | 8.70 V (-40 C), 8.52 V (125 C) | | met |
-| Unregulated output, drawn pump's configuration | 7.6 V | | 8.70 V (-40 C) | | pending, the neighbours are not drawn |
-| Least rating margin, unregulated | 0 V | | 0.79 V (-40 C), 0.98 V (125 C) | | met |
-| Advantage over a Dickson pump | 3.0 V | 5.67 V | | | met |
-| Start-up, EN to within 2% | 10 us | 3.61 us | 4.69 us | 3.65 us | met |
-| Ripple, peak to peak | 250 mV | 175 mV | 128 mV | 214 mV | met |
-| Supply power in regulation, worst code | 3.4 mW | 2.67 mW | | | met |
-| Least margin to a device rating, every code | 0 V | 1.12 V | 1.28 V | 0.53 V | met |
-| Model against transistors, unregulated | 150 mV | 49.4 mV | 200.3 mV | 198.3 mV | missed at slow and fast, pending (three attempts) |
+| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.013 V | | | met |
+| Mean output after trim, judged codes | 7.00 V +/-2% | 7.032 V | 6.994 V | 6.986 V | met |
+| Mean output after trim, 8 mismatch samples, CODE 0 | 7.00 V +/-2% | 6.967 to 7.013 V over the three corners | | | met |
+| Error before trim, 8 samples | reported | -1.15 to +0.89% over the three corners | | | stretch |
+| Unregulated output | 7.6 V | | 8.69 V (-40 C), 8.51 V (125 C) | | met |
+| Unregulated output, drawn pump's configuration | 7.6 V | | @PUMPV@ V (-40 C) | | pending, the neighbours are not drawn |
+| Least rating margin, unregulated | 0 V | | 0.64 V (-40 C), 0.74 V (125 C) | | met |
+| Advantage over a Dickson pump | 3.0 V | 5.56 V | | | met |
+| Start-up, EN to within 2% | 10 us | 4.04 us | 5.23 us | 4.16 us | met |
+| Ripple, peak to peak | 250 mV | 147 mV | 110 mV | 172 mV | met |
+| Supply power in regulation, worst code | 3.4 mW | 2.74 mW | | | met |
+| Least margin to a device rating, every code | 0 V | 1.12 V | 1.28 V | 0.54 V | met |
+| Model against transistors, unregulated | 150 mV | 50.3 mV | 202.3 mV | 196.3 mV | missed at slow and fast, pending (three attempts) |
 | Calibrated code's enabled cycles over the best code's (model) | 5% | 0.00% | 0.00% | 0.00% | met |
-| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.952 V | | | stretch, met |
+| Mean output at 200 uA (model) | 7.00 V +/-2% | 6.965 V | | | stretch, met |
 | Calibration testbench failures (Icarus) | 0 | 0 | | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | Setup slack at slow and fast, 5% derate | 0 ns | 19.72 ns | | | met |
 | Hold slack at slow, fast and fast cold, 5% derate | 0 ns | 0.19 ns | | | met |
 | Route and antenna violations | 0 | 0 | | | met |
 
+The specification holds the ripple at every corner, and fast silicon gives its largest pulse cold, so a
+row of the project's own holds it at ff, 1.98 V and -40 C with high R and C: 208 mV, met, with a least
+rating margin of 0.40 V there (CODE 3, the gate-source voltage of stage 5's transfer switch, 5.10 V of
+5.5 V). `make ripple-crossings` runs the whole circuit at the nine other crossings of supply,
+temperature and silicon (datasheet, Crossings).
+
 Rows of the project's own, from the design review:
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
+| Ripple at fast silicon, 1.98 V, -40 C | 250 mV | | | 208 mV | met |
 | Clock generator self-check failures, the pump as its load | 0 | 0 | 0 | 0 | met |
 | Tap error after a 0.2 V step, worst TRIM | 0.5 mV | 0.17 mV | 0.19 mV | 0.09 mV | met |
 | Comparator resolution, 0.1 mV input | 15 ns | 3.85 ns | 6.06 ns | 2.54 ns | met |
@@ -112,43 +119,47 @@ Rows of the project's own, from the design review:
 | Transfer-switch gate at start-up | -0.3 V | -0.66 V | -0.76 V | -0.47 V | missed, pending |
 | Leak nodes at start-up | -0.3 V | -0.67 V | -0.76 V | -0.50 V | missed, pending |
 | Node 1 high level | 3.3 V | 3.32 V | | | met |
-| Reset code's charge per cycle at 7.0 V | 5.3 pC | 15.15 pC | 10.76 pC | 15.83 pC | met |
+| Reset code's charge per cycle at 7.0 V | 5.3 pC | 15.12 pC | 10.71 pC | 15.80 pC | met |
 | Leak node, one cycle on and three off | -0.3 V | -0.10 V | | | met |
-| Isolated pulse over a continuous one | 0.9 to 1.1 | 0.996 to 1.007 | | | met |
-| Rating margin, EN low for 20 us and high again | 0 V | 0.92 V | | | met |
+| Isolated pulse over a continuous one | 0.9 to 1.1 | 0.988 to 1.000 | | | met |
+| Rating margin, EN low for 20 us and high again | 0 V | 0.90 V | | | met |
 | Calibration sink, OUT 5 to 8 V | 80 to 120 uA | 102.4 to 105.4 uA | 89.8 to 101.8 uA | 108.7 to 109.0 uA | met |
 | Calibration sink off, OUT up to 10.9 V | 1000 nA | 0.63 nA | 0.67 nA | 18.6 nA | met |
 | Calibration sink's bias current | 20 uA | 12.3 uA | 10.4 uA | 13.3 uA | met |
 | Calibration sink, CAL_LOAD edge to 10% | 1000 ns | 1.5 ns | 3.5 ns | 5.4 ns | met |
 | Calibration sink's rating margin | 0 V | 0.86 V | 0.55 V | 0.98 V | met |
 | Calibration sink from any state, error after 1 us | 1% | 0.013% | 0.014% | 0.012% | met |
-| Mean output at 100 uA (model) | 7.00 V +/-2% | 7.017 V | | | met |
-| Model against transistors, unregulated at 200 uA, reset code | 150 mV | 22.0 mV | 101.2 mV (125 C) | 360.2 mV | missed at fast, pending |
-| Model's stages against the whole pump at 7.0 V, every code | 10% | 7.4% | 26.6% | 8.6% | missed at slow, pending |
-| Model's start-up against the transistors' | 15% | 7.2% | 8.1% | 5.1% | met |
-| Model's ripple against the transistors' | 25 mV | 19.5 mV | 32.2 mV | 16.7 mV | missed at slow, pending |
-| Model's enabled share per code against the transistors' | 3 points | 2.95 points | | | met, within the transistors' count step of 1.25 points |
-| Pairs of codes the model orders the other way | 0 | 3 | | | missed, pending |
+| Mean output at 100 uA (model) | 7.00 V +/-2% | 7.015 V | | | met |
+| Model against transistors, unregulated at 200 uA, reset code | 150 mV | 19.8 mV | 72.3 mV (125 C) | 327.3 mV | missed at fast, pending |
+| Model's stages against the whole pump at 7.0 V, every code | 10% | 7.6% | 27.1% | 8.5% | missed at slow, pending |
+| Model's start-up against the transistors' | 15% | 4.5% | 7.4% | 4.2% | met |
+| Model's ripple against the transistors' | 25 mV | 6.9 mV | 38.4 mV | 8.6 mV | missed at slow, pending |
+| Model's enabled share per code against the transistors' | 3 points | 4.15 points | | | missed, pending |
+| Pairs of codes the model orders the other way | 0 | 4 | | | missed, pending |
+
+The model's enabled share was met by 0.05 points before OUT had its own capacitor, with the transistors
+one count of 80 cycles lower for CODE 3. Over 400 cycles the transistors give the same share for CODE 3
+with or without the capacitor, 3.4 points above the model's, so the row is open (failure notes).
 
 On the model the calibration keeps CODE 2 at tt, CODE 1 at slow and CODE 2 at fast, its own best code
 at each; the model does not rank the codes as the transistors do at tt and slow (datasheet, Model). The bank of 120, 180, 420
 and 480 fF was placed from `make bank-sweep`, whose optimum moves from 100 fF at slow -40 C to 340 fF at
-fast. The start-up junction charge is 1.2 to 2.6 pC over the corners (`startup_gates`).
+fast. The start-up junction charge is 1.3 to 2.7 pC over the corners (`startup_gates`).
 
 The three planted faults are caught: the divider's trim bus reversed (`function_tt`), a short unit in
 the divider's lower leg (the model's mean output at 100 uA) and the calibration keeping the code with
 the most cycles (`cal_logic`). The layout fault of the drawn pump, the via that joins the bank's top
 plates to their tap left out, is caught by its LVS.
 
-The pump core, with the final two stages of its plate drivers, is 674.9 x 571.5 um (0.386 mm2), with
-zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match. Every net that carries
-edge or output current runs on met3 or met4 straps of at most 4.87 Ohm on its worst path, from the
-drawn squares; added to the schematic they cost the one-stage charge 1.2 to 2.9% (`make
-wiring-check`). The drawn pump's own row is met with the extracted pump, 8.70 V, but `signoff` holds
-it open while the clock generator and divider around it have no layout, so it stands in
-`signoff/pending`. `signoff/pending` lists every open item with its figure: the two start-up rows, which
-three recorded attempts have not met, that row, and the clock generator's windows at two crossings of
-the ranges that `make crossings` runs outside CI.
+The pump core, with the final two stages of its plate drivers and OUT's 20 pF capacitor, is 815.3 x
+571.5 um (0.466 mm2), with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS
+match. Every net that carries edge or output current runs on met3 or met4 straps of at most 4.95 Ohm
+on its worst path, from the drawn squares; added to the schematic they cost the one-stage charge
+1.2 to 2.9% (`make wiring-check`). The drawn pump's own row is met with the extracted pump, @PUMPV@ V, but
+`signoff` holds it open while the clock generator and divider around it have no layout, so it stands
+in `signoff/pending`. `signoff/pending` lists every open item with its figure: the two start-up rows,
+which three recorded attempts have not met, the model's rows it misses, that row, and the clock
+generator's windows at two crossings of the ranges that `make crossings` runs outside CI.
 
 ![Start-up and regulation at the typical corner, extracted pump](doc/startup_ripple.png)
 
@@ -212,8 +223,10 @@ make test
 `make test` installs pytest and NumPy when they are missing. `make signoff` runs the whole sign-off,
 which is what CI does after the tests. `make layout` also writes the worst-path resistance of every
 strapped net of the pump next to its GDS, and `make plots` redraws the start-up plot and the layout
-picture. Six more targets run records too long for CI and leave their results under `build/`: `make
-crossings` runs each block's shortest bench at the crossings of the ranges, `make model-params` rewrites
+picture. Seven more targets run records too long for CI and leave their results under `build/`: `make
+crossings` runs each block's shortest bench at the crossings of the ranges, `make ripple-crossings`
+runs the whole circuit in regulation at the nine crossings of supply, temperature and silicon that the
+sign-off leaves out, `make model-params` rewrites
 the model's parameter files in `model/params/` from the block runs and finds the best C_LK code at 20 to
 200 uA on the model, `make model-sweeps` runs the model against load and the calibration against its
 sink and host load at every corner, and redraws `doc/model_load.png`, `make heavy-check` runs the

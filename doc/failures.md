@@ -32,11 +32,11 @@ change removed is marked superseded, with what replaced it.
 - **Wider transfer switches (35 and 60 um) gave less output at slow and -40 C.** They lose more charge backwards at turn-off and add gate capacitance. M1 is 25 um. Superseded: M1 is 18 um since the feasibility study below.
 - **A bank of 140 to 170 fF started too slowly at slow and -40 C (5.4 to 7.67 V at 20 us), and 240 fF lost output through reverse current (5.3 V).** The bank sits between 180 and 210 fF. Superseded: the bank was resized twice since (60 to 120 fF, then 120 to 480 fF).
 - **A resistor from node k+1 to the gate made the output worse (5.6 to 7.0 V).** It was meant to relax the gate before X fell. It was dropped.
-- **OUT capacitor midpoint below halfway.** The 4 pF bottom plate of the upper MIM loaded the midpoint. The upper MIM was flipped so its bottom plate sits on OUT. Superseded: the OUT capacitor was removed.
+- **OUT capacitor midpoint below halfway.** The 4 pF bottom plate of the upper MIM loaded the midpoint. The upper MIM was flipped so its bottom plate sits on OUT. Superseded: the OUT capacitor was removed. The 20 pF pair that OUT has now (below) keeps the upper MIM's bottom plate on the midpoint, where its extracted 1.78 pF to OUT balances its 2.04 pF to VSS and the midpoint sits at 0.4999 of OUT.
 
 - **The gate capacitor to DY made the pump a hybrid with the LC type.** The 0.14 pF pair from GT to DY pulled GT down by about 0.65 V at tt as DY fell and lifted it before turn-off, which is a clocked gate drive. It also made up about 40% of the gate node, so the leak's own drop was diluted. With it the slow corner gave 7.51 V (-40 C) and 7.66 V (125 C) unregulated at the worst code. Without it, on the same 180 to 210 fF bank, the unregulated bench at slow gave 6.92, 6.33, 6.23 and 6.15 V at -40 C for CODE 0 to 3 (CODE 0 still rising) and 8.06 to 8.13 V at 125 C, and with 0.14 pF to node k+1 instead it gave 3.4 to 4.6 V at -40 C. The pair was removed, and no capacitor joins a gate node to a clock phase now.
 - **Slow-corner headroom, third attempt (feasibility study without the clocked gate).** The charge per cycle into OUT held at 7 and 8 V was measured at ss, 1.62 V, -40 C with the pump alone and ideal phases through 10 Ohm, 4 us from a chain started near its level. With M1 25 um and M3 30 um the charge peaked at 60 fF of C_LK (7.73 pC at 7 V, 4.64 pC at 8 V), fell to 5.5 pC at 7 V by 180 fF, and collapsed under 45 fF (1.5 pC at 7.5 V with 40 fF). A wider M3 lost charge (3.8 pC at 8 V with 60 um, 3.75 pC with 90 um), because its drain adds to the gate node. A wider M1 lost more (2.4 pC with 35 um), and 14 um gave 5.25 pC at -40 C but only 4.0 to 4.5 pC at 125 C against 5.0 to 5.6 pC with 25 um. A non-overlap gap of 0.3, 1.5, 3 and 5 ns gave 5.20, 5.06, 5.12 and 4.88 pC, so the gap was left as the clock generator makes it. The pump now has M1 18 um, M3 20 um and a bank of 60, 80, 100 and 120 fF, which gives 5.07 pC at 8 V at -40 C (CODE 0) and 5.21 pC at 125 C (CODE 2), against about 5.25 pC of load and divider. The slow unregulated output therefore sits near 7.9 V, above the 7.6 V of the specification and short of the 8.0 V aimed at.
-- **Start-up at slow took 10.25 us with the reset code.** CODE 0 gives the most charge at 7 V at slow, so it is the reset code, but it is the slowest code to bring OUT up, and the 40 pF on-chip output capacitor held 28% of the start-up charge. The capacitor (two 80 pF MIMs in series with their resistor pair) was removed from the pump and from the Dickson pump. Start-up at slow is 8.09 us, ripple at fast 183 mV against 127 mV before, and the core lost 107,000 um2.
+- **Start-up at slow took 10.25 us with the reset code.** CODE 0 gives the most charge at 7 V at slow, so it is the reset code, but it is the slowest code to bring OUT up, and the 40 pF on-chip output capacitor held 28% of the start-up charge. The capacitor (two 80 pF MIMs in series with their resistor pair) was removed from the pump and from the Dickson pump. Start-up at slow is 8.09 us, ripple at fast 183 mV against 127 mV before, and the core lost 107,000 um2. Superseded in part: OUT has 20 pF of its own again since the ripple at fast silicon and -40 C (below).
 - **Gates and leak nodes below -0.3 V in the first cycles after EN (first and second attempts).** Holding both delayed phases high from EN, so that the pump starts as a pMOS Dickson, did not keep GT and D up. With the leak held off the output switch's gate still fell to -0.47 V at slow and -0.50 V at tt, because node 6 pulls it down through M1's gate capacitance while OUT is near 0 V and M3 never sees node 6 a threshold below OUT. The first leak after the hold brought the dip back (-0.70 V at tt, -0.81 V at slow), and the hold delayed start-up by about 0.55 us per us of hold at tt and stopped the pump altogether at slow. The hold was not built. The resized pump above still reaches -0.77 V (GT) and -0.76 V (D) at slow in `startup_gates`, with the deepest dips at the output switch and stage 4 within 300 ns of the first enabled cycle. The case stays open.
 - **Gates and leak nodes below -0.3 V at start-up (third attempt, a hold released by OUT).** With an ideal detector in a study copy, the delayed phases were held high until OUT passed a threshold, and a capacitor from GT to node k+1 (allowed in the L type) diluted the coupling of node k into the gate, with the banks scaled up to keep the gate drop. The hold alone still left -0.70 V at the output gate and -0.54 V at stage 4 at tt, because the falling node k couples the gate down by about 1 V while the leak shares it with a freshly reset D. Opening the leak switches during the hold kept the gates up but OUT reached only 0.10 V in 6 us. 0.2 pF from GT to node k+1 on every stage with the banks 1.8 times larger met -0.3 V at tt (-0.18 V GT, -0.21 V D) but cut the reset code's charge at slow to 5.15 pC, under the 5.3 pC floor. Rebalanced (0.1 pF and banks 2.3 times on stages 1 to 5, 0.2 pF on the output switch) the slow charge came back to 8.19 pC at CODE 0, but the first leak after the release brought the dip back (-0.41 V at tt CODE 3, -0.80 V at slow CODE 3), and the held pump climbs so slowly that a later release costs start-up at slow. No configuration met both the dip and the slow charge, so none was built. A release threshold per stage was not tried. The rows stay open after three attempts.
 - **Node 1 high level 3.04 V against 3.3 V.** Node 1 already refilled to 1.80 V through the input switch, so a wider switch (two 150 um halves, 2.979 V at tt on the schematic) and a faster gate reset (M3 30 um, 2.979 V) changed nothing and added reverse charge. The level is set by the droop of node 1 as it hands on about 15 pC into 20 pF. XC1 went to 60 pF (27 units) with a P1 driver of three times the others, which keeps 2 ns edges. Node 1 now reads 3.39 V at tt, and the slow charge rose from 8.40 to 9.18 pC a cycle (extracted pump, `stage_onestage` in the CI run at a66f25b), and start-up at slow fell from 8.09 to 6.94 us. CODE 1 is now the best code at slow by 0.6%, so it is the reset code. Superseded: the bank was resized from the C_LK sweep, below, and CODE 0 is the reset code.
@@ -46,6 +46,8 @@ change removed is marked superseded, with what replaced it.
 - **The final nMOS drains floated in the first tall driver.** The drain stripes were extended to the output bus from the height of the taller pMOS, which left a gap above the shorter nMOS. LVS found it; each stripe now starts at its own device's top.
 - **The C_LK bank did not bracket the optimum.** With the clock generator driving, the charge at 7.0 V still rose from CODE 2 to CODE 3 at tt and fast, and codes 1 to 3 lay within 0.3% at slow, so a fixed CODE 3 passed the calibration row everywhere. The sweep of the strapped and extracted pump (`make bank-sweep`) put the optimum near 100 fF at slow -40 C, 200 fF at tt, 220 fF at slow 125 C and 340 fF at fast, with a cliff under 80 fF at slow -40 C. The bank is now 120, 180, 420 and 480 fF, with CODE 0 as the reset code, and it is drawn as a grid of unit MIMs with a dummy ring.
 - **The sweep's resized bank had no model under 40 fF.** Its reset switches were scaled with the unit count, and one unit of a six-unit segment gave 0.33 um, under the kit's 0.42 um. A reset switch is now only ever scaled up.
+
+- **Ripple of 254 mV at fast silicon, 1.98 V and -40 C, against 250 mV.** One enabled cycle of the strongest pump moved about 24 pC into the 101.5 pF on OUT, 235 mV, and the comparator, which decides once a cycle, let OUT droop up to one more cycle (about 51 mV) before the pulse landed. The sign-off's fast corner is hot, where the pulse is smaller (214 mV then), so no run had looked there, and the regulation bench opened its 2 us window 0.6 us after its warm start, before the limit cycle had settled: it read 241 mV there, against 251 to 256 mV in every 2 us window from 1.6 us on and 259 mV over 6 to 12 us of a run from zero. Full regulated runs now open their window at 2.0 us, a row of the project's own holds the ripple at fast -40 C, and it read 254.2 mV (CODE 1) on that circuit. The fix is 20 pF on OUT inside the pump, two 40 pF MIMs in series with their midpoint resistors like the stage pairs, drawn beside C6: 208.1 mV at fast -40 C (`regulation`, the fixed window) and 208 to 210 mV over 2 and 10 us windows of a 12.6 us run. Start-up at slow went from 4.69 to 5.23 us, and the core from 0.386 to 0.466 mm2.
 
 ## Benches
 
@@ -78,6 +80,7 @@ change removed is marked superseded, with what replaced it.
 - **A slice whose middle nodes were left to the switches missed at slow as well.** As a third attempt, only the outer nodes were held, the two nodes of the measured switch floated on their own capacitors throughout, and the level and drop at turn-on were sampled from the run. The codes came in the transistors' order at tt and slow, but the charge at 7.0 V was 10 to 13% low at tt and 19 and 24% low for CODE 2 and 3 at slow, and the unregulated output at slow 264 mV high. The step after each change of level also needed more than six cycles to settle, which doubled the slice's CPU. The stiff slice stays; the row is open with its figures.
 - **The model's enabled share missed its 3 points at tt by one count.** In the model's own 80-cycle window CODE 3's share fell from 0.3375 to 0.3250, 3.75 points under the transistors' 0.3625, once the model's loads were brought to each event and the slice's output node was parted from the bench's OUT and its 100 uA load, changes that moved its held charge by under 0.2%. Over 80 cycles each side moves in steps of 1.25 points, so the model's share is now its own over 2000 cycles, where it is 0.3330 for CODE 3: 2.95 points, met by 0.05. The transistors' window stays at 80 cycles, so the row holds the model within one of their count steps and no closer.
 - **The model's ripple is 31 mV high at slow.** In 2 us windows (40 cycles) the peak-to-peak of both the model and the transistors turns on a few cycles, and the model's output charge reaches OUT in sub-steps of the on-time. With twelve sub-steps the fast corner was 36 mV low as well; eight sub-steps, taken to save CPU, left it within 15 mV. The row stays open with its figures.
+- **The model's enabled share missed its 3 points at tt by one count again.** With OUT's capacitor and the regulated window moved to 2 to 6 us, the transistors counted 30 enabled cycles of 80 for CODE 3 (0.375) against 29 before, and the model's long-run share stayed at 0.3335: 4.15 points. Runs of 22 us at tt count 0.3675 over 400 cycles for CODE 3 both with and without OUT's capacitor, so the capacitor did not move the share and the model is 3.4 points low. The row was met before only by the count of its window; it is open, with the model's strength at CODE 2 and 3 (its stages' sum) as the cause.
 
 
 ## CPU

@@ -248,7 +248,13 @@ def main():
                         f"{'' if worst is None else f' (worst at {worst * 1e3:+.2f} mV)'}"
                         for code, (count, worst) in wrong.items()))
 
-    cold = run_all_cold(env, devices, trim, judged)
+    # Start-up and the model are judged at the sign-off corners; a point added for the ripple makes
+    # neither its runs from zero nor the model's block runs.
+    corner = (env["corner"], env["temp"]) in CORNER_POINTS
+    cold = run_all_cold(env, devices, trim, judged) if corner else {}
+    if not corner:
+        bench.log(env, f"no runs from zero and no model figures at {env['corner']}, {env['temp']:g} C: start-up and "
+                       "the model are judged at the sign-off corners only")
     margins = [done[code].figures["rating_margin_v"] for code in codes] + [run["rating_margin_v"] for run in cold.values()]
     print(f"vout_mean_v = {waves.farthest([figures[code]['vout_mean_v'] for code in judged], bench.TARGET_V):.6g}")
     print(f"ripple_mv = {max(figures[code]['ripple_mv'] for code in judged):.6g}")
@@ -256,6 +262,8 @@ def main():
     print(f"rating_margin_v = {min(margins):.6g}")
     print(f"wrong_decisions = {sum(count for count, _ in wrong.values())}")
     log_cpu(env)
+    if not corner:
+        return 0
     startups = [cold[code]["startup_us"] for code in judged]
     if None in startups:
         # no figure: the row then fails as unmeasured rather than passing on a made-up number
@@ -263,11 +271,7 @@ def main():
               file=sys.stderr)
         return 0
     print(f"startup_us = {max(startups):.4g}")
-    if (env["corner"], env["temp"]) in MODEL_POINTS:
-        model_figures(env, trim, codes, judged, done, cold)
-    else:
-        bench.log(env, f"no model figures at {env['corner']}, {env['temp']:g} C: the model's rows are judged at the "
-                       "sign-off corners only")
+    model_figures(env, trim, codes, judged, done, cold)
     return 0
 
 
@@ -315,8 +319,8 @@ def model_figures(env, trim, codes, judged, done, cold):
         print(f"model_order_misses = {len(misses)}")
 
 
-# the model's rows are judged at the sign-off corners, so a point added for another row makes no block runs
-MODEL_POINTS = {("tt", 27.0), ("slow", -40.0), ("fast", 125.0)}
+# the sign-off corners, each at its own temperature
+CORNER_POINTS = {("tt", 27.0), ("slow", -40.0), ("fast", 125.0)}
 # the model's regulated runs start from its rest state, so they settle first
 MODEL_SETTLE_US = 10.0
 MODEL_SHARE_US = 100.0

@@ -18,7 +18,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run -j 12 $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # runs for the plan review's findings, at the typical corner
 review: layout

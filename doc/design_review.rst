@@ -65,13 +65,13 @@ Findings on the plan
      - 40 pF on OUT at review; it was removed later for start-up (R3), and 20 pF came back for fast
        silicon at -40 C (O1). Every CODE runs at each point without mismatch and the judged codes are
        printed (F3).
-     - ``regulation`` at every corner and CODE, design target 230 mV. Met (sign-off run at @RUN@, extracted pump): worst over the
+     - ``regulation`` at every corner and CODE, design target 230 mV. Met (sign-off run at aeef0c7, extracted pump): worst over the
        judged codes 147, 110 and 172 mV at tt, slow and fast.
    * - 7
      - The unregulated budget left out the divider, the low MIM corner and the output switch at 125 C.
      - medium
      - 2 MOhm compensated divider, strong output switch, budget recomputed.
-     - ``unregulated`` at slow, -40 and 125 C, every CODE. Met (sign-off run at @RUN@, extracted pump): 8.69 V at -40 C and 8.51 V
+     - ``unregulated`` at slow, -40 and 125 C, every CODE. Met (sign-off run at aeef0c7, extracted pump): 8.69 V at -40 C and 8.51 V
        at 125 C on the reset code, and 7.92 V or more on every code.
    * - 8
      - The power budget left out about 0.5 mW of C_LK drive, leak charge and well swing.
@@ -296,8 +296,8 @@ both configurations that CI makes.
      - Third recorded attempt (failure notes): bank, M1, M3 and gap studied at slow -40 C with the
        charge at 7 and 8 V. Design targets were start-up at slow within 8 us and the unregulated
        output at slow at least 8.0 V at both temperatures.
-     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow. Met (sign-off run at @RUN@, extracted pump):
-       unregulated at slow 8.69 V (-40 C) and 8.51 V (125 C), @PUMPV@ V in the drawn pump's own
+     - ``unregulated`` and ``pump_unregulated`` at slow, ``regulation`` start-up at slow. Met (sign-off run at aeef0c7, extracted pump):
+       unregulated at slow 8.69 V (-40 C) and 8.51 V (125 C), 8.69 V in the drawn pump's own
        configuration, start-up at slow 5.23 us.
    * - R4
      - GT and D of the output switch reach -0.7 V while OUT is below about 1.6 V, which forward-biases
@@ -417,7 +417,7 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - ``model_agreement``: 50.3 mV at tt, 202.3 mV at slow and 196.3 mV at fast, missed at slow and
        fast and listed after three attempts; ``review_model_share`` 4.15 points at tt, missed and
        listed, with the model's own share over 2000 cycles; ``review_model_code_order`` 4 pairs at tt,
-       missed and listed (sign-off run at @RUN@, extracted pump).
+       missed and listed (sign-off run at aeef0c7, extracted pump).
    * - V3
      - Extracted figures carried no wiring resistance: 0.5 um met2 globals with 139 Ohm on P6 and 108 Ohm
        on OUT.
@@ -501,7 +501,7 @@ it was fixed and the run that covers it. Where a finding is built by later work,
      - Ripple 254 mV at ff, 1.98 V, -40 C.
      - high
      - 20 pF on OUT; window opens at 2 us. Its review found CI past 30 minutes: a simulation a core.
-     - ``ripple_fast_cold``: 208.1 mV (sign-off run at @RUN@).
+     - ``ripple_fast_cold``: 208.1 mV (sign-off run at aeef0c7).
 
 
 Crossings of the ranges

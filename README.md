@@ -70,7 +70,7 @@ CODE[1:0], CAL_LOAD, DONE and CAL_OK. The datasheet gives its sequence.
 ## Results
 
 Figures from the sign-off run of `signoff/filkor.toml` and `signoff/pump.toml` in the CI run at commit
-@RUN@. The drawn pump is extracted, the other blocks are schematics, and rows marked model come from the
+aeef0c7. The drawn pump is extracted, the other blocks are schematics, and rows marked model come from the
 real-number model with each corner's own block runs. At points without mismatch the regulation bench
 runs every C_LK code and judges the reset code (CODE 0), the code with the fewest enabled cycles and
 any code within 5% of its count. Mismatch samples hold the reset code. Both configurations end in
@@ -80,12 +80,12 @@ Rows of the specification:
 
 | Row | Limit | tt (1.8 V, 27 C) | slow (ss, 1.62 V, -40 C) | fast (ff, 1.98 V, 125 C) | Status |
 |---|---|---|---|---|---|
-| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.013 V | | | met |
+| Mean output, nominal trim, CODE 2 | 7.00 V +/-2% | 7.014 V | | | met |
 | Mean output after trim, judged codes | 7.00 V +/-2% | 7.032 V | 6.994 V | 6.986 V | met |
 | Mean output after trim, 8 mismatch samples, CODE 0 | 7.00 V +/-2% | 6.967 to 7.013 V over the three corners | | | met |
 | Error before trim, 8 samples | reported | -1.15 to +0.89% over the three corners | | | stretch |
 | Unregulated output | 7.6 V | | 8.69 V (-40 C), 8.51 V (125 C) | | met |
-| Unregulated output, drawn pump's configuration | 7.6 V | | @PUMPV@ V (-40 C) | | pending, the neighbours are not drawn |
+| Unregulated output, drawn pump's configuration | 7.6 V | | 8.69 V (-40 C) | | pending, the neighbours are not drawn |
 | Least rating margin, unregulated | 0 V | | 0.64 V (-40 C), 0.74 V (125 C) | | met |
 | Advantage over a Dickson pump | 3.0 V | 5.56 V | | | met |
 | Start-up, EN to within 2% | 10 us | 4.04 us | 5.23 us | 4.16 us | met |
@@ -155,7 +155,7 @@ The pump core, with the final two stages of its plate drivers and OUT's 20 pF ca
 571.5 um (0.466 mm2), with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS
 match. Every net that carries edge or output current runs on met3 or met4 straps of at most 4.95 Ohm
 on its worst path, from the drawn squares; added to the schematic they cost the one-stage charge
-1.2 to 2.9% (`make wiring-check`). The drawn pump's own row is met with the extracted pump, @PUMPV@ V, but
+1.2 to 2.9% (`make wiring-check`). The drawn pump's own row is met with the extracted pump, 8.69 V, but
 `signoff` holds it open while the clock generator and divider around it have no layout, so it stands
 in `signoff/pending`. `signoff/pending` lists every open item with its figure: the two start-up rows,
 which three recorded attempts have not met, the model's rows it misses, that row, and the clock
@@ -167,47 +167,48 @@ generator's windows at two crossings of the ranges that `make crossings` runs ou
 
 ## CPU time of the sign-off
 
-One core each, on this machine. The command benches' figures and the whole `.ci/run` come from the CI
-run at commit 4659ff3, where the command benches log the ngspice time of each run. The deck benches,
-the flow and the logic bench were timed at commit b032074 by running each of that run's decks or
-scripts again alone; they have not changed since. The whole `.ci/run` must stay within 150
-core-minutes, because a later machine may have two cores and CI stops at 120 minutes; it took 128.4,
-in 31.9 minutes.
+CI must finish within 30 minutes of wall time on this machine's eight cores. The CI run at commit
+aeef0c7, in a fresh clone with an empty HOME, took 26.8 minutes and 186.7 core-minutes (185.1 user and
+1.6 system). `.ci/run` runs both configurations at once, and every simulation of a command bench holds
+one of eight core slots (`core_slot` in `benches/pumpbench.py`), shared by both configurations.
+Simulations side by side slow one another: a mismatch sample's run took 32 s of CPU with eight at once
+and 43 s when more ran beside them.
 
 The model's block runs at a corner are made once: `benches/blockstore.py` keeps each result under a
 digest of its inputs, and whichever of `regulation`, `model_agreement`, `calibration` and
 `model_regulation` asks first makes it, so the figures below charge each slice run to that bench.
-Simulations side by side slow one another (a slice run took 29 s of CPU alone, 34 s four at a time and
-38 s eight at a time), so the simulations of every bench share a slot for every two cores, and at least
-two (`core_slot` in `benches/pumpbench.py`). With a slot a core the same runs took 137.6 core-minutes
-at 3a0effc and 151.3 at 7ac08e6, over the budget, as the load beside them varied.
+Sign-off starts its points row by row, the locked rows first, so the project's rows whose points are
+single long runs (`enable_cycle`, the ripple at fast -40 C, the 200 uA comparison at slow 125 C,
+`startup_gates`) come first in `signoff/filkor.toml`.
+
+From that run, command benches by the ngspice CPU time that their logs give for each run, deck
+benches and the logic's scripts by the wall time of each point, which bounds their CPU:
 
 | Bench | Points | Core-minutes |
 |---|---|---|
-| `regulation` | tt, slow, fast, and 8 mismatch samples at each; slice runs where it asked first | 48.5 |
-| `model_agreement` | tt, slow, fast and slow 125 C: slice runs where it asked first, whole-pump pulses, transistor runs at 100 uA and, at tt, fast and slow 125 C, 200 uA | 18.4 |
-| `unregulated` | slow at -40 and 125 C, four codes | 9.0 |
-| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 7.3 |
-| `enable_cycle` | tt | 5.3 |
-| `stage_onestage` | tt, slow, fast, four codes | 5.3 |
-| `gated` | tt, four codes | 4.5 |
-| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 4.5 |
-| `function`, and its run under the planted trim fault | tt | 3.8 |
-| `dickson` | tt | 3.8 |
-| `cal_flow` | stock flow and three timing runs | 3.0 |
-| `clkgen_timing` | tt, slow, fast, into the pump | 1.6 |
-| `divider_step` | tt, slow, fast | 0.7 |
-| `comparator_resolve`, `calload`, `calload_start`, `cal_logic` and its fault | | 0.3 |
-| `calibration` | tt, slow, fast: the sink's operating point, every block run read; the model's runs in Icarus, about 1.5 | 0.0 |
-| `model_regulation`, and its run under the planted divider fault | tt; block runs read | 0.1 |
-| the rest: installs, tests, layout, DRC, LVS, extraction, Icarus and the measurements' Python | | about 12 |
-| whole `.ci/run` | | 128.4 (127.1 user and 1.3 system, 31.9 minutes on 8 cores) |
+| `regulation` | tt, slow, fast, fast at -40 C, and 8 mismatch samples at each corner; slice runs where it asked first | 80.0 |
+| `model_agreement` | tt, slow, fast and slow 125 C: slice runs where it asked first, whole-pump pulses, transistor runs at 100 uA and, at tt, fast and slow 125 C, 200 uA | 23.1 |
+| `unregulated` | slow at -40 and 125 C, four codes | 13.1 |
+| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 10.7 |
+| `dickson` | tt, one run of both pumps | 9.7 |
+| `stage_onestage` | tt, slow, fast, four codes | 9.1 |
+| `enable_cycle` | tt | 8.9 |
+| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 7.1 |
+| `gated` | tt, four codes | 6.4 |
+| `clkgen_timing` | tt, slow, fast, into the pump | 3.1 |
+| `cal_flow` | stock flow and three timing runs | 2.6 |
+| `function`, and its run under the planted trim fault | tt | 2.2 |
+| `cal_logic`, and its run under the planted logic fault | Icarus | 1.8 |
+| `divider_step` | tt, slow, fast | 1.7 |
+| `calibration` | tt, slow, fast: the sink's operating point and every block run read, then the model in Icarus | 3.5 (Icarus, by wall time) |
+| `comparator_resolve`, `calload`, `calload_start`, `model_regulation` and its fault | | 0.6 |
+| the rest: installs, tests, layout, DRC, LVS, extraction, Icarus in the model benches and the measurements' Python | | about 3 |
+| whole `.ci/run` | | 186.7 (26.8 minutes on 8 cores) |
 
 The command benches hold ngspice's time step to 1 ns, because longer steps let the comparator resolve
 the wrong way in quiet cycles (see the failure notes). The clock generator's bench drives the drawn
-pump's plates and steps up to 0.1 ns. The pump's final driver stages, which now sit in the pump, and
-the start-up bench's run to the last dip raised the total; two-finger final nMOS, which cut the
-extracted pump from 280 to 258 transistors, won part of it back.
+pump's plates and steps up to 0.1 ns. The regulated runs that judge the ripple open their window 2 us
+after their warm start, once the limit cycle has settled, which made `regulation` the largest bench.
 
 ## Running
 

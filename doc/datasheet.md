@@ -79,13 +79,13 @@ CODE 0, the code with the fewest enabled cycles, and any code within 5% of its c
 says otherwise. Least and greatest are over the three corners and, where marked, the eight mismatch
 samples at each. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, low R and C) and fast (ff,
 1.98 V, 125 C, high R and C). Fast silicon at -40 C is a point of its own for the ripple. Every figure
-comes from the sign-off run at @RUN@ unless a row names another run.
+comes from the sign-off run at aeef0c7 unless a row names another run.
 
 | Parameter | Condition | Least | Typical (tt) | Greatest | Limit | Bench |
 |---|---|---|---|---|---|---|
 | Mean output after trim | judged codes, no mismatch | 6.986 V (fast) | 7.032 V | 7.032 V (tt) | 7.00 V +/-2% | `regulation` |
 | Mean output after trim | reset code, 8 mismatch samples at each corner | 6.967 V | 6.987 to 7.013 V | 7.013 V | 7.00 V +/-2% | `regulation` |
-| Mean output | TRIM 8, CODE 2, no trim | | 7.013 V | | 7.00 V +/-2% at tt | `function` |
+| Mean output | TRIM 8, CODE 2, no trim | | 7.014 V | | 7.00 V +/-2% at tt | `function` |
 | Error before trim | TRIM 8, 27 C, 1.8 V, 8 samples at each corner | -1.15% | -1.07 to +0.89% | +0.89% | reported | `regulation` |
 | Start-up, EN to the mean within 2% of 7.00 V | judged codes, from 0 V | 4.04 us (tt) | 4.04 us | 5.23 us (slow) | 10 us | `regulation` |
 | Ripple, peak to peak | judged codes | 110 mV (slow) | 147 mV | 172 mV (fast) | 250 mV | `regulation` |
@@ -171,7 +171,7 @@ The optimum moves from 100 fF at slow -40 C to 340 fF at fast, and under 80 fF t
 no longer holds: at 40 and 60 fF it was still running down after 16 cycles. The four codes are chosen so that
 the best code at slow -40 C is the reset code and the best code at tt and at fast is an inner one:
 
-The charge per cycle of each code into OUT held at 7.0 V, from `stage_onestage` in the sign-off run at @RUN@ (predrivers
+The charge per cycle of each code into OUT held at 7.0 V, from `stage_onestage` in the sign-off run at aeef0c7 (predrivers
 from ideal sources, extracted pump), with each corner's best in bold:
 
 | CODE | C_LK | Units (base, CODE0, CODE1) | tt | slow -40 C | fast |
@@ -207,7 +207,7 @@ EN low before FINISHED returns the logic to IDLE with CODE 0 and the sink off, a
 starts again at the next EN. PUMP_ON and ABOVE are sampled on the rising edge of CLK, 25 ns from their
 changes.
 
-`calibration` runs the logic on the model at each corner (the sign-off run at @RUN@). The logic calibrates without host
+`calibration` runs the logic on the model at each corner (the sign-off run at aeef0c7). The logic calibrates without host
 load, and then every code is held in turn and counted over 1 ms (20,000 cycles) under the 100 uA host
 load. The table gives each fixed code's enabled cycles over the best code's:
 
@@ -266,7 +266,7 @@ of the lower leg.
 ## Accuracy
 
 The mean of OUT after trim over the three corners and eight mismatch samples each lies between
-6.967 and 7.013 V (the sign-off run at @RUN@). Before trim the error lies within -1.15 to +0.89% (8 samples at each corner). The budget
+6.967 and 7.013 V (the sign-off run at aeef0c7). Before trim the error lies within -1.15 to +0.89% (8 samples at each corner). The budget
 behind it, per source:
 
 | Source | Estimate | From |
@@ -389,7 +389,7 @@ corner's file.
 ### Accuracy
 
 Every figure below is a prediction, held against the extracted pump with schematic neighbours at the
-same corner, each transistor run starting from its own state (the sign-off run at @RUN@). The model
+same corner, each transistor run starting from its own state (the sign-off run at aeef0c7). The model
 was checked over these conditions only: the three sign-off corners and slow at 125 C, 100 and 200 uA on
 OUT, every CODE, the production TRIM code, and OUT from the rest state through start-up to regulation
 at 7.0 V and unregulated up to 11.2 V. Its tables span lower-node levels of 2.0 to 9.0 V and on-drops

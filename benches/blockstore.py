@@ -1,5 +1,7 @@
 """The block-run store: the result of a block run kept under a digest of everything the run reads,
-so that each corner's block runs are made once however many benches ask for them.
+so that each corner's block runs are made once in a sign-off run however many benches ask for them.
+The store lives in the run's own spec folder, which sign-off empties at the start of every run, so no
+later run or fault copy reads it.
 
 The digest covers the deck (its title aside), every file it includes outside the kit, each with its
 comment lines dropped, ngspice's start-up file and binary, and the sources that write the decks and
@@ -19,7 +21,7 @@ import pumpbench as bench
 from pumpbench import BenchError
 
 ROOT = bench.ROOT
-STORE = ROOT / "build" / "block_runs"
+STORE_NAME = ".block_runs"
 SOURCES = [ROOT / "benches" / name for name in ("blockstore.py", "modelruns.py", "pumpbench.py", "slice.py")]
 SOURCES += [ROOT / "measure" / name for name in ("rawfile.py", "waves.py")]
 INCLUDE = re.compile(r"^\s*\.(include|lib)\s+(\S+)", re.I)
@@ -61,10 +63,18 @@ def digest(deck, kit=None):
     return hashlib.sha256("\n\f\n".join(parts).encode()).hexdigest()
 
 
-def made_once(env, deck, make, store=STORE):
-    """MAKE(deck)'s result, from the store if a bench has made it for the same inputs. The result must
-    be plain numbers, strings, lists and dicts."""
-    store = pathlib.Path(store)
+def run_store(env):
+    """The store of this sign-off run: beside the benches' folders, SPEC/BENCH/POINT."""
+    spec = pathlib.Path(env["folder"]).resolve().parents[1]
+    if spec.name != "spec":
+        raise BenchError(f"{env['folder']} is not a point's folder of a sign-off run")
+    return spec / STORE_NAME
+
+
+def made_once(env, deck, make, store=None):
+    """MAKE(deck)'s result, from the store if a bench of this run has made it for the same inputs. The
+    result must be plain numbers, strings, lists and dicts."""
+    store = pathlib.Path(store or run_store(env))
     store.mkdir(parents=True, exist_ok=True)
     key = digest(deck)
     entry = store / f"{key}.json"

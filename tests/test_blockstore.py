@@ -86,3 +86,18 @@ def test_garbled_entry_fails(deck, tmp_path):
     entry.write_text(json.dumps({"value": 1.0})[:-3])
     with pytest.raises(BenchError):
         blockstore.made_once(env, path, lambda run: 1.0, store)
+
+
+def test_store_lives_in_the_runs_spec_folder(tmp_path):
+    point = tmp_path / "out" / "spec" / "regulation" / "tt"
+    point.mkdir(parents=True)
+    assert blockstore.run_store({"folder": point}) == (tmp_path / "out" / "spec" / ".block_runs").resolve()
+    # a fault copy's run has its own spec folder, so its own store
+    fault = tmp_path / "out" / "faults" / "short" / "run" / "spec" / "model_regulation" / "tt"
+    fault.mkdir(parents=True)
+    assert blockstore.run_store({"folder": fault}) != blockstore.run_store({"folder": point})
+
+
+def test_store_outside_a_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="not a point's folder"):
+        blockstore.run_store({"folder": tmp_path / "somewhere" / "else"})

@@ -6,10 +6,10 @@ REVIEW_BENCHES := stage_onestage startup_gates gated enable_cycle divider_step c
 
 .PHONY: run test signoff review plots crossings ripple-crossings model-sweeps model-params heavy-check bank-sweep wiring-check
 
-# whole circuit at the typical corner
+# whole circuit in regulation at the typical corner, with the clock generator, divider and comparator
+# benches there, on one core
 run: layout
-	signoff sim $(CONFIG) function --corner tt
-	signoff sim $(CONFIG) regulation --corner tt
+	signoff sim $(CONFIG) function clkgen_timing divider_step comparator_resolve --corner tt -j 1
 
 # a fresh machine has the tools but not always pytest
 test:

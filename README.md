@@ -212,8 +212,10 @@ after their warm start, once the limit cycle has settled, which made `regulation
 
 ## Running
 
-Two commands, from the repository root. The first runs the whole circuit at the typical corner and prints
-its figures, the second runs the tests of the project's own measurements:
+Two commands, from the repository root. The first runs the whole circuit in regulation at the typical
+corner, with the clock generator's, divider's and comparator's benches there, and prints their figures
+beside their limits in about three minutes on one core; the second runs the tests of the project's own
+measurements:
 
 ```
 make run

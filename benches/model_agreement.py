@@ -23,14 +23,14 @@ def load_ohm(params):
     return 1 / (1 / params["divider_resistance_ohm"] + 1 / (2 * params["midpoint_resistance_ohm"]))
 
 
-def heavy_guess(transistor_v, pulse_c, divider_ohm, load_a=HEAVY_LOAD_A):
+def heavy_guess(transistor_v, pulse_c, resistive_ohm, load_a=HEAVY_LOAD_A):
     """Where the transistors' own line through their charge a cycle at 7.0 V and their unregulated
     output at 100 uA meets the demand at LOAD_A. Only transistor figures go in."""
     level = modelruns.REGULATED_LEVEL_V
-    demand_100 = (modelruns.LOAD_A + transistor_v / divider_ohm) / modelruns.CLOCK_HZ
+    demand_100 = (modelruns.LOAD_A + transistor_v / resistive_ohm) / modelruns.CLOCK_HZ
     slope = (pulse_c - demand_100) / (level - transistor_v)
     # charge(V) = pulse_c + slope (V - 7.0) = (load + V / R) / f
-    return (pulse_c - slope * level - load_a / modelruns.CLOCK_HZ) / (1 / (divider_ohm * modelruns.CLOCK_HZ) - slope)
+    return (pulse_c - slope * level - load_a / modelruns.CLOCK_HZ) / (1 / (resistive_ohm * modelruns.CLOCK_HZ) - slope)
 
 
 def first_guess(pulse_c, params, load_a=modelruns.LOAD_A):

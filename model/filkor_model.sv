@@ -244,12 +244,11 @@ module filkor_model #(
         end
     endtask
 
-    // Loads. Between events OUT falls under the load taken at the event before, and nodes 4 to 6
-    // leak through their midpoint resistors to their plates, as OUT does through its own capacitor
-    // pair's; advance() brings both to the present
-    // and takes the load anew. Every event that reads or moves OUT calls it, and so does a change of
-    // ILOAD or CAL_LOAD, so how often the port is refreshed moves the model's decisions only by
-    // rounding.
+    // Loads. Between events OUT falls under the load taken at the event before (the host, the
+    // divider and the midpoint resistors of OUT's own capacitor pair), and nodes 4 to 6 leak through
+    // their midpoint resistors to their plates; advance() brings both to the present and takes the
+    // load anew. Every event that reads or moves OUT calls it, and so does a change of ILOAD or
+    // CAL_LOAD, so how often the port is refreshed moves the model's decisions only by rounding.
     // The host's sink and the calibration sink stop at 0 V.
     real     load_now_a = 0.0, midpoint_ohm, out_step_ns;
     realtime advanced_ns = 0.0;

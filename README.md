@@ -168,42 +168,45 @@ generator's windows at two crossings of the ranges that `make crossings` runs ou
 ## CPU time of the sign-off
 
 CI must finish within 30 minutes of wall time on this machine's eight cores. The CI run at commit
-aeef0c7, in a fresh clone with an empty HOME, took 26.8 minutes and 186.7 core-minutes (185.1 user and
-1.6 system). `.ci/run` runs both configurations at once, and every simulation of a command bench holds
-one of eight core slots (`core_slot` in `benches/pumpbench.py`), shared by both configurations.
-Simulations side by side slow one another: a mismatch sample's run took 32 s of CPU with eight at once
-and 43 s when more ran beside them.
+106b389, in a fresh clone with an empty HOME, took 25.3 minutes and 178.0 core-minutes (176.5 user
+and 1.5 system), with the same figures as the run at aeef0c7 above. `.ci/run` runs both
+configurations at once, and every simulation of a command bench holds one of eight core slots
+(`core_slot` in `benches/pumpbench.py`), shared by both configurations. Simulations side by side slow
+one another: a mismatch sample's run took 32 s of CPU with eight at once and 43 s when more ran beside
+them.
 
-The model's block runs at a corner are made once: `benches/blockstore.py` keeps each result under a
-digest of its inputs, and whichever of `regulation`, `model_agreement`, `calibration` and
-`model_regulation` asks first makes it, so the figures below charge each slice run to that bench.
-Sign-off starts its points row by row, the locked rows first, so the project's rows whose points are
-single long runs (`enable_cycle`, the ripple at fast -40 C, the 200 uA comparison at slow 125 C,
-`startup_gates`) come first in `signoff/filkor.toml`.
+The model's block runs at a corner are made once in a run: `benches/blockstore.py` keeps each result
+under a digest of its inputs in the run's own spec folder, and whichever of `regulation`,
+`model_agreement`, `calibration` and `model_regulation` asks first makes it, so the figures below
+charge each slice run to that bench (the sharing stands on the pending list). Sign-off starts its
+points row by row, the locked rows first, so the project's rows whose points are single long runs
+(`enable_cycle`, the ripple at fast -40 C, the 200 uA comparison at slow 125 C, `startup_gates`) come
+first in `signoff/filkor.toml`.
 
 From that run, command benches by the ngspice CPU time that their logs give for each run, deck
 benches and the logic's scripts by the wall time of each point, which bounds their CPU:
 
 | Bench | Points | Core-minutes |
 |---|---|---|
-| `regulation` | tt, slow, fast, fast at -40 C, and 8 mismatch samples at each corner; slice runs where it asked first | 80.0 |
+| `regulation` | tt, slow, fast, fast at -40 C, and 8 mismatch samples at each corner; slice runs where it asked first | 75.8 |
 | `model_agreement` | tt, slow, fast and slow 125 C: slice runs where it asked first, whole-pump pulses, transistor runs at 100 uA and, at tt, fast and slow 125 C, 200 uA | 23.1 |
-| `unregulated` | slow at -40 and 125 C, four codes | 13.1 |
-| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 10.7 |
-| `dickson` | tt, one run of both pumps | 9.7 |
-| `stage_onestage` | tt, slow, fast, four codes | 9.1 |
-| `enable_cycle` | tt | 8.9 |
-| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 7.1 |
-| `gated` | tt, four codes | 6.4 |
-| `clkgen_timing` | tt, slow, fast, into the pump | 3.1 |
-| `cal_flow` | stock flow and three timing runs | 2.6 |
-| `function`, and its run under the planted trim fault | tt | 2.2 |
-| `cal_logic`, and its run under the planted logic fault | Icarus | 1.8 |
+| `unregulated` | slow at -40 and 125 C, four codes | 12.1 |
+| `startup_gates` | tt, slow, fast, four codes, each to its last dip | 10.1 |
+| `stage_onestage` | tt, slow, fast, four codes | 9.0 |
+| `dickson` | tt, one run of both pumps | 8.4 |
+| `enable_cycle` | tt | 8.0 |
+| `pump_unregulated` (`signoff/pump.toml`) | slow, four codes | 6.9 |
+| `gated` | tt, four codes | 6.7 |
+| `clkgen_timing` | tt, slow, fast, into the pump | 3.6 |
+| `cal_flow` | stock flow and three timing runs | 2.5 |
+| `function`, and its run under the planted trim fault | tt | 2.7 |
+| `cal_logic`, and its run under the planted logic fault | Icarus | 1.5 |
 | `divider_step` | tt, slow, fast | 1.7 |
-| `calibration` | tt, slow, fast: the sink's operating point and every block run read, then the model in Icarus | 3.5 (Icarus, by wall time) |
-| `comparator_resolve`, `calload`, `calload_start`, `model_regulation` and its fault | | 0.6 |
-| the rest: installs, tests, layout, DRC, LVS, extraction, Icarus in the model benches and the measurements' Python | | about 3 |
-| whole `.ci/run` | | 186.7 (26.8 minutes on 8 cores) |
+| `calibration` | tt, slow, fast: the sink's operating point and every block run read, then the model in Icarus | 5.2 (Icarus, by wall time) |
+| `model_regulation`, and its run under the planted divider fault, which makes its own block runs | tt | 0.9 |
+| `comparator_resolve`, `calload`, `calload_start` | | 0.5 |
+| the rest: installs, tests, layout, DRC, LVS, extraction, Icarus in the model benches and the measurements' Python | | under 1; the rows by wall time overstate their CPU, so the rows add up to a little more than the whole |
+| whole `.ci/run` | | 178.0 (25.3 minutes on 8 cores) |
 
 The command benches hold ngspice's time step to 1 ns, because longer steps let the comparator resolve
 the wrong way in quiet cycles (see the failure notes). The clock generator's bench drives the drawn

@@ -88,7 +88,7 @@ change removed is marked superseded, with what replaced it.
 - **CI took 184 core-minutes with the predicting model.** Every model bench makes its own slice runs at each corner, so regulation, model_agreement and calibration each simulate the four codes' slices, and the tt regulated windows grew to 4 us for the enabled share. Halving the slice's drivers or its settling changed its charges by 4 to 10%, so neither was kept. The slice now steps up to 5 ns between edges, the model integrates in eight sub-steps, the agreement's transistor runs start from a guess made from their own charge a cycle, and the regulation bench runs slices only for the codes it judges away from tt. CI then took 164.6 core-minutes, still over its 150, and the overrun stays on the pending list.
 - **CI took 164.6 core-minutes, still over its 150.** Three benches made the same slice runs at each corner, `regulation` ran the comparator's offset bench twice, sign-off ran up to eight points at once while each bench ran up to eight simulations, and the calibration's model runs stepped OUT every nanosecond. Eight slices side by side on the eight cores took 38 s each against 29 s alone, and 45 s in that CI run. Each block run is now kept under a digest of its inputs (`benches/blockstore.py`) and made once by the first bench that asks, the slice reads the clock generator alone so that a planted fault elsewhere in the netlist does not remake it, every bench's simulations share one slot a core, and the model brings OUT to each event instead of stepping it, so that the calibration refreshes its port once a half cycle and counts its eight window phases in one run. CI then took 146.0 core-minutes, and 137.6 once the slice read the clock generator alone, with the 200 uA comparison at slow 125 C added.
 - **The same CI then took 151.3 core-minutes.** At 7ac08e6, with runs no different from those that took 137.6, every bench's ngspice time rose by 5 to 30% with what ran beside it: eight simulations at once on the eight cores cost each of them a third more CPU than one alone. The benches now share a slot for every two cores, and at least two, and the command benches may take 90 minutes while they wait. CI then took 128.4 core-minutes in 31.9 minutes.
-- **CI took 30.8 to 31.7 minutes of wall time against its 30.** OUT's capacitor came with regulated windows that open at 2 us and a regulated point at fast -40 C, eight simulations ran at once instead of four, and sign-off started the project's rows only once every locked point had started, so the 28 us enable-cycle run began after 15 minutes and ended the run nearly alone, and the function deck's 7.5 us run from zero ran again under the planted trim fault after everything else. With more points started at once (twelve) the simulations slowed one another further and CI took 31.5 minutes. The point at fast -40 C now makes only its regulated runs, the project's long single runs come first among its rows, and the function deck starts near regulation like the command benches (7.014 V against 7.013 V from zero). CI then took 26.8 minutes and 186.7 core-minutes.
+- **CI took 30.8 to 31.7 minutes of wall time against its 30.** OUT's capacitor came with regulated windows that open at 2 us and a regulated point at fast -40 C, eight simulations ran at once instead of four, and sign-off started the project's rows only once every locked point had started, so the 28 us enable-cycle run began after 15 minutes and ended the run nearly alone, and the function deck's 7.5 us run from zero ran again under the planted trim fault after everything else. With more points started at once (twelve) the simulations slowed one another further and CI took 31.5 minutes. The point at fast -40 C now makes only its regulated runs, the project's long single runs come first among its rows, and the function deck starts near regulation like the command benches (7.014 V against 7.013 V from zero). CI then took 26.8 minutes and 186.7 core-minutes, and 25.3 minutes and 178.0 core-minutes once the block-run store had moved into each run's own folder.
 
 ## Calibration logic
 
